@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Figures of the Kalvault benches, read from the data that each deck writes with wrdata."""
+
+import math
+import os
+import sys
+
+FAIL = -1.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, vectors):
+    """Columns of a wrdata file: the scale, then one array per vector."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * vectors:
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {2 * vectors}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if any(math.isnan(value) or math.isinf(value) for value in values):
+                raise MeasureError(f"{path}:{number}: nan or inf")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    scale = [row[0] for row in rows]
+    return scale, [[row[2 * k + 1] for row in rows] for k in range(vectors)]
+
+
+def margin_before_loss(sweep, node_a, node_b, a_high):
+    """Largest sweep value, walking in sweep order, at which the state (node_a above node_b)
+    still equals a_high, before the first point where it is lost.
+
+    None when the state is wrong at the first point or is never lost: both mean the
+    sweep could not decide.
+    """
+    held = [(a > b) == a_high for a, b in zip(node_a, node_b)]
+    if not held[0]:
+        return None
+    for index, state in enumerate(held):
+        if not state:
+            return sweep[index - 1]
+    return None
+
+
+def first_loss(sweep, node_a, node_b, a_high):
+    """First sweep value at which the state (node_a above node_b equals a_high) is lost,
+    walking in sweep order. None when it is lost at the first point or never."""
+    held = [(a > b) == a_high for a, b in zip(node_a, node_b)]
+    if not held[0]:
+        return None
+    for index, state in enumerate(held):
+        if not state:
+            return sweep[index]
+    return None
+
+
+def worst(values):
+    """Smallest margin, or None when any case could not be decided."""
+    if not values or any(value is None for value in values):
+        return None
+    return min(values)
+
+
+def in_mv(value):
+    return FAIL if value is None else round(1000.0 * value, 2)
+
+
+def sample_at(scale, values, times):
+    """Values at fixed times, linear between the points the simulator kept."""
+    if times[0] < scale[0] or times[-1] > scale[-1]:
+        raise MeasureError("sample time outside the simulated span")
+    samples = []
+    index = 0
+    for time in times:
+        while scale[index + 1] < time:
+            index += 1
+        span = scale[index + 1] - scale[index]
+        share = 0.0 if span <= 0 else (time - scale[index]) / span
+        samples.append(values[index] + share * (values[index + 1] - values[index]))
+    return samples
+
+
+# hold_snm: four cells, stored 1 then stored 0, bitlines parked then pulled by a write elsewhere
+HOLD_CASES = [("hold1_parked", False), ("hold1_blb_low", False), ("hold0_parked", True), ("hold0_bl_low", True)]
+HOLD_SAMPLE_S = 0.05
+
+
+def hold_snm(folder):
+    time, nodes = read_wrdata(os.path.join(folder, "hold_snm.dat"), 1 + 2 * len(HOLD_CASES))
+    count = int(time[-1] / HOLD_SAMPLE_S + 1e-9)
+    if count < 10:
+        raise MeasureError("hold_snm.dat: the noise ramp is too short")
+    times = [HOLD_SAMPLE_S * k for k in range(count + 1)]
+    noise = sample_at(time, nodes[0], times)
+    margins = []
+    for index, (name, q_high) in enumerate(HOLD_CASES):
+        q = sample_at(time, nodes[1 + 2 * index], times)
+        qb = sample_at(time, nodes[2 + 2 * index], times)
+        margin = margin_before_loss(noise, q, qb, q_high)
+        print(f"{name}_mv = {in_mv(margin)}")
+        margins.append(margin)
+    return {"snm_mv": in_mv(worst(margins))}
+
+
+# write_margin: write 0 from a stored 1, write 1 from a stored 0, noise swept downwards
+WRITE_CASES = [("write0", False), ("write1", True)]
+
+
+def write_margin(folder):
+    sweep, nodes = read_wrdata(os.path.join(folder, "write_margin.dat"), 2 * len(WRITE_CASES))
+    if sweep[0] < sweep[-1]:
+        raise MeasureError("write_margin.dat: the noise must be swept downwards")
+    margins = []
+    for index, (name, q_high_before) in enumerate(WRITE_CASES):
+        margin = first_loss(sweep, nodes[2 * index], nodes[2 * index + 1], q_high_before)
+        print(f"{name}_mv = {in_mv(margin)}")
+        margins.append(margin)
+    return {"wm_mv": in_mv(worst(margins))}
+
+
+BENCHES = {"hold_snm": hold_snm, "write_margin": write_margin}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
