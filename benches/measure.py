@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the Kalvault benches, read from the data that each deck writes with wrdata."""
 
+import bisect
 import math
 import os
 import sys
@@ -78,13 +79,11 @@ def in_mv(value):
 
 def sample_at(scale, values, times):
     """Values at fixed times, linear between the points the simulator kept."""
-    if times[0] < scale[0] or times[-1] > scale[-1]:
+    if min(times) < scale[0] or max(times) > scale[-1]:
         raise MeasureError("sample time outside the simulated span")
     samples = []
-    index = 0
     for time in times:
-        while scale[index + 1] < time:
-            index += 1
+        index = min(max(bisect.bisect_right(scale, time) - 1, 0), len(scale) - 2)
         span = scale[index + 1] - scale[index]
         share = 0.0 if span <= 0 else (time - scale[index]) / span
         samples.append(values[index] + share * (values[index + 1] - values[index]))
@@ -129,7 +128,54 @@ def write_margin(folder):
     return {"wm_mv": in_mv(worst(margins))}
 
 
-BENCHES = {"hold_snm": hold_snm, "write_margin": write_margin}
+def crossing(scale, values, level, rising, start, stop=math.inf):
+    """First time in (start, stop] at which the trace crosses level in the given direction,
+    or None."""
+    for index in range(max(bisect.bisect_right(scale, start), 1), len(scale)):
+        if scale[index - 1] > stop:
+            return None
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            time = scale[index - 1] + share * (scale[index] - scale[index - 1])
+            if start < time <= stop:
+                return time
+    return None
+
+
+# read_window: row 0 written in the cycle before, read from 250 ns
+READ_START_S = 250e-9
+
+
+def read_window(folder):
+    time, (vdd, rwl, sense_zero, sense_one, qb_zero, qb_one) = read_wrdata(
+        os.path.join(folder, "read_window.dat"), 6)
+    supply = vdd[-1]
+    before = sample_at(time, qb_zero, [READ_START_S])[0], sample_at(time, qb_one, [READ_START_S])[0]
+    if before[0] > 0.2 * supply or before[1] < 0.8 * supply:
+        raise MeasureError("read_window.dat: row 0 was not written as the case needs")
+
+    start = crossing(time, rwl, supply / 2, True, READ_START_S - 5e-9)
+    if start is None:
+        raise MeasureError("read_window.dat: the read word line never rose")
+    levels = sample_at(time, sense_zero, [start])[0], sample_at(time, sense_one, [start])[0]
+    if max(levels) > supply / 2:
+        raise MeasureError("read_window.dat: a sense stage was already tripped when the read began")
+
+    read_zero = crossing(time, sense_zero, supply / 2, True, start)
+    if read_zero is None:
+        raise MeasureError("read_window.dat: the read of 0 never tripped its sense stage")
+    leak = crossing(time, sense_one, supply / 2, True, start)
+    capped = leak is None
+    leak_time = (time[-1] if capped else leak) - start
+    read_time = read_zero - start
+    print(f"t_read0_ns = {read_time * 1e9:.6g}")
+    print(f"t_leak_ns = {leak_time * 1e9:.6g}")
+    print(f"leak_capped = {int(capped)}")
+    return {"ratio": round(leak_time / read_time, 3)}
+
+
+BENCHES = {"hold_snm": hold_snm, "write_margin": write_margin, "read_window": read_window}
 
 
 def main(argv):

@@ -2,36 +2,57 @@
 
 .subckt strobe_delay start trim0 trim1 trim2 ibias strobe vdd vddh vss
 
-* precharge, off while start is high
-xpre dyn start vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* ramp precharge, off while start is high
+* Gated at vddh, so it is firmly off during the ramp. Restores the largest trim load in a few ns.
+xpre ramp start vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* replica read stacks
-xrep_wl0 dyn start mid0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.059 ps=1.42 pd=0.70
-xrep_q0 mid0 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.059 ad=0.122 ps=0.70 pd=1.42
-xrep_wl1 dyn start mid1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.059 ps=1.42 pd=0.70
-xrep_q1 mid1 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.059 ad=0.122 ps=0.70 pd=1.42
+* replica read stack
+* The same two devices as the cell's read buffer, driven as a selected stored 0 is: the word-line
+* device from a vddh-level start, the data device from vdd.
+xrd_wl ramp start rd_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.244 ad=0.118 ps=2.26 pd=1.12
+xrd_q rd_mid vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.118 ad=0.244 ps=1.12 pd=2.26
 
-* load capacitance
-xbase0 dyn vddh dyn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbase1 dyn vddh dyn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbase2 dyn vddh dyn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcap0 dyn trim0 dyn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcap1a dyn trim1 dyn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcap1b dyn trim1 dyn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcap2a dyn trim2 dyn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcap2b dyn trim2 dyn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcap2c dyn trim2 dyn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcap2d dyn trim2 dyn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* ramp load, trim code in binary
+* Code 0 is the ramp's own wiring and gates. Each unit, about 6 fF, adds about a third of a
+* read-0 time at tt.
+xsw0 ramp trim0 cap0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xunit0 cap0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+xsw1 ramp trim1 cap1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xunit1a cap1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+xunit1b cap1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+xsw2 ramp trim2 cap2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xunit2a cap2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+xunit2b cap2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+xunit2c cap2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+xunit2d cap2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
 
-* bias sink
-xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* bias, ibias sunk through the diode
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-* detector and strobe driver
-xdet_p det dyn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xdet_n det dyn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xmid_p detb det vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xmid_n detb det vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xout_p strobe detb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xout_n strobe detb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+* detector supply, on only while start is high
+* The nfet, gated at vddh, passes a full vdd and cuts the detector off in standby, so the detector
+* pfet can be short and fast without leaking.
+xdsup vdd start dsup vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* ramp detector, pull-down starved to ibias
+xdet_p det ramp dsup vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdet_n det ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* detector to vddh
+xdetb_p det_b det vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdetb_n det_b det vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xin_n1 high_b det vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xin_n2 high det_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlim_p1 lim_b det vddh vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_p1 high_b high lim_b vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xlim_p2 lim det_b vddh vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_p2 high high_b lim vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xup_p up high_b vddh vddh sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xup_n up high_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* strobe driver, both devices gated at vddh
+* An nfet pull-up from vddh drives the 16 latches fast at 0.72 V and leaks nothing in standby.
+xout_up vdd up strobe vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xout_dn strobe high_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 .ends strobe_delay

@@ -20,7 +20,7 @@ opt_clean
 
 # the gates kept apart are mapped by now, so the block is netlisted flat
 setattr -mod -unset keep_hierarchy
-flatten
+flatten -noscopeinfo
 opt_clean
 check -assert -noinit -mapped
 tee -o build/kalvault_ctrl.stat stat -liberty $liberty

@@ -1,0 +1,45 @@
+# Kalvault build and checks
+
+PDK_ROOT ?= /opt/pdk
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+PYTHON ?= python3
+
+CONTROL := build/kalvault_ctrl.spice
+COSIM := build/kalvault_trim_cosim.vvp
+
+.PHONY: all setup test checkerboard signoff ci clean
+
+all: $(CONTROL) $(COSIM)
+
+# control logic on sky130_fd_sc_hd, as a SPICE subcircuit for the macro benches
+build/kalvault_ctrl.json: rtl/kalvault_ctrl.sv scripts/kalvault_ctrl_synth.tcl
+	mkdir -p build
+	yosys -q -l build/kalvault_ctrl.yosys.log -c scripts/kalvault_ctrl_synth.tcl
+
+$(CONTROL): build/kalvault_ctrl.json scripts/spice_netlist.py
+	$(PYTHON) scripts/spice_netlist.py $< $(KIT_CELLS) kalvault_ctrl $@
+
+# trim search and control for d_cosim
+$(COSIM): rtl/kalvault_trim_cosim.sv rtl/kalvault_trim.sv rtl/kalvault_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# Python packages that the tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# the main job, the checkerboard at the typical corner
+checkerboard: all
+	signoff sim signoff/kalvault.toml checkerboard --corner tt
+
+signoff: all
+	signoff run signoff/kalvault.toml
+
+ci:
+	.ci/run
+
+clean:
+	rm -rf build

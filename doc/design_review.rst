@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and a second reading of the plan against
+the specification added three cases later. The table keeps each failing case, how severe it
+was, the fix, and the test or run that covers it now. Where nothing covers a case yet, the
+reason is given and the case stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A read stack gated from QB reads a fresh 0 far too slowly at ss, because QB of a
+       freshly written 0 settles over microseconds.
+     - blocks checkerboard
+     - The read stack is gated from Q, which is driven in both states. The stored bit is QB.
+     - The checkerboard reads every word in the cycle after its write. The read_window
+       bench reads its 0 one cycle after the write.
+   * - 2
+     - Park left on in the low phase of a read empties every precharged read bitline.
+     - blocks checkerboard
+     - ``pre = re_q & clk`` and ``park = !re_q``.
+     - The checkerboard's 1s. The control's own assertion bench is not built yet.
+   * - 3
+     - A short clock lets the strobe land after the next rising edge.
+     - risks checkerboard, read_access
+     - 100 ns clock at 50% duty in every bench.
+     - The checkerboard prints ``strobe_to_edge_ns``, the smallest margin over all reads.
+   * - 4
+     - pfet_01v8 is below threshold at 0.72 V, so pfet pull-ups in the periphery are slow.
+     - blocks checkerboard at ss
+     - Fast pull-ups are nfets from vddh or pfet_01v8_lvt.
+     - Block benches at ss and fs. The crossing runs are not done yet.
+   * - 5
+     - The kit's sf and fs are the reverse of the first plan's, so the level shifter's
+       worst case sat at no corner.
+     - blocks checkerboard at the true worst skew
+     - fs is taken at 0 C and sf at 70 C, and the shifter is sized at fs, 0 C.
+     - The level_shifter bench at fs. The checkerboard at fs and sf runs in CI.
+   * - 6
+     - A strobe starved by a fixed bias does not follow the read-0 time over corners.
+     - blocks read_access, checkerboard at ss
+     - The delay line's pull-down is a replica of the read stack.
+     - The checkerboard's ``read0_ratio`` and ``read0_to_strobe_ns`` at every corner, and
+       read_access at ss after trim.
+   * - 7
+     - A bias leg on vdd costs twice the hold limit, and a switched one makes the first read
+       after standby untrimmed.
+     - risks hold_leakage, read_access
+     - ibias is sunk through nfets only and always flows. The delay line draws no vdd
+       current in standby.
+     - hold_leakage prints ``i_bias_ua`` apart from the vdd current. The checkerboard starts
+       after 1 us of standby and prints ``first_strobe_pct``.
+   * - 8
+     - Leakage read before a freshly written 1 has settled.
+     - risks hold_leakage
+     - At least 3 us of standby and two windows that agree within 0.05 nA.
+     - hold_leakage prints both windows of each state and fails when they disagree.
+   * - 9
+     - With QB low the header is on, so a stored 0 leaks like a same-sized 8T cell.
+     - stretch row out of reach
+     - None. The leakage budget is taken from the stored-0 state.
+     - hold_leakage prints ``ratio_8t``. The stretch row stays listed as unmet.
+   * - 10
+     - A trim step with the hd control and a long checkerboard exceed the CPU budget.
+     - risks CI time
+     - The trim slice holds no hd control and is driven through XSPICE bridges.
+     - Every macro bench prints ``cpu_s``, and the README records each bench's CPU time.
+   * - 11
+     - Empty results pass: a failed trim, a sweep that starts on the wrong branch, a measure
+       that keeps an old value.
+     - risks a false pass
+     - A raised ``fail`` fails every bench that uses the code, flips are read from levels at
+       fixed times, and a missing measure prints a failing value.
+     - The tests of the measurement scripts: a stuck cell and a strobe held low fail, and so
+       do a garbled or missing input and a search that never reports.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Repeated writes of 0 hold blb low, so an unselected cell's off access nfet drains a
+       held 1 harder than with blb parked at vdd.
+     - risks hold_snm, checkerboard
+     - The hold margin of a held 1 is taken with blb at ground as well as at vdd, and the
+       smaller is reported.
+     - hold_snm measures the four cases (each state, its bitline parked or pulled low).
+   * - 13
+     - A fresh 0 read in the next cycle at sf, 0 C: Q rises through two slow pfets in series.
+     - risks checkerboard at sf cold
+     - The word line swings to vddh, so the write pulls QB fully low and Q fully high through
+       the access nfet, not through the pfets.
+     - The checkerboard's write-then-read at sf (70 C) in CI. The sf, 0 C crossing run is
+       not done yet and stands in the pending list.
+   * - 14
+     - A clock stopped after a write keeps a word line on, and one stopped high after a read
+       keeps the precharge on, so the macro never reaches standby.
+     - blocks hold_leakage in use
+     - Standby is entered by one clock cycle with we and re low before the clock stops low.
+     - hold_leakage enters each state by that idle cycle, once after a read and once after
+       a write.

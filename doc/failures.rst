@@ -1,0 +1,92 @@
+Design failures
+===============
+
+Each entry is a failure met while building Kalvault, with its cause and the fix that stands.
+
+Hold margin by a DC sweep
+-------------------------
+
+The first hold_snm deck swept the noise source in a DC analysis. At the flip the solver
+settled on the loop's metastable point and reported a margin of several hundred millivolts.
+The cause was twofold: a DC sweep of a bistable loop follows whichever solution converges
+first, and the default gmin and abstol hide the femtoamp currents that decide a held 1. The
+bench now ramps the noise in a transient over 10 s with gmin and abstol at 1e-18, and a ten
+times slower ramp agreed within 1.5 mV.
+
+Header too narrow for a held 1 at sf, 0 C
+-----------------------------------------
+
+With a 0.42 um header the held 1 kept only 36 mV of margin at sf, 70 C and lost its state
+at sf, 0 C in the crossing run. At sf the pfets are slow and the nfets fast, so the header's
+off current barely beats the pull-down leakage that drains QB. The header was widened to
+0.84 um at minimum length, which gives 178 mV at sf, 0 C.
+
+Unmapped scope cells after flattening
+-------------------------------------
+
+Yosys kept ``$scopeinfo`` cells when flattening the control, and ``check -assert`` stopped
+the build. The synthesis script now flattens with ``-noscopeinfo``.
+
+Double clock edges in the trim co-simulation
+--------------------------------------------
+
+The trim search toggled twice on every clock edge. The ADC bridge in front of d_cosim had
+separate low and high thresholds, so each edge passed through the unknown state, and Verilog
+counts both 0 to x and x to 1 as a rising edge. The bridge now has a single threshold at
+half of vddh.
+
+Search never reset
+------------------
+
+The reset input of the search started low at time zero, so the asynchronous reset never saw
+a falling edge and the state register stayed unknown. The bench now starts reset high and
+pulses it low.
+
+Measures run twice in batch mode
+--------------------------------
+
+Block decks that ran ``tran`` in a control block and also held ``.meas`` cards were simulated
+twice by ``ngspice -b``, and the second pass failed on its ``param`` measures. The block
+benches now use a ``.tran`` card with ``.meas``, and the macro decks end their control block
+with ``quit``.
+
+Sense latch lost its output and leaked at ff
+--------------------------------------------
+
+The first sense latch never drove q high, and its redesign as a master-slave flip-flop drew
+254 nA a latch at ff, 70 C with the read bitline parked. A minimum-length pfet_01v8_lvt
+leaks about 140 nA a micron there. Every pfet that is off in standby (bitline parked, strobe
+low) is now either 1 um long or stacked under a second off pfet, and the slave is fed from
+the master's true node so that both pfets of its stack are off. The latch now draws 2.6 nA
+at ff and samples in 1.9 ns at ss.
+
+Master stage too slow at ss
+---------------------------
+
+At ss, 0 C, 0.72 V the strobe-to-q delay was 15 ns. The master node had not settled when the
+strobe rose, because two minimum nfet_01v8_lvt in series carry only about 0.4 uA there, half
+of what the lvt pfets give. The nfets on the data and strobe paths were widened.
+
+Level shifter stuck at fs
+-------------------------
+
+A plain cross-coupled shifter with 1 um input nfets could not flip at fs, 0 C, 0.72 V, where
+the input nfets are slowest and the vddh pfets fastest, and 4 um inputs still took 4 to 6 ns.
+Each side now has a series pfet gated from its own input, which a high input leaves near
+threshold (vddh - vdd), so the input nfets meet little fight. It switches in 2.7 ns at fs.
+
+Strobe delay dominated by its detector
+--------------------------------------
+
+The first strobe delay line took 3.4 ns beyond its ramp at tt, so even code 0 was five
+read-0 times. Its ramp detector was a 1 um long pfet, kept long only to limit standby
+leakage, against a 0.5 uA bias. The detector now runs from a supply node that an nfet gated
+by the start signal cuts off in standby, so the detector pfet can be short.
+
+Read-0 over budget at ss
+------------------------
+
+With minimum-width read stacks the read-0 time was 8.3 ns at ss, 0 C, 0.72 V, against a
+budget of 6 ns, and the strobe could not stay under 20 ns at a code that kept 1.5 read-0
+times at tt. The read stack, and its replica in the delay line, were widened to 0.84 um,
+which gives 3.4 ns.

@@ -1,0 +1,237 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import macro  # noqa: E402
+import measure  # noqa: E402
+
+VDD = 0.8
+VDDH = 1.8
+
+
+class FakeWaves(macro.Waves):
+    def __init__(self, time, values):
+        self.time = time
+        self.values = values
+
+
+def step(time, at, low, high):
+    return [high if t >= at else low for t in time]
+
+
+def ramp_trace(time, at, low, high, width=0.2e-9):
+    values = []
+    for t in time:
+        share = min(max((t - at) / width, 0.0), 1.0)
+        values.append(low + share * (high - low))
+    return values
+
+
+# crossings
+
+def test_crossing_known_answer_and_direction():
+    time = [k * 1e-9 for k in range(11)]
+    rising = [0.1 * k for k in range(11)]
+    assert measure.crossing(time, rising, 0.45, True, 0.0) == pytest.approx(4.5e-9)
+    assert measure.crossing(time, rising, 0.45, False, 0.0) is None
+    assert measure.crossing(time, rising, 0.45, True, 5e-9) is None
+    assert measure.crossing(time, rising, 0.45, True, 0.0, 4e-9) is None
+
+
+# trim report
+
+def test_parse_trim_reads_one_report():
+    log = "Reference value :  1.3e-05trim: code = 3 fail = 0 passed = 11111111\nngspice done\n"
+    assert macro.parse_trim(log) == (3, False, "11111111")
+
+
+def test_parse_trim_missing_or_twice_fails():
+    with pytest.raises(macro.BenchError):
+        macro.parse_trim("ngspice done\n")
+    line = "trim: code = 3 fail = 0 passed = 11111111\n"
+    with pytest.raises(macro.BenchError):
+        macro.parse_trim(line + line)
+
+
+# checkerboard reads
+
+def read_waves(schedule, stuck_bit=None, strobe_low=False, sense_delay=2e-9, strobe_delay=6e-9):
+    """Ideal macro: every read latches the stored word 8 ns after the falling clock edge."""
+    time = [k * 0.25e-9 for k in range(int(schedule.stop() / 0.25e-9) + 1)]
+    values = {"v(xmacro.strobe)": [0.0] * len(time)}
+    for bit in range(16):
+        values[f"v(dout{bit})"] = [0.0] * len(time)
+        values[f"v(xmacro.xsense{bit}.sense)"] = [0.0] * len(time)
+    for row in range(16):
+        values[f"v(xmacro.rwl{row})"] = [0.0] * len(time)
+    for read in schedule.reads:
+        fall = read["edge"] + macro.PERIOD / 2
+        end = read["edge"] + macro.PERIOD
+        for index, t in enumerate(time):
+            if fall + 0.5e-9 <= t < end:
+                values[f"v(xmacro.rwl{read['address']})"][index] = VDDH
+                if not strobe_low and t >= fall + 0.5e-9 + strobe_delay:
+                    values["v(xmacro.strobe)"][index] = VDD
+                for bit in range(16):
+                    zero = not (read["expect"] >> bit) & 1
+                    if zero and t >= fall + 0.5e-9 + sense_delay:
+                        values[f"v(xmacro.xsense{bit}.sense)"][index] = VDD
+            if t >= fall + 0.5e-9 + strobe_delay and not strobe_low:
+                for bit in range(16):
+                    level = (read["expect"] >> bit) & 1
+                    if bit == stuck_bit:
+                        level = 1
+                    values[f"v(dout{bit})"][index] = level * VDDH
+    return FakeWaves(time, values)
+
+
+def small_schedule():
+    schedule = macro.Schedule(VDDH)
+    schedule.idle()
+    schedule.write(0, 0x5555)
+    schedule.read(0)
+    schedule.write(1, 0xAAAA)
+    schedule.read(1)
+    return schedule
+
+
+def test_bit_errors_clean_run_is_zero():
+    schedule = small_schedule()
+    assert macro.bit_errors(read_waves(schedule), schedule.reads, VDDH) == 0
+
+
+def test_bit_errors_stuck_cell_is_seen():
+    schedule = small_schedule()
+    # bit 1 stuck at 1 is wrong in 0x5555 and right in 0xAAAA
+    assert macro.bit_errors(read_waves(schedule, stuck_bit=1), schedule.reads, VDDH) == 1
+
+
+def test_strobe_held_low_fails():
+    schedule = small_schedule()
+    waves = read_waves(schedule, strobe_low=True)
+    assert macro.bit_errors(waves, schedule.reads, VDDH) > 0
+    timing = macro.strobe_timing(waves, schedule.reads, VDD)
+    assert macro.worst([entry["delay"] for entry in timing], max) is None
+
+
+def test_strobe_timing_known_answer():
+    schedule = small_schedule()
+    timing = macro.strobe_timing(read_waves(schedule), schedule.reads, VDD)
+    margin = macro.worst([entry["read0_margin"] for entry in timing], min)
+    ratio = macro.worst([entry["read0_ratio"] for entry in timing], min)
+    edge = macro.worst([entry["edge_margin"] for entry in timing], min)
+    assert margin == pytest.approx(4e-9, abs=0.3e-9)
+    assert ratio == pytest.approx(3.0, rel=0.1)
+    assert edge == pytest.approx(macro.PERIOD / 2 - 6.5e-9, abs=0.3e-9)
+
+
+def test_read_before_write_is_refused():
+    schedule = macro.Schedule(VDDH)
+    with pytest.raises(macro.BenchError):
+        schedule.read(3)
+
+
+def has_edge(schedule, time):
+    return any(abs(edge - time) < 1e-12 for edge in schedule.edges)
+
+
+def test_checkerboard_reads_every_word_after_its_write():
+    first, second = macro.checkerboard_schedules(VDDH)
+    assert first.reads[0]["label"] == "first"
+    assert first.reads[0]["edge"] - first.edges[-len(first.reads) - 16 - 1] > 1e-6
+    for schedule, inverse in ((first, False), (second, True)):
+        after = [read for read in schedule.reads if read["label"] == "after write"]
+        again = [read for read in schedule.reads if read["label"] in ("again", "last")]
+        assert sorted(read["address"] for read in after) == list(range(16))
+        assert sorted(read["address"] for read in again) == list(range(16))
+        for read in after + again:
+            assert read["expect"] == macro.checkerboard_word(read["address"], inverse)
+        for read in after:
+            assert has_edge(schedule, read["edge"] - macro.PERIOD)
+    assert macro.checkerboard_word(0, False) == 0x5555
+    assert macro.checkerboard_word(1, False) == 0xAAAA
+    assert macro.checkerboard_word(1, True) == 0x5555
+
+
+def test_leakage_states_hold_each_latch_value():
+    schedule, marks = macro.leakage_schedule(VDDH)
+    zeros = [read for read in schedule.reads if read["edge"] < marks[0]]
+    ones = [read for read in schedule.reads if marks[0] < read["edge"] < marks[1]]
+    assert zeros[-1]["expect"] == 0x0000 and ones[-1]["expect"] == 0xFFFF
+    # each standby starts after an idle edge, and lasts past both windows
+    for mark in marks:
+        assert has_edge(schedule, mark - macro.PERIOD / 2)
+        later = [edge for edge in schedule.edges if edge > mark]
+        assert not later or later[0] > mark + macro.WINDOWS[1][1]
+
+
+def test_worst_in_both_orders():
+    assert macro.worst([2.0, 5.0], max) == 5.0
+    assert macro.worst([5.0, 2.0], max) == 5.0
+    assert macro.worst([5.0, 2.0], min) == 2.0
+    assert macro.worst([5.0, None], min) is None
+
+
+# supply currents
+
+def test_integrate_known_answer():
+    time = [k * 1e-9 for k in range(101)]
+    waves = FakeWaves(time, {"i(vdd)": [-2e-6] * 101})
+    assert macro.integrate(waves, "i(vdd)", 10e-9, 60e-9) == pytest.approx(-1e-13)
+    with pytest.raises(measure.MeasureError):
+        macro.integrate(waves, "i(vdd)", 50e-9, 200e-9)
+
+
+def test_standby_windows_per_bit():
+    time = [k * 10e-9 for k in range(501)]
+    waves = FakeWaves(time, {"i(vdd)": [-256e-9] * 501})
+    windows = macro.standby_windows(waves, 0.5e-6)
+    assert windows == [pytest.approx(1.0), pytest.approx(1.0)]
+
+
+def test_unsettled_windows_fail():
+    assert macro.settled([1.00, 1.04]) == 1.04
+    assert macro.settled([1.10, 1.00]) is None
+    assert macro.settled([1.00, 1.10]) is None
+
+
+# read window
+
+def write_window(path, read_at, leak_at, qb_zero=0.0, qb_one=0.8):
+    time = [k * 0.1e-9 for k in range(40001)]
+    start = measure.READ_START_S
+    columns = [[VDD] * len(time),
+               ramp_trace(time, start, 0.0, VDDH),
+               ramp_trace(time, start + read_at, 0.0, VDD),
+               ramp_trace(time, start + leak_at, 0.0, VDD) if leak_at else [0.0] * len(time),
+               [qb_zero] * len(time),
+               [qb_one] * len(time)]
+    with open(path, "w") as handle:
+        for index, t in enumerate(time):
+            handle.write(" ".join(f"{t:.9e} {column[index]:.6e}" for column in columns) + "\n")
+
+
+def test_read_window_known_answer(tmp_path):
+    write_window(tmp_path / "read_window.dat", 2e-9, 1e-6)
+    ratio = measure.read_window(str(tmp_path))["ratio"]
+    assert ratio == pytest.approx(1e-6 / 2e-9, rel=0.05)
+
+
+def test_read_window_never_tripped_leak_is_capped(tmp_path):
+    write_window(tmp_path / "read_window.dat", 2e-9, None)
+    ratio = measure.read_window(str(tmp_path))["ratio"]
+    assert ratio == pytest.approx((4e-6 - measure.READ_START_S) / 2e-9, rel=0.05)
+
+
+def test_read_window_stuck_cell_fails(tmp_path):
+    write_window(tmp_path / "read_window.dat", 2e-9, 1e-6, qb_zero=0.8)
+    with pytest.raises(measure.MeasureError):
+        measure.read_window(str(tmp_path))
+
+
+def test_read_window_read_zero_never_trips_fails(tmp_path):
+    write_window(tmp_path / "read_window.dat", 10e-6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.read_window(str(tmp_path))
