@@ -341,9 +341,9 @@ def checkerboard_pass(schedule, inverse):
 
 
 def checkerboard_schedules(vddh):
-    """Two runs that share nothing but the trim code, so they are simulated side by side: the
-    first read after 1 us of standby and the checkerboard, then the checkerboard written again
-    and its inverse."""
+    """Two runs that share nothing but the trim code: the first read after 1 us of standby and
+    the checkerboard, then the checkerboard written again and its inverse. Each run keeps its
+    waveforms short and its parse cheaper than one long run would."""
     first = Schedule(vddh)
     first.idle()
     first.write(0, checkerboard_word(0, False))
@@ -367,8 +367,9 @@ def checkerboard(env, folder):
     schedules = checkerboard_schedules(vddh)
     saves = read_saves()
     names = ["macro_first", "macro_second"]
-    run_spice_together([(macro_deck(env, schedule, code, "checkerboard", saves, step="5n", data=name), name)
-                        for schedule, name in zip(schedules, names)], folder)
+    # One after the other: a macro run holds about 3 GB, and the sign-off runs several benches at once.
+    for schedule, name in zip(schedules, names):
+        run_spice(macro_deck(env, schedule, code, "checkerboard", saves, step="5n", data=name), folder, name)
 
     errors, timing = 0, []
     for schedule, name in zip(schedules, names):

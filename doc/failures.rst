@@ -90,3 +90,16 @@ With minimum-width read stacks the read-0 time was 8.3 ns at ss, 0 C, 0.72 V, ag
 budget of 6 ns, and the strobe could not stay under 20 ns at a code that kept 1.5 read-0
 times at tt. The read stack, and its replica in the delay line, were widened to 0.84 um,
 which gives 3.4 ns.
+
+Checkerboard over the run-time limit
+------------------------------------
+
+The first checkerboard, 65 reads in one ngspice run started by the bench script, had not
+finished after 30 minutes. Run outside signoff's start-up file, ngspice spent 7 minutes
+expanding the kit's binned device models, a cost that grows with the square of the device
+count; the bench now relies on the start-up file that signoff provides, which shares the
+models. The operating point of the whole macro was also slow to converge, so the macro benches
+now start from zero with the supplies ramped over 20 ns. The checkerboard is split into two
+runs that share only the trim code, which first ran side by side. With five corners at once
+the sign-off then ran out of memory, because each run holds about 3 GB, so the two runs now
+follow each other and CI runs six jobs at once.

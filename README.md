@@ -70,7 +70,8 @@ make checkerboard
 ```
 
 `.ci/run` installs what CI needs, runs the same test command and then the whole sign-off, and
-prints `signoff/pending`.
+prints `signoff/pending`. It runs six sign-off jobs at once, because a whole-macro ngspice run
+holds about 3 GB.
 
 ### Pins
 
@@ -123,7 +124,7 @@ Each macro bench prints its CPU time as `cpu_s`.
 
 | Bench | CPU time | Corner |
 |---|---|---|
-| checkerboard (trim step and two runs side by side, 15.7 min wall) | 27.7 min | tt |
+| checkerboard (trim step and two macro runs) | 27.7 min | tt |
 | read_access | 5.8 min | ss |
 | read_energy | 4.7 min | tt |
 | hold_leakage | 8.6 min | ff |
