@@ -94,12 +94,12 @@ which gives 3.4 ns.
 Checkerboard over the run-time limit
 ------------------------------------
 
-The first checkerboard, 65 reads in one ngspice run started by the bench script, had not
-finished after 30 minutes. Run outside signoff's start-up file, ngspice spent 7 minutes
-expanding the kit's binned device models, a cost that grows with the square of the device
-count; the bench now relies on the start-up file that signoff provides, which shares the
-models. The operating point of the whole macro was also slow to converge, so the macro benches
-now start from zero with the supplies ramped over 20 ns. The checkerboard is split into two
-runs that share only the trim code, which first ran side by side. With five corners at once
-the sign-off then ran out of memory, because each run holds about 3 GB, so the two runs now
-follow each other and CI runs six jobs at once.
+The first checkerboard, 65 reads and their writes in one ngspice run with a 1 ns largest step,
+had not finished after 30 minutes. Its cost is about 15 s of CPU a cycle, and a run outside
+signoff's start-up file spent another 7 minutes expanding the kit's binned models, which
+``ngbehavior=hsa`` in that file shares between devices. The largest step is now 5 ns (edges
+still land on the sources' breakpoints), the macro benches start from zero with the supplies
+ramped over 20 ns rather than solving an operating point of the whole macro, and the
+checkerboard is split into two runs that share only the trim code. Side by side, five corners
+of these runs took the machine out of memory, since each holds about 3 GB, so the two runs now
+follow each other and CI runs six sign-off jobs at once.
