@@ -103,3 +103,15 @@ ramped over 20 ns rather than solving an operating point of the whole macro, and
 checkerboard is split into two runs that share only the trim code. Side by side, five corners
 of these runs took the machine out of memory, since each holds about 3 GB, so the two runs now
 follow each other and CI runs six sign-off jobs at once.
+
+Sense latch setup at sf
+-----------------------
+
+The checkerboard at sf read 376 bits wrong, every one a 0 read as 1, although every read-0
+sense transition came 1.5 ns or more before its strobe. The master's true node drives the wide,
+long pfet of the slave, and its minimum lvt pfet took longer than that to raise it at sf, where
+the pfets are slow and hot, so the strobe closed the master on a half-switched node. The master
+inverter and the master's input nfets were widened, which brings the setup time at sf to 1.2 ns,
+and the delay line gained a fixed unit of ramp load, so that the strobe comes about 1.7 ns after
+the read-0 transition there. The sense latch bench now also strobes 2 ns after a read 0 and
+prints the setup time.

@@ -19,12 +19,14 @@ xstrobe_n strobe_b strobe vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.
 * (rbl parked, strobe low) is therefore long, or stacked under a second off pfet.
 xmin_p1 min_p sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.059 ps=1.42 pd=0.70
 xmin_p2 master_b strobe min_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.059 ad=0.122 ps=0.70 pd=1.42
-xmin_n2 master_b strobe_b min_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.244 ad=0.118 ps=2.26 pd=1.12
-xmin_n1 min_n sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.118 ad=0.244 ps=1.12 pd=2.26
+xmin_n2 master_b strobe_b min_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.435 ad=0.21 ps=3.58 pd=1.78
+xmin_n1 min_n sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.21 ad=0.435 ps=1.78 pd=3.58
 
 * master keeper, closed while strobe is high
-xmaster_p master master_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xmaster_n master master_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* The true node drives the slave's wide, long pfet, and must settle in the nanosecond or so
+* between a read-0 sense transition and the strobe.
+xmaster_p master master_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmaster_n master master_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmkeep_p1 mkeep_p master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.059 ps=1.42 pd=0.70
 xmkeep_p2 master_b strobe_b mkeep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.059 ad=0.122 ps=0.70 pd=1.42
 xmkeep_n2 master_b strobe mkeep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.122 ad=0.059 ps=1.42 pd=0.70

@@ -13,8 +13,9 @@ xrd_wl ramp start rd_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.244 
 xrd_q rd_mid vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.118 ad=0.244 ps=1.12 pd=2.26
 
 * ramp load, trim code in binary
-* Code 0 is the ramp's own wiring and gates. Each unit, about 6 fF, adds about a third of a
-* read-0 time at tt.
+* Each unit, about 6 fF, adds about a third of a read-0 time at tt. The fixed unit keeps even
+* code 0 past the sense latch's setup time after a read-0 sense transition.
+xbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
 xsw0 ramp trim0 cap0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xunit0 cap0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
 xsw1 ramp trim1 cap1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

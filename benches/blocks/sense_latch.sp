@@ -7,12 +7,13 @@ vdd_trip vdd_trip 0 {vdd}
 
 * read bitline, 100 ns cycles
 * 50 read 1, 150 read 0, 200 park, 350 read 1, 400 park, 550 read 0, 600 park, 750 read 1
-vbl bl_src 0 pwl(0 {vdd} 152n {vdd} 154n 0 200n 0 300n 0 301n {vdd} 400n {vdd} 401n 0
-+ 500n 0 501n {vdd} 552n {vdd} 554n 0 700n 0 701n {vdd} 800n {vdd} 801n 0)
+vbl bl_src 0 pwl(0 {vdd} 152n {vdd} 152.2n 0 200n 0 300n 0 301n {vdd} 400n {vdd} 401n 0
++ 500n 0 501n {vdd} 558n {vdd} 558.2n 0 700n 0 701n {vdd} 800n {vdd} 801n 0)
 rbl bl_src rbl 2k
 cbl rbl 0 20f
 
 * strobe 10 ns into each read, released at the next rising clock edge
+* The first read 0 gives the sense stage 8 ns before the strobe, the second only 2 ns.
 vstb stb_src 0 pwl(0 0 60n 0 60.3n {vdd} 100n {vdd} 100.3n 0 160n 0 160.3n {vdd} 200n {vdd} 200.3n 0
 + 360n 0 360.3n {vdd} 400n {vdd} 400.3n 0 560n 0 560.3n {vdd} 600n {vdd} 600.3n 0
 + 760n 0 760.3n {vdd} 800n {vdd} 800.3n 0)
@@ -35,7 +36,12 @@ cq_trip q_trip 0 3f
 .meas tran t_rise1 trig v(strobe) val={vdd/2} rise=1 td=350n targ v(q) val={vdd/2} rise=1 td=350n
 .meas tran t_fall2 trig v(strobe) val={vdd/2} rise=1 td=550n targ v(q) val={vdd/2} fall=1 td=550n
 .meas tran t_rise2 trig v(strobe) val={vdd/2} rise=1 td=750n targ v(q) val={vdd/2} rise=1 td=750n
-.meas tran t_strobe_q_ns param='1e9*max(max(t_fall1, t_rise1), max(t_fall2, t_rise2))'
+.meas tran t_strobe_q_ns param='1e9*max(max(t_fall1, t_rise1), t_rise2)'
+.meas tran t_strobe_q_short_ns param='1e9*t_fall2'
+
+* sense transition to the master's true node, the latch's setup time
+.meas tran t_setup trig v(rbl) val={vdd/2} fall=1 td=150n targ v(xlatch.master) val={vdd/2} rise=1 td=150n
+.meas tran t_setup_ns param='1e9*t_setup'
 
 * q where it must hold, through strobe release, precharge and park
 .meas tran q1a find v(q) at=99n
