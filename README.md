@@ -33,26 +33,54 @@ cell's read stack, set by a 3-bit trim code. The array and its periphery run fro
 Results
 -------
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice on the
-kit's models at the corner named. The run is `signoff sim signoff/kalvault.toml BENCH --corner C`
-for the bench named, on this tree, unless the table says otherwise. The full sign-off picture,
-with every row at every corner it names, is what `signoff run signoff/kalvault.toml` prints, and
-the rows it does not meet yet are in `signoff/pending`.
+Every figure below is from the schematic, since no block is drawn yet, simulated in ngspice on
+the kit's models. The rows come from `.ci/run` on a clean clone of commit e7fc91a, whose
+sign-off ended SIGNOFF OPEN: every row of the specification that has a bench was met, and the
+parts not built yet are in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Bench |
-|---|---|---|---|---|
-| Checkerboard and inverse, bit errors after trim (65 reads, code 3) | 0 | 0 | tt | checkerboard |
-| Read access time after trim | at most 25 ns | 16.0 ns | ss | read_access |
-| Read-window ratio, 20 mismatch samples | at least 10 | over 5198 (leakage never tripped in 4 us) | tt | read_window |
-| Hold leakage per bit, larger state | at most 2 nA | 0.35 nA | ff | hold_leakage |
-| Read energy per 16-bit access | at most 3.5 pJ | 2.05 pJ | tt | read_energy |
-| Leakage against a same-sized 8T cell (stretch) | at least 2 | 1.00 | ff | hold_leakage |
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Checkerboard and inverse, bit errors after trim | 0 | 0 at every corner | tt, ss, ff, fs, sf |
+| Read access time after trim | at most 25 ns | 18.3 ns | ss |
+| Read-window ratio, 20 mismatch samples a corner | at least 10 | 367 (leakage never tripped in 4 us) | ss, sample 16 |
+| Write margin, mean minus 3 sigma of 30 samples | at least 60 mV | 355 mV | ss |
+| Hold margin at 0.72 V, mean minus 3 sigma of 30 samples | at least 15 mV | 203 mV | sf |
+| Hold leakage per bit, larger state | at most 2 nA | 0.35 nA | ff |
+| Read energy per 16-bit access | at most 3.5 pJ | 2.10 pJ | tt |
+| Hold margin at least 40 mV (stretch) | at least 40 mV | 203 mV | sf |
+| Leakage against a same-sized 8T cell (stretch) | at least 2 | 1.00, missed | tt |
 
-At tt the checkerboard's smallest margin from a read-0 sense transition to its strobe is
-1.20 ns, the strobe comes 2.9 read-0 times after the read word line and 47.6 ns before the next
-rising edge, and the first read after 1 us of standby strobes within 5.9% of the last. The hold
-and write margins of the cell and the rows at the other corners come from the whole sign-off
-run.
+The stretch row against the 8T cell cannot be met: a cell holding 0 has its header fully on and
+leaks exactly as an 8T cell does. At ff, 70 C the cells leak about 5 pA each, and the hold
+leakage is almost all the sense latches' and level shifters' vdd leakage. The sense latch that
+holds dout draws 0.3 to 2.7 nA, so dout keeps its word through standby.
+
+The checkerboard's own figures, from the same run:
+
+| Corner | Trim code | Errors | Strobe after RWL | Strobe over read-0 time | Read-0 to strobe | Strobe to next edge | First read after standby |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | 0 | 2.04 ns | 3.16 | 1.38 ns | 47.5 ns | 0.4% |
+| ss | 3 | 0 | 15.4 ns | 2.42 | 8.22 ns | 34.1 ns | 1.2% |
+| ff | 3 | 0 | 0.93 ns | 2.85 | 0.59 ns | 48.7 ns | 2.2% |
+| fs | 3 | 0 | 11.7 ns | 4.56 | 8.65 ns | 37.9 ns | 1.3% |
+| sf | 3 | 0 | 2.31 ns | 2.97 | 1.51 ns | 47.3 ns | 1.1% |
+
+The trim search passed every code at every corner's process, so it kept code 3, the centre of
+0 to 7. The strobe's ratio to the read-0 time is the smallest over all reads, and "First read
+after standby" compares the strobe delay of the first read after 1 us of standby with the last.
+
+Block benches, run once outside CI with `signoff sim signoff/kalvault.toml BENCH --corner C`
+(no row uses them):
+
+| Block | Figure | Corner |
+|---|---|---|
+| wordline_driver | RWL rise 0.09 ns, 10 to 90% | ss |
+| write_driver | bitline fall 0.11 ns, cell written | ss |
+| sense_latch | strobe to q 1.9 ns, setup from a read-0 transition 3.4 ns, switching point 0.54 vdd | ss |
+| strobe_delay | 1.30 to 2.74 ns over codes 0 to 7 against a 0.59 ns read-0 time | tt |
+| strobe_delay | 7.3 to 24.9 ns over codes 0 to 7 against a 3.5 ns read-0 time | ss |
+| level_shifter | 0.64 ns rising, 2.73 ns falling | fs |
+| level_shifter | 35 fJ a toggle | tt |
 
 Usage
 -----
@@ -120,12 +148,19 @@ Repository
 Run time
 --------
 
-Each macro bench prints its CPU time as `cpu_s`.
+CPU times of the clean-clone CI run above. The macro benches print theirs as `cpu_s`. The deck
+benches' times are summed over their runs, one ngspice process each.
 
-| Bench | CPU time | Corner |
+| Bench | CPU time | Runs |
 |---|---|---|
-| checkerboard (trim step and two macro runs) | 27.7 min | tt |
-| read_access | 5.8 min | ss |
-| read_energy | 4.7 min | tt |
-| hold_leakage | 8.6 min | ff |
-| read_window, 20 mismatch samples | 8.3 min | tt |
+| checkerboard (trim step and two macro runs) | 26.5 to 29.9 min a corner, 139 min in all | tt, ss, ff, fs, sf |
+| read_access | 5.0 min | ss |
+| read_energy | 3.3 min | tt |
+| hold_leakage | 6.6 min at ff, 6.9 min at tt | ff, tt |
+| hold_leakage with the planted fault | 6.4 min | ff |
+| read_window | 7.3 to 7.8 min a corner, 38 min in all | 20 samples at each corner |
+| hold_snm | 0.3 min a corner | 30 samples at each corner |
+| write_margin | 0.25 min a corner | 30 samples at each corner |
+
+The whole of `.ci/run` took 44.6 minutes and 207 CPU-minutes with six sign-off jobs at once.
+A whole-macro run holds about 3 GB, which sets that number of jobs.
