@@ -58,36 +58,23 @@ def parameter_lines(extra=None):
 
 def run_spice(deck, folder, name):
     """Runs one ngspice deck and returns its log. Any error line voids the run."""
-    return run_spice_together([(deck, name)], folder)[0]
-
-
-def run_spice_together(runs, folder):
-    """Runs independent decks side by side, one ngspice process each, and returns their logs."""
-    started = []
-    for deck, name in runs:
-        path = os.path.join(folder, name + ".sp")
-        log = os.path.join(folder, name + ".log")
-        with open(path, "w") as handle:
-            handle.write("\n".join(deck) + "\n")
-        out = open(log, "w")
-        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=out,
-                                   stderr=subprocess.STDOUT)
-        started.append((name, log, out, process))
-    logs = []
-    for name, log, out, process in started:
-        code = process.wait()
-        out.close()
-        with open(log) as handle:
-            text = handle.read()
-        if code != 0:
-            raise BenchError(f"{name}: ngspice exited with {code}, see {log}")
-        errors = [line for line in text.splitlines()
-                  if re.search(r"\berror\b", line, re.IGNORECASE) or "Transient op finished" in line
-                  or "timestep too small" in line]
-        if errors:
-            raise BenchError(f"{name}: {errors[0].strip()} (see {log})")
-        logs.append(text)
-    return logs
+    path = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(path, "w") as handle:
+        handle.write("\n".join(deck) + "\n")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    errors = [line for line in text.splitlines()
+              if re.search(r"\berror\b", line, re.IGNORECASE) or "Transient op finished" in line
+              or "timestep too small" in line]
+    if errors:
+        raise BenchError(f"{name}: {errors[0].strip()} (see {log})")
+    return text
 
 
 def cpu_seconds():

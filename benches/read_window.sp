@@ -44,7 +44,7 @@ xrow13 wsel_all 0 wwl13 rwl13 vddh 0 wordline_driver
 xrow14 wsel_all 0 wwl14 rwl14 vddh 0 wordline_driver
 xrow15 wsel_all 0 wwl15 rwl15 vddh 0 wordline_driver
 cload_wwl0 wwl0 0 32f
-cload_rwl0 rwl0 0 21f
+cload_rwl0 rwl0 0 31f
 
 * Row 0 is written in cycle 1 too, the same way as the rest.
 xwrite_a second first bla blba vdd vddh 0 write_driver

@@ -25,7 +25,7 @@ rpark park_src park 1k
 
 xrow wsel rsel wwl0 rwl0 vddh 0 wordline_driver
 cwl wwl0 0 32f
-crwl rwl0 0 21f
+crwl rwl0 0 31f
 xwrite w0 0 bl blb vdd vddh 0 write_driver
 xcol wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl blb rbl pre park vdd 0 column
