@@ -108,9 +108,10 @@ Cases of the second reading
      - risks checkerboard at sf cold
      - The word line swings to vddh, so the write pulls QB fully low and Q fully high through
        the access nfet, not through the pfets.
-     - The checkerboard's write-then-read at sf (70 C) in CI. The read_window bench, run once
-       outside CI at sf, 0 C, 0.72 V, read the 0 written in the cycle before in 1.62 ns, with
-       the leakage case still untripped after 4 us. The other crossing runs are not done yet
+     - The checkerboard's write-then-read at sf (70 C) in CI. The read_window bench on the
+       schematic, run once outside CI at sf, 0 C, 0.72 V with the models of the sf corner,
+       read the 0 written in the cycle before in 1.71 ns, with the leakage case still
+       untripped after 4 us. The other crossing runs are not done yet
        and stand in the pending list.
    * - 14
      - A clock stopped after a write keeps a word line on, and one stopped high after a read

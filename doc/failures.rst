@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while building Kalvault, with its cause and the fix that stands.
+Every figure here is from the schematic, from the bench that the entry names, run with
+``signoff sim`` at the corner given, or from the sign-off run where it says so.
 
 Hold margin by a DC sweep
 -------------------------
@@ -57,8 +59,8 @@ The first sense latch never drove q high, and its redesign as a master-slave fli
 254 nA a latch at ff, 70 C with the read bitline parked. A minimum-length pfet_01v8_lvt
 leaks about 140 nA a micron there. Every pfet that is off in standby (bitline parked, strobe
 low) is now either 1 um long or stacked under a second off pfet, and the slave is fed from
-the master's true node so that both pfets of its stack are off. The latch now draws 2.6 nA
-at ff and samples in 1.9 ns at ss.
+the master's true node so that both pfets of its stack are off. The sense_latch bench (schematic)
+now gives 2.6 nA at ff and 1.9 ns from strobe to q at ss.
 
 Master stage too slow at ss
 ---------------------------
@@ -73,7 +75,8 @@ Level shifter stuck at fs
 A plain cross-coupled shifter with 1 um input nfets could not flip at fs, 0 C, 0.72 V, where
 the input nfets are slowest and the vddh pfets fastest, and 4 um inputs still took 4 to 6 ns.
 Each side now has a series pfet gated from its own input, which a high input leaves near
-threshold (vddh - vdd), so the input nfets meet little fight. It switches in 2.7 ns at fs.
+threshold (vddh - vdd), so the input nfets meet little fight. The level_shifter bench (schematic)
+gives 2.7 ns at fs.
 
 Strobe delay dominated by its detector
 --------------------------------------
@@ -89,7 +92,7 @@ Read-0 over budget at ss
 With minimum-width read stacks the read-0 time was 8.3 ns at ss, 0 C, 0.72 V, against a
 budget of 6 ns, and the strobe could not stay under 20 ns at a code that kept 1.5 read-0
 times at tt. The read stack, and its replica in the delay line, were widened to 0.84 um,
-which gives 3.4 ns.
+which gives 3.4 ns in the strobe_delay bench (schematic).
 
 Checkerboard over the run-time limit
 ------------------------------------
@@ -107,11 +110,12 @@ follow each other and CI runs six sign-off jobs at once.
 Sense latch setup at sf
 -----------------------
 
-The checkerboard at sf read 376 bits wrong, every one a 0 read as 1, although every read-0
-sense transition came 1.5 ns or more before its strobe. The master's true node drives the wide,
-long pfet of the slave, and its minimum lvt pfet took longer than that to raise it at sf, where
-the pfets are slow and hot, so the strobe closed the master on a half-switched node. The master
-inverter and the master's input nfets were widened, which brings the setup time at sf to 1.2 ns,
-and the delay line gained a fixed unit of ramp load, so that the strobe comes about 1.7 ns after
-the read-0 transition there. The sense latch bench now also strobes 2 ns after a read 0 and
-prints the setup time.
+In the first full CI run (commit dc49849), the checkerboard at sf read 376 bits wrong, every
+one a 0 read as 1, although every read-0 sense transition came 1.5 ns or more before its
+strobe. The master's true node drives the wide, long pfet of the slave, and its minimum lvt
+pfet took longer than that to raise it at sf, where the pfets are slow and hot, so the strobe
+closed the master on a half-switched node. The master inverter and the master's input nfets
+were widened, which brings the setup time at sf to 1.2 ns in the sense_latch bench (schematic),
+and the delay line gained a fixed unit of ramp load, so that the strobe comes about 1.7 ns
+after the read-0 transition there. The sense latch bench now also strobes 2 ns after a read 0
+and prints the setup time.
