@@ -34,7 +34,7 @@ Results
 -------
 
 Every figure below is from the schematic, since no block is drawn yet, simulated in ngspice on
-the kit's models. The rows come from `.ci/run` on a clean clone of commit e7fc91a, whose
+the kit's models. The rows come from `.ci/run` on a clean clone of commit 3c785a4, whose
 sign-off ended SIGNOFF OPEN: every row of the specification that has a bench was met, and the
 parts not built yet are in `signoff/pending`.
 
@@ -42,7 +42,7 @@ parts not built yet are in `signoff/pending`.
 |---|---|---|---|
 | Checkerboard and inverse, bit errors after trim | 0 | 0 at every corner | tt, ss, ff, fs, sf |
 | Read access time after trim | at most 25 ns | 18.3 ns | ss |
-| Read-window ratio, 20 mismatch samples a corner | at least 10 | 367 (leakage never tripped in 4 us) | ss, sample 16 |
+| Read-window ratio, 20 mismatch samples a corner | at least 10 | 366 (leakage never tripped in 4 us) | ss, sample 16 |
 | Write margin, mean minus 3 sigma of 30 samples | at least 60 mV | 355 mV | ss |
 | Hold margin at 0.72 V, mean minus 3 sigma of 30 samples | at least 15 mV | 203 mV | sf |
 | Hold leakage per bit, larger state | at most 2 nA | 0.35 nA | ff |
@@ -148,19 +148,19 @@ Repository
 Run time
 --------
 
-CPU times of the clean-clone CI run above. The macro benches print theirs as `cpu_s`. The deck
+CPU times of the clean-clone CI run of commit 3c785a4. The macro benches print theirs as `cpu_s`. The deck
 benches' times are summed over their runs, one ngspice process each.
 
 | Bench | CPU time | Runs |
 |---|---|---|
-| checkerboard (trim step and two macro runs) | 26.5 to 29.9 min a corner, 139 min in all | tt, ss, ff, fs, sf |
-| read_access | 5.0 min | ss |
-| read_energy | 3.3 min | tt |
-| hold_leakage | 6.6 min at ff, 6.9 min at tt | ff, tt |
-| hold_leakage with the planted fault | 6.4 min | ff |
+| checkerboard (trim step and two macro runs) | 21.6 to 25.4 min a corner, 116 min in all | tt, ss, ff, fs, sf |
+| read_access | 4.6 min | ss |
+| read_energy | 3.8 min | tt |
+| hold_leakage | 7.8 min at ff, 8.3 min at tt | ff, tt |
+| hold_leakage with the planted fault | 7.4 min | ff |
 | read_window | 7.3 to 7.8 min a corner, 38 min in all | 20 samples at each corner |
 | hold_snm | 0.3 min a corner | 30 samples at each corner |
 | write_margin | 0.25 min a corner | 30 samples at each corner |
 
-The whole of `.ci/run` took 44.6 minutes and 207 CPU-minutes with six sign-off jobs at once.
+The whole of `.ci/run` took 43.2 minutes and 187 CPU-minutes with six sign-off jobs at once.
 A whole-macro run holds about 3 GB, which sets that number of jobs.
