@@ -3,13 +3,15 @@
 PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 CONTROL := build/kalvault_ctrl.spice
 COSIM := build/kalvault_trim_cosim.vvp
+LAYOUT := build/layout/column.gds
 
-.PHONY: all setup test checkerboard signoff ci clean
+.PHONY: all setup test checkerboard signoff ci clean layout-picture
 
-all: $(CONTROL) $(COSIM)
+all: $(CONTROL) $(COSIM) $(LAYOUT)
 
 # control logic on sky130_fd_sc_hd, as a SPICE subcircuit for the macro benches
 build/kalvault_ctrl.json: rtl/kalvault_ctrl.sv scripts/kalvault_ctrl_synth.tcl
@@ -23,6 +25,15 @@ $(CONTROL): build/kalvault_ctrl.json scripts/spice_netlist.py
 $(COSIM): rtl/kalvault_trim_cosim.sv rtl/kalvault_trim.sv rtl/kalvault_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# drawn column, klayout.db
+$(LAYOUT): layout/column.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/column.py $@
+
+# the layout picture in doc/, committed
+layout-picture: $(LAYOUT)
+	$(PYTHON_EXE) layout/column_png.py $(LAYOUT) doc/column_layout.png
 
 # Python packages that the tests import
 setup:
