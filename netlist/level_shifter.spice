@@ -18,10 +18,14 @@ xin_n2 node in_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 
 xlim_p1 lim_b in vddh vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xload_p1 node_b node lim_b vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xlim_p2 lim in_b vddh vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xload_p2 node node_b lim vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* Holding 0, load_p2 and the out pfet are off with vddh across them, so both are longer than
+* minimum. load_p1, off when holding 1, stays short because a longer one slows the falling output
+* at fs past 3 ns. A shifter holding 1 therefore keeps a few nA of vddh leakage at ff, 70 C.
+xload_p2 node node_b lim vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * dout driver, pin and wire
-xout_p out node_b vddh vddh sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Narrow as well as long, so that node_b carries no more gate than before.
+xout_p out node_b vddh vddh sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 as=0.174 ad=0.174 ps=1.78 pd=1.78
 xout_n out node_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 .ends level_shifter

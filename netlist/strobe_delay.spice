@@ -39,6 +39,14 @@ xdsup vdd start dsup vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4
 xdet_p det ramp dsup vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdet_n det ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
+* detector reset while start is low
+* ibias stops in standby and its line takes hundreds of ns to return, so det is not left to the
+* mirror. The reset holds it at vss between reads, with no drain voltage across it in standby.
+* Both inverter devices are off at vddh in turn, so both are long.
+xstart_b_p start_b start vddh vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xstart_b_n start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdet_rst det start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
 * detector to vddh
 xdetb_p det_b det vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdetb_n det_b det vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -47,8 +55,13 @@ xin_n2 high det_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58
 xlim_p1 lim_b det vddh vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xload_p1 high_b high lim_b vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xlim_p2 lim det_b vddh vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xload_p2 high high_b lim vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xup_p up high_b vddh vddh sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Off in standby with the full vddh across it, so longer than minimum.
+xload_p2 high high_b lim vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* A minimum-length pfet_01v8 leaks about 20 nA/um at ff, 70 C with vddh across it. The up pfet
+* keeps its short length, because a longer one switches only when high_b is lower and costs 0.3 ns
+* at ss. A long pfet above it, off while start is low, takes the standby voltage instead.
+xup_top up_top start_b vddh vddh sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xup_p up high_b up_top vddh sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xup_n up high_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * strobe driver, both devices gated at vddh

@@ -36,12 +36,15 @@ xsense rbl strobe3 q vdd 0 sense_latch
 cq q 0 3f
 
 * one delay line a trim code, all with the same rd_start edge and a bias source each
+* Each bias line carries 200 fF. ibias is off from the start, so each line begins drained, as
+* after a standby long enough to empty it, and returns a wake time before the first read.
 
 rstart0 rsel_src start0 1k
 rtrim0_0 0 trim0_0 10k
 rtrim0_1 0 trim0_1 10k
 rtrim0_2 0 trim0_2 10k
-ibias0 vddh ibias0 {ibias}
+ibias0 vddh ibias0 pwl(0 0 {1150n-wake} 0 {1160n-wake} {ibias})
+cbias_line0 ibias0 0 200f
 xdelay0 start0 trim0_0 trim0_1 trim0_2 ibias0 strobe0 vdd_delay vddh 0 strobe_delay
 * 16 latches' strobe inputs, 6.1 fF each at tt, and wire
 cload0 strobe0 0 110f
@@ -50,7 +53,8 @@ rstart1 rsel_src start1 1k
 rtrim1_0 vddh trim1_0 10k
 rtrim1_1 0 trim1_1 10k
 rtrim1_2 0 trim1_2 10k
-ibias1 vddh ibias1 {ibias}
+ibias1 vddh ibias1 pwl(0 0 {1150n-wake} 0 {1160n-wake} {ibias})
+cbias_line1 ibias1 0 200f
 xdelay1 start1 trim1_0 trim1_1 trim1_2 ibias1 strobe1 vdd_delay vddh 0 strobe_delay
 * 16 latches' strobe inputs, 6.1 fF each at tt, and wire
 cload1 strobe1 0 110f
@@ -59,7 +63,8 @@ rstart2 rsel_src start2 1k
 rtrim2_0 0 trim2_0 10k
 rtrim2_1 vddh trim2_1 10k
 rtrim2_2 0 trim2_2 10k
-ibias2 vddh ibias2 {ibias}
+ibias2 vddh ibias2 pwl(0 0 {1150n-wake} 0 {1160n-wake} {ibias})
+cbias_line2 ibias2 0 200f
 xdelay2 start2 trim2_0 trim2_1 trim2_2 ibias2 strobe2 vdd_delay vddh 0 strobe_delay
 * 16 latches' strobe inputs, 6.1 fF each at tt, and wire
 cload2 strobe2 0 110f
@@ -68,7 +73,8 @@ rstart3 rsel_src start3 1k
 rtrim3_0 vddh trim3_0 10k
 rtrim3_1 vddh trim3_1 10k
 rtrim3_2 0 trim3_2 10k
-ibias3 vddh ibias3 {ibias}
+ibias3 vddh ibias3 pwl(0 0 {1150n-wake} 0 {1160n-wake} {ibias})
+cbias_line3 ibias3 0 200f
 xdelay3 start3 trim3_0 trim3_1 trim3_2 ibias3 strobe3 vdd_delay vddh 0 strobe_delay
 * code 3 also drives the column's latch, 6.1 fF at tt
 cload3 strobe3 0 104f
@@ -77,7 +83,8 @@ rstart4 rsel_src start4 1k
 rtrim4_0 0 trim4_0 10k
 rtrim4_1 0 trim4_1 10k
 rtrim4_2 vddh trim4_2 10k
-ibias4 vddh ibias4 {ibias}
+ibias4 vddh ibias4 pwl(0 0 {1150n-wake} 0 {1160n-wake} {ibias})
+cbias_line4 ibias4 0 200f
 xdelay4 start4 trim4_0 trim4_1 trim4_2 ibias4 strobe4 vdd_delay vddh 0 strobe_delay
 * 16 latches' strobe inputs, 6.1 fF each at tt, and wire
 cload4 strobe4 0 110f
@@ -86,7 +93,8 @@ rstart5 rsel_src start5 1k
 rtrim5_0 vddh trim5_0 10k
 rtrim5_1 0 trim5_1 10k
 rtrim5_2 vddh trim5_2 10k
-ibias5 vddh ibias5 {ibias}
+ibias5 vddh ibias5 pwl(0 0 {1150n-wake} 0 {1160n-wake} {ibias})
+cbias_line5 ibias5 0 200f
 xdelay5 start5 trim5_0 trim5_1 trim5_2 ibias5 strobe5 vdd_delay vddh 0 strobe_delay
 * 16 latches' strobe inputs, 6.1 fF each at tt, and wire
 cload5 strobe5 0 110f
@@ -95,7 +103,8 @@ rstart6 rsel_src start6 1k
 rtrim6_0 0 trim6_0 10k
 rtrim6_1 vddh trim6_1 10k
 rtrim6_2 vddh trim6_2 10k
-ibias6 vddh ibias6 {ibias}
+ibias6 vddh ibias6 pwl(0 0 {1150n-wake} 0 {1160n-wake} {ibias})
+cbias_line6 ibias6 0 200f
 xdelay6 start6 trim6_0 trim6_1 trim6_2 ibias6 strobe6 vdd_delay vddh 0 strobe_delay
 * 16 latches' strobe inputs, 6.1 fF each at tt, and wire
 cload6 strobe6 0 110f
@@ -104,12 +113,14 @@ rstart7 rsel_src start7 1k
 rtrim7_0 vddh trim7_0 10k
 rtrim7_1 vddh trim7_1 10k
 rtrim7_2 vddh trim7_2 10k
-ibias7 vddh ibias7 {ibias}
+ibias7 vddh ibias7 pwl(0 0 {1150n-wake} 0 {1160n-wake} {ibias})
+cbias_line7 ibias7 0 200f
 xdelay7 start7 trim7_0 trim7_1 trim7_2 ibias7 strobe7 vdd_delay vddh 0 strobe_delay
 * 16 latches' strobe inputs, 6.1 fF each at tt, and wire
 cload7 strobe7 0 110f
 
 .param ibias=0.5u
+.param wake=400n
 
 .tran 20p 1300n
 
@@ -151,6 +162,12 @@ cload7 strobe7 0 110f
 .meas tran ratio6 param='t_later6/t_read0'
 .meas tran ratio7 param='t_later7/t_read0'
 .meas tran first_vs_later_pct param='100*max(max(max(max(max(max(max(abs(t_first0/t_later0-1), abs(t_first1/t_later1-1)), abs(t_first2/t_later2-1)), abs(t_first3/t_later3-1)), abs(t_first4/t_later4-1)), abs(t_first5/t_later5-1)), abs(t_first6/t_later6-1)), abs(t_first7/t_later7-1))'
+
+* bias line at the first read against a later one, and its charge time C*V/I
+.meas tran vbias_first find v(ibias3) at=1150n
+.meas tran vbias_later find v(ibias3) at=1250n
+.meas tran vbias_first_pct param='100*(vbias_first/vbias_later - 1)'
+.meas tran t_charge_ns param='1e9*200e-15*vbias_later/ibias'
 
 * read data, a stored 0
 .meas tran q_read find v(q) at=1295n
