@@ -143,36 +143,99 @@ def crossing(scale, values, level, rising, start, stop=math.inf):
     return None
 
 
-# read_window: row 0 written in the cycle before, read from 250 ns
-READ_START_S = 250e-9
+# read_window: row 0 of both columns written and then read at each trim code, the last read
+# held as the leakage case
+WINDOW_READS = (
+    # word line due, trim code, row 0 of columns a and b, rows 1 to 15 of a and b
+    (350e-9, 3, (0, 1), (1, 1)),
+    (550e-9, 4, (1, 0), (1, 1)),
+    (750e-9, 5, (0, 1), (1, 1)),
+    (950e-9, 6, (1, 0), (1, 1)),
+    (1250e-9, 7, (0, 1), (1, 0)),
+)
+WINDOW_VECTORS = 15
+LOW_PHASE_S = 50e-9
+SETTLE_S = 2e-9
+
+
+def stored_bit(q, qb, supply):
+    """The bit a cell holds (the level of qb), or None when q and qb are too close to tell."""
+    if abs(qb - q) < supply / 4:
+        return None
+    return int(qb > q)
+
+
+def logic_level(value, supply):
+    """1 above 0.8 of the supply, 0 below 0.2 of it, otherwise None."""
+    if value > 0.8 * supply:
+        return 1
+    if value < 0.2 * supply:
+        return 0
+    return None
+
+
+def in_ns(value):
+    return FAIL if value is None else round(value * 1e9, 3)
 
 
 def read_window(folder):
-    time, (vdd, rwl, sense_zero, sense_one, qb_zero, qb_one) = read_wrdata(
-        os.path.join(folder, "read_window.dat"), 6)
+    time, nodes = read_wrdata(os.path.join(folder, "read_window.dat"), WINDOW_VECTORS)
+    vdd, rwl, strobe = nodes[0:3]
+    sense, data = nodes[3:5], nodes[5:7]
+    row0 = ((nodes[7], nodes[8]), (nodes[9], nodes[10]))
+    row15 = ((nodes[11], nodes[12]), (nodes[13], nodes[14]))
     supply = vdd[-1]
-    before = sample_at(time, qb_zero, [READ_START_S])[0], sample_at(time, qb_one, [READ_START_S])[0]
-    if before[0] > 0.2 * supply or before[1] < 0.8 * supply:
-        raise MeasureError("read_window.dat: row 0 was not written as the case needs")
+    figures = {}
+    margins, latched = [], []
 
-    start = crossing(time, rwl, supply / 2, True, READ_START_S - 5e-9)
-    if start is None:
-        raise MeasureError("read_window.dat: the read word line never rose")
-    levels = sample_at(time, sense_zero, [start])[0], sample_at(time, sense_one, [start])[0]
-    if max(levels) > supply / 2:
+    for due, code, values, background in WINDOW_READS:
+        before = due - SETTLE_S
+        done = due + LOW_PHASE_S - SETTLE_S
+        for column in range(2):
+            cells = ((row0[column], values[column]), (row15[column], background[column]))
+            for (q, qb), wanted in cells:
+                held = stored_bit(*sample_at(time, q, [before]), *sample_at(time, qb, [before]), supply)
+                if held != wanted:
+                    raise MeasureError(f"read_window.dat: column {'ab'[column]} did not hold {wanted} "
+                                       f"before the read at code {code}")
+        start = crossing(time, rwl, supply / 2, True, due - 5e-9, due + 5e-9)
+        if start is None:
+            raise MeasureError(f"read_window.dat: the read word line did not rise for code {code}")
+
+        # latched data, from levels at fixed times
+        strobe_levels = [logic_level(value, supply) for value in sample_at(time, strobe, [before, done])]
+        right = strobe_levels == [0, 1] and all(
+            logic_level(sample_at(time, data[column], [done])[0], supply) == values[column]
+            for column in range(2))
+
+        # read-0 sense transition to the strobe
+        zero = values.index(0)
+        sensed = crossing(time, sense[zero], supply / 2, True, start, done)
+        strobed = crossing(time, strobe, supply / 2, True, start, done)
+        margin = None if sensed is None or strobed is None else strobed - sensed
+        figures[f"margin_code{code}_ns"] = in_ns(margin)
+        figures[f"latched_code{code}"] = int(right)
+        margins.append(margin)
+        latched.append(int(right))
+    figures["margin_worst_ns"] = in_ns(worst(margins))
+    figures["latched_worst"] = min(latched)
+
+    # ratio, from the last read
+    one = 1 - zero
+    if max(sample_at(time, sense[zero], [start])[0], sample_at(time, sense[one], [start])[0]) > supply / 2:
         raise MeasureError("read_window.dat: a sense stage was already tripped when the read began")
-
-    read_zero = crossing(time, sense_zero, supply / 2, True, start)
+    read_zero = crossing(time, sense[zero], supply / 2, True, start)
     if read_zero is None:
         raise MeasureError("read_window.dat: the read of 0 never tripped its sense stage")
-    leak = crossing(time, sense_one, supply / 2, True, start)
+    leak = crossing(time, sense[one], supply / 2, True, start)
     capped = leak is None
     leak_time = (time[-1] if capped else leak) - start
     read_time = read_zero - start
-    print(f"t_read0_ns = {read_time * 1e9:.6g}")
-    print(f"t_leak_ns = {leak_time * 1e9:.6g}")
-    print(f"leak_capped = {int(capped)}")
-    return {"ratio": round(leak_time / read_time, 3)}
+    figures["t_read0_ns"] = round(read_time * 1e9, 4)
+    figures["t_leak_ns"] = round(leak_time * 1e9, 2)
+    figures["leak_capped"] = int(capped)
+    figures["ratio"] = round(leak_time / read_time, 3)
+    return figures
 
 
 BENCHES = {"hold_snm": hold_snm, "write_margin": write_margin, "read_window": read_window}

@@ -1,30 +1,73 @@
-* read_window: read-0 time against the leakage time of a read bitline holding a 1
+* read_window: read-0 time against bitline leakage, and the trimmed strobe latching both values
 
 .include ../netlist/column.spice
 .include ../netlist/qsram_cell.spice
 .include ../netlist/wordline_driver.spice
 .include ../netlist/write_driver.spice
 .include ../netlist/sense_latch.spice
+.include ../netlist/strobe_delay.spice
+.include ../netlist/level_shifter.spice
+
+* The sense and latch nodes hold a few fC, below the default chgtol of 10 fC, so without the
+* lower value the step control strides over their edges and the margins move with the step.
+.options klu method=gear chgtol=1e-16
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 
-* Cycle 1 writes every row, cycle 2 writes row 0 the other way, cycle 3 reads row 0.
-* Column a reads a 0 among 1s, column b a 1 among 0s.
-vall wall_source 0 pwl(0 0 50n 0 50.2n {vddh} 99.8n {vddh} 100n 0)
-vrow0 w0_source 0 pwl(0 0 50n 0 50.2n {vddh} 99.8n {vddh} 100n 0 150n 0 150.2n {vddh} 199.8n {vddh} 200n 0)
-vread rsel_source 0 pwl(0 0 250n 0 250.2n {vddh})
-vpre pre_source 0 pwl(0 0 200n 0 200.2n {vddh} 249.8n {vddh} 250n 0)
-vpark park_source 0 pwl(0 {vddh} 199.8n {vddh} 200n 0)
-vfirst first_source 0 pwl(0 0 50n 0 50.2n {vddh} 99.8n {vddh} 100n 0)
-vsecond second_source 0 pwl(0 0 150n 0 150.2n {vddh} 199.8n {vddh} 200n 0)
+* stimulus, 100 ns cycles
+* Rows 1 to 15 hold 1 in both columns, then row 0 is set up. Each trim code then takes a write of
+* row 0, the other way from the value it held, and a read in the next cycle. The columns hold
+* opposite values in row 0, so each code reads a 0 among 1s and a 1, and both latches flip at
+* every read. Before the last code, rows 1 to 15 of column b are written to 0, and that read is
+* held for 1 us as the leakage case.
+* Codes 3 to 7 are read. The trim search keeps the centre of the longest run of passing codes at
+* 27 C and 0.8 V, rounded down. A code there fails only by strobing ahead of a read-0, because
+* the code-7 strobe comes well before the next clock edge and the leakage trip, and the delay
+* grows with the code. The passing run therefore ends at 7, and its centre is 3 or more.
+
+vall wall_source 0 pwl(0 0 50n 0 50.2n {vddh} 99.8n {vddh} 100n 0 1050n 0 1050.2n {vddh} 1099.8n
++ {vddh} 1100n 0)
+vrow0 w0_source 0 pwl(0 0 150n 0 150.2n {vddh} 199.8n {vddh} 200n 0 250n 0 250.2n {vddh} 299.8n
++ {vddh} 300n 0 450n 0 450.2n {vddh} 499.8n {vddh} 500n 0 650n 0 650.2n {vddh} 699.8n {vddh} 700n 0
++ 850n 0 850.2n {vddh} 899.8n {vddh} 900n 0 1150n 0 1150.2n {vddh} 1199.8n {vddh} 1200n 0)
+vread rsel_source 0 pwl(0 0 350n 0 350.2n {vddh} 399.8n {vddh} 400n 0 550n 0 550.2n {vddh} 599.8n
++ {vddh} 600n 0 750n 0 750.2n {vddh} 799.8n {vddh} 800n 0 950n 0 950.2n {vddh} 999.8n {vddh} 1000n 0
++ 1250n 0 1250.2n {vddh})
+vpre pre_source 0 pwl(0 0 300n 0 300.2n {vddh} 349.8n {vddh} 350n 0 500n 0 500.2n {vddh} 549.8n
++ {vddh} 550n 0 700n 0 700.2n {vddh} 749.8n {vddh} 750n 0 900n 0 900.2n {vddh} 949.8n {vddh} 950n 0
++ 1200n 0 1200.2n {vddh} 1249.8n {vddh} 1250n 0)
+vpark park_source 0 pwl(0 {vddh} 299.8n {vddh} 300n 0 400n 0 400.2n {vddh} 499.8n {vddh} 500n 0 600n
++ 0 600.2n {vddh} 699.8n {vddh} 700n 0 800n 0 800.2n {vddh} 899.8n {vddh} 900n 0 1000n 0 1000.2n
++ {vddh} 1199.8n {vddh} 1200n 0)
+va0 a0_source 0 pwl(0 0 250n 0 250.2n {vddh} 299.8n {vddh} 300n 0 650n 0 650.2n {vddh} 699.8n {vddh}
++ 700n 0 1150n 0 1150.2n {vddh} 1199.8n {vddh} 1200n 0)
+va1 a1_source 0 pwl(0 0 50n 0 50.2n {vddh} 99.8n {vddh} 100n 0 150n 0 150.2n {vddh} 199.8n {vddh}
++ 200n 0 450n 0 450.2n {vddh} 499.8n {vddh} 500n 0 850n 0 850.2n {vddh} 899.8n {vddh} 900n 0 1050n 0
++ 1050.2n {vddh} 1099.8n {vddh} 1100n 0)
+vb0 b0_source 0 pwl(0 0 150n 0 150.2n {vddh} 199.8n {vddh} 200n 0 450n 0 450.2n {vddh} 499.8n {vddh}
++ 500n 0 850n 0 850.2n {vddh} 899.8n {vddh} 900n 0 1050n 0 1050.2n {vddh} 1099.8n {vddh} 1100n 0)
+vb1 b1_source 0 pwl(0 0 50n 0 50.2n {vddh} 99.8n {vddh} 100n 0 250n 0 250.2n {vddh} 299.8n {vddh}
++ 300n 0 650n 0 650.2n {vddh} 699.8n {vddh} 700n 0 1150n 0 1150.2n {vddh} 1199.8n {vddh} 1200n 0)
+vtrim0 trim0_source 0 pwl(0 {vddh} 400n {vddh} 400.2n 0 600n 0 600.2n {vddh} 800n {vddh} 800.2n 0
++ 1000n 0 1000.2n {vddh})
+vtrim1 trim1_source 0 pwl(0 {vddh} 400n {vddh} 400.2n 0 800n 0 800.2n {vddh})
+vtrim2 trim2_source 0 pwl(0 0 400n 0 400.2n {vddh})
+
+* every source through 1k, 0.2 ns edges
 rall wall_source wsel_all 1k
 rrow0 w0_source wsel0 1k
 rread rsel_source rsel0 1k
 rpre pre_source pre 1k
 rpark park_source park 1k
-rfirst first_source first 1k
-rsecond second_source second 1k
+ra0 a0_source a0 1k
+ra1 a1_source a1 1k
+rb0 b0_source b0 1k
+rb1 b1_source b1 1k
+rtrim0 trim0_source trim0 1k
+rtrim1 trim1_source trim1 1k
+rtrim2 trim2_source trim2 1k
+rstart rsel_source start 1k
 
 * word lines shared by both columns, the other 14 columns as gate load
 xrow0 wsel0 rsel0 wwl0 rwl0 vddh 0 wordline_driver
@@ -46,9 +89,9 @@ xrow15 wsel_all 0 wwl15 rwl15 vddh 0 wordline_driver
 cload_wwl0 wwl0 0 32f
 cload_rwl0 rwl0 0 31f
 
-* Row 0 is written in cycle 1 too, the same way as the rest.
-xwrite_a second first bla blba vdd vddh 0 write_driver
-xwrite_b first second blb blbb vdd vddh 0 write_driver
+* columns
+xwrite_a a0 a1 bla blba vdd vddh 0 write_driver
+xwrite_b b0 b1 blb blbb vdd vddh 0 write_driver
 xcol_a wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + bla blba rbla pre park vdd 0 column
@@ -62,17 +105,32 @@ cwire_blb blb 0 8f
 cwire_blbb blbb 0 8f
 cwire_rblb rblb 0 8f
 
-* sense stages, strobe held low, their own latch load on q
-xsense_a rbla 0 qa vdd 0 sense_latch
-xsense_b rblb 0 qb vdd 0 sense_latch
-cload_qa qa 0 3f
-cload_qb qb 0 3f
+* strobe delay line, its bias line as in the macro benches
+xdelay start trim0 trim1 trim2 ibias strobe vdd vddh 0 strobe_delay
+ibias vddh ibias 0.5u
+cbias_line ibias 0 200f
+* strobe inputs of the 14 latches left out, 6.1 fF each at tt
+cload_strobe strobe 0 85f
+
+* sense latches and level shifters
+xsense_a rbla strobe data_a vdd 0 sense_latch
+xsense_b rblb strobe data_b vdd 0 sense_latch
+xshift_a data_a dout_a vdd vddh 0 level_shifter
+xshift_b data_b dout_b vdd vddh 0 level_shifter
+cload_dout_a dout_a 0 10f
+cload_dout_b dout_b 0 10f
 
 .control
-save v(vdd) v(rwl0) v(xsense_a.sense) v(xsense_b.sense) v(xcol_a.xcell0.qb) v(xcol_b.xcell0.qb)
-* The leakage case runs for 4 us at most, so its ratio is a lower bound when it never trips.
-tran 0.5n 4.25u
-wrdata read_window.dat v(vdd) v(rwl0) v(xsense_a.sense) v(xsense_b.sense) v(xcol_a.xcell0.qb) v(xcol_b.xcell0.qb)
+save v(vdd) v(rwl0) v(strobe) v(xsense_a.sense) v(xsense_b.sense) v(data_a) v(data_b)
++ v(xcol_a.xcell0.q) v(xcol_a.xcell0.qb) v(xcol_b.xcell0.q) v(xcol_b.xcell0.qb)
++ v(xcol_a.xcell15.q) v(xcol_a.xcell15.qb) v(xcol_b.xcell15.q) v(xcol_b.xcell15.qb)
+* The leakage case runs for 1 us at most, so its ratio is a lower bound when it never trips.
+tran 8n 2252n 0 8n
+wrdata read_window.dat v(vdd) v(rwl0) v(strobe) v(xsense_a.sense) v(xsense_b.sense) v(data_a) v(data_b)
++ v(xcol_a.xcell0.q) v(xcol_a.xcell0.qb) v(xcol_b.xcell0.q) v(xcol_b.xcell0.qb)
++ v(xcol_a.xcell15.q) v(xcol_a.xcell15.qb) v(xcol_b.xcell15.q) v(xcol_b.xcell15.qb)
+* CPU time of the whole run
+shell python3 -c "f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); import os; print('cpu_s', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'), 2))"
 quit 0
 .endc
 .end
