@@ -15,15 +15,26 @@ ROOT = os.getcwd()
 PERIOD = 100e-9
 EDGE = 200e-12
 SOURCE_OHMS = 500
-IBIAS = "{ibias}"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = "build/kalvault_trim_cosim.vvp"
 CONTROL = "build/kalvault_ctrl.spice"
 TRIM_STOP = 15.2e-6
 FAILED = 999.0
 
+# ibias stops with the clock in standby and must be back this long before the first access
+WAKE_S = 400e-9
+BIAS_EDGE = 10e-9
+LINE_CAP = "200f"
+
+# start of a read's low phase that holds the word line, read-0 and strobe edges
+READ_WINDOW = 20e-9
+
+# KLU for speed, gear because trapezoidal integration rings on the latch nodes
+SPEED_OPTIONS = ".options klu method=gear"
+
 # strobe bias, and the strobe input load of the 15 latches the slice leaves out (6.1 fF each at tt)
-PARAMETERS = {"ibias": "0.5u", "strobe_load": "92f", "power_up": "20n"}
+IBIAS_A = 0.5e-6
+PARAMETERS = {"ibias": f"{IBIAS_A:g}", "strobe_load": "92f", "power_up": "20n"}
 
 
 class BenchError(Exception):
@@ -56,8 +67,13 @@ def parameter_lines(extra=None):
     return [f".param {name}={value}" for name, value in values.items()]
 
 
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
 def run_spice(deck, folder, name):
     """Runs one ngspice deck and returns its log. Any error line voids the run."""
+    before = cpu_seconds()
     path = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
     with open(path, "w") as handle:
@@ -74,6 +90,7 @@ def run_spice(deck, folder, name):
               or "timestep too small" in line]
     if errors:
         raise BenchError(f"{name}: {errors[0].strip()} (see {log})")
+    progress(f"{name}: {cpu_seconds() - before:.0f} CPU-s")
     return text
 
 
@@ -90,11 +107,11 @@ def trim(env, folder):
         slice_text = handle.read().replace("{cosim}", os.path.join(ROOT, COSIM))
     deck = [f"* trim step, process of corner {env['SIGNOFF_CORNER']}",
             f".include {env['SIGNOFF_HEADER']}",
+            SPEED_OPTIONS,
             ".temp 27",
             ".param vdd=0.8",
             *parameter_lines(),
             f".include {env['SIGNOFF_NETLIST']}",
-            f".include {os.path.join(ROOT, 'netlist', 'column.spice')}",
             slice_text,
             ".control",
             "save v(done) v(fail) v(dout)",
@@ -123,7 +140,7 @@ def parse_trim(log):
 # stimulus
 
 class Schedule:
-    """Clock edges and input levels of a sequence of macro cycles."""
+    """Clock edges, input levels and the bias current of a sequence of macro cycles."""
 
     def __init__(self, vddh):
         self.vddh = vddh
@@ -132,6 +149,7 @@ class Schedule:
         self.inputs = {name: [] for name in ["we", "re", *address_pins(), *data_pins()]}
         self.memory = {}
         self.reads = []
+        self.bias_off = []
 
     def _cycle(self, we, re_, address, word):
         set_at = self.time - PERIOD / 2
@@ -161,15 +179,26 @@ class Schedule:
     def idle(self):
         self._cycle(0, 0, 0, 0)
 
-    def standby(self, seconds):
-        """Clock held low after the last cycle, every input low."""
+    def standby(self, seconds, bias_off=True):
+        """Clock held low after the last cycle, every input low. ibias stops with the clock and
+        returns WAKE_S before the next edge."""
+        if bias_off:
+            if seconds < WAKE_S + PERIOD:
+                raise BenchError("standby too short for ibias to stop and return")
+            self.bias_off.append((self.time - PERIOD / 2 + BIAS_EDGE, self.time + seconds - WAKE_S))
         self.time += seconds
 
-    def clock_pwl(self):
+    def clock_pwl(self, spacing=None):
+        """Clock edges. With spacing, extra corners at that spacing over the start of the low
+        phase of every read force the simulator's time points through the read and strobe."""
+        reads = {read["edge"] for read in self.reads}
         points = [(0.0, 0.0)]
         for edge in self.edges:
             points += [(edge, 0.0), (edge + EDGE, self.vddh),
                        (edge + PERIOD / 2, self.vddh), (edge + PERIOD / 2 + EDGE, 0.0)]
+            if spacing and edge in reads:
+                count = int(round(READ_WINDOW / spacing))
+                points += [(edge + PERIOD / 2 + EDGE + k * spacing, 0.0) for k in range(1, count + 1)]
         return pwl(points)
 
     def input_pwl(self, name):
@@ -178,6 +207,14 @@ class Schedule:
             if new != level:
                 points += [(time, level * self.vddh), (time + EDGE, new * self.vddh)]
                 level = new
+        return pwl(points)
+
+    def bias_pwl(self, current):
+        """ibias on from power-up, off over each standby, with real edges."""
+        points = [(0.0, current)]
+        for stop, restart in self.bias_off:
+            points += [(stop, current), (stop + BIAS_EDGE, 0.0),
+                       (restart, 0.0), (restart + BIAS_EDGE, current)]
         return pwl(points)
 
     def stop(self):
@@ -197,23 +234,26 @@ def pwl(points):
     return f"pwl({body})"
 
 
-def macro_deck(env, schedule, code, title, saves, extra=None, step="1n", data="macro"):
+def macro_deck(env, schedule, code, title, saves, step="1n", data="macro", options=SPEED_OPTIONS,
+               spacing=None):
     vddh = float(env["SIGNOFF_VDDH"])
     pins = ["clk", "we", "re", *address_pins(), *data_pins(), "trim0", "trim1", "trim2", "ibias",
             *[f"dout{bit}" for bit in range(16)], "vdd", "vddh", "0"]
     deck = [f"* {title}, corner {env['SIGNOFF_CORNER']}",
             f".include {env['SIGNOFF_HEADER']}",
-            *parameter_lines(extra),
+            *parameter_lines(),
             f".include {env['SIGNOFF_NETLIST']}",
             f".include {kit_cells()}",
             f".include {os.path.join(ROOT, CONTROL)}",
             f".include {os.path.join(ROOT, 'netlist', 'kalvault.spice')}",
+            options,
             "",
             "vdd vdd 0 pwl(0 0 {power_up} {vdd})",
             "vddh vddh 0 pwl(0 0 {power_up} {vddh})",
             "vibias_supply ibias_supply 0 pwl(0 0 {power_up} {vddh})",
-            f"iibias ibias_supply ibias {IBIAS}",
-            f"vclk clk_source 0 {schedule.clock_pwl()}",
+            f"iibias ibias_supply ibias {schedule.bias_pwl(IBIAS_A)}",
+            f"cbias_line ibias 0 {LINE_CAP}",
+            f"vclk clk_source 0 {schedule.clock_pwl(spacing)}",
             f"rclk clk_source clk {SOURCE_OHMS}"]
     for name in schedule.inputs:
         deck += [f"v{name} {name}_source 0 {schedule.input_pwl(name)}",
@@ -318,60 +358,74 @@ def checkerboard_word(address, inverse):
     return value ^ 0xFFFF if inverse else value
 
 
-def checkerboard_pass(schedule, inverse):
-    """Each word written and read back in the next cycle, then all 16 read again."""
+STANDBY_S = 1e-6
+
+
+def checkerboard_schedule(vddh):
+    """The checkerboard written, one read, then 1 us of standby with ibias stopped. Every word
+    read after all 16 are written, the first of them right after the standby, then for each
+    address a write of the inverse and a read back in the next cycle, which flips every cell."""
+    schedule = Schedule(vddh)
+    schedule.idle()
     for address in range(16):
-        schedule.write(address, checkerboard_word(address, inverse))
+        schedule.write(address, checkerboard_word(address, False))
+    schedule.read(15, "before standby")
+    schedule.idle()
+    schedule.standby(STANDBY_S)
+    for address in range(16):
+        schedule.read(address, "first" if address == 0 else "pattern")
+    for address in range(16):
+        schedule.write(address, checkerboard_word(address, True))
         schedule.read(address, "after write")
-    for address in range(16):
-        schedule.read(address, "again")
+    schedule.reads[-1]["label"] = "last"
+    return schedule
 
 
-def checkerboard_schedules(vddh):
-    """Two runs that share nothing but the trim code: the first read after 1 us of standby and
-    the checkerboard, then the checkerboard written again and its inverse. Each run keeps its
-    waveforms short and its parse cheaper than one long run would."""
-    first = Schedule(vddh)
-    first.idle()
-    first.write(0, checkerboard_word(0, False))
-    first.idle()
-    first.standby(1e-6)
-    first.read(0, "first")
-    checkerboard_pass(first, False)
-
-    second = Schedule(vddh)
-    second.idle()
-    for address in range(16):
-        second.write(address, checkerboard_word(address, False))
-    checkerboard_pass(second, True)
-    second.reads[-1]["label"] = "last"
-    return first, second
+def standby_dout_errors(waves, schedule, vddh):
+    """Bits of dout that changed over the standby, from the word read before it."""
+    before = next(read for read in schedule.reads if read["label"] == "before standby")
+    first = next(read for read in schedule.reads if read["label"] == "first")
+    late = first["edge"] - 1e-9
+    errors = 0
+    for bit in range(16):
+        level = waves.at(f"v(dout{bit})", late)
+        value = 1 if level > 0.8 * vddh else 0 if level < 0.2 * vddh else None
+        if value != (before["expect"] >> bit) & 1:
+            errors += 1
+    return errors
 
 
-def checkerboard(env, folder):
+# The fine setting resolves every read and strobe edge, so that it can judge the CI setting.
+FINE = {"step": "1n", "spacing": 0.1e-9}
+
+
+def checkerboard(env, folder, step="5n", spacing=1e-9):
+    progress("checkerboard: trim step at 27 C and 0.8 V")
     code, fail, passed = trim(env, folder)
+    progress(f"checkerboard: trim code {code}, fail {int(fail)}; macro run of "
+             f"{len(checkerboard_schedule(1.0).edges)} cycles")
     vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
-    schedules = checkerboard_schedules(vddh)
+    schedule = checkerboard_schedule(vddh)
     saves = read_saves()
-    names = ["macro_first", "macro_second"]
-    # One after the other: a macro run holds about 3 GB, and the sign-off runs several benches at once.
-    for schedule, name in zip(schedules, names):
-        run_spice(macro_deck(env, schedule, code, "checkerboard", saves, step="5n", data=name), folder, name)
+    run_spice(macro_deck(env, schedule, code, "checkerboard", saves, step=step, spacing=spacing),
+              folder, "macro")
 
-    errors, timing = 0, []
-    for schedule, name in zip(schedules, names):
-        waves = Waves(os.path.join(folder, name + ".dat"), saves)
-        errors += bit_errors(waves, schedule.reads, vddh)
-        timing += strobe_timing(waves, schedule.reads, vdd)
-    first = timing[0]["delay"]
-    last = timing[-1]["delay"]
+    waves = Waves(os.path.join(folder, "macro.dat"), saves)
+    read_errors = bit_errors(waves, schedule.reads, vddh)
+    dout_errors = standby_dout_errors(waves, schedule, vddh)
+    timing = strobe_timing(waves, schedule.reads, vdd)
+    labels = [read["label"] for read in schedule.reads]
+    first = timing[labels.index("first")]["delay"]
+    last = timing[labels.index("last")]["delay"]
     first_pct = None if first is None or last is None else 100 * abs(first - last) / last
 
     print(f"trim_code = {code}")
     print(f"trim_fail = {int(fail)}")
     print(f"trim_passed = {passed}")
-    print(f"errors = {errors if not fail else FAILED:.6g}")
-    print(f"reads = {sum(len(schedule.reads) for schedule in schedules)}")
+    print(f"read_errors = {read_errors}")
+    print(f"standby_dout_errors = {dout_errors}")
+    print(f"errors = {read_errors + dout_errors if not fail else FAILED:.6g}")
+    print(f"reads = {len(schedule.reads)}")
     show("read0_to_strobe_ns", worst([entry["read0_margin"] for entry in timing], min), 1e9, -FAILED)
     show("read0_ratio", worst([entry["read0_ratio"] for entry in timing], min), 1, -FAILED)
     show("strobe_to_edge_ns", worst([entry["edge_margin"] for entry in timing], min), 1e9, -FAILED)
@@ -387,9 +441,10 @@ def trimmed_run(env, folder, make_schedule, title):
     return trimmed, schedule, waves
 
 
-def run_macro(env, folder, schedule, code, title, saves, step="1n"):
+def run_macro(env, folder, schedule, code, title, saves, step="5n", options=SPEED_OPTIONS, spacing=1e-9):
     """Runs the macro through the schedule and returns its waves."""
-    run_spice(macro_deck(env, schedule, code, title, saves, step=step), folder, "macro")
+    run_spice(macro_deck(env, schedule, code, title, saves, step=step, options=options, spacing=spacing),
+              folder, "macro")
     return Waves(os.path.join(folder, "macro.dat"), saves)
 
 
@@ -483,10 +538,16 @@ def integrate(waves, name, start, stop):
     return total
 
 
-# standby windows: 3 us to settle, then two windows of 0.5 us that must agree
-STANDBY = 4e-6
+# standby: 3 us to settle, then two windows of 0.5 us that must agree, ended before ibias returns
+STANDBY = 4.5e-6
 WINDOWS = ((3.0e-6, 3.5e-6), (3.5e-6, 4.0e-6))
-AGREE_NA = 0.05
+AGREE = 0.05
+
+# gmin and abstol far below the femtoamps that hold a cell, so that they do not set the figure
+LEAKAGE_OPTIONS = SPEED_OPTIONS + " gmin=1e-16 abstol=1e-16"
+CELL_GMIN = (1e-18, 1e-19)
+CELL_SETTLE_S = 2e-3
+CELL_WINDOW_S = 0.2e-3
 
 
 def leakage_schedule(vddh):
@@ -507,77 +568,142 @@ def leakage_schedule(vddh):
     return schedule, marks
 
 
-def standby_windows(waves, mark):
-    """vdd current per bit in nA over each window after standby began at mark."""
+def standby_windows(waves, mark, name="i(vdd)"):
+    """Supply current per bit in nA over each window after standby began at mark."""
     windows = []
     for start, stop in WINDOWS:
-        charge = -integrate(waves, "i(vdd)", mark + start, mark + stop)
+        charge = -integrate(waves, name, mark + start, mark + stop)
         windows.append(charge / (stop - start) / 256 * 1e9)
     return windows
 
 
-def settled(windows):
-    """The later window, or None when the two disagree by more than AGREE_NA."""
-    return windows[1] if abs(windows[0] - windows[1]) <= AGREE_NA else None
+def settled(windows, agree=AGREE):
+    """The later window, or None when the two differ by more than the share agree of it."""
+    first, second = windows
+    if second <= 0 or abs(first - second) > agree * abs(second):
+        return None
+    return second
 
 
 def hold_leakage(env, folder):
-    vddh = float(env["SIGNOFF_VDDH"])
+    vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
     schedule, marks = leakage_schedule(vddh)
-    saves = ["i(vdd)", "i(vibias_supply)"]
+    supplies = {"vdd": ("i(vdd)", vdd), "vddh": ("i(vddh)", vddh), "bias": ("i(vibias_supply)", vddh)}
+    saves = [probe for probe, _ in supplies.values()] + [f"v(dout{bit})" for bit in range(16)]
     # Long standby spans, so a coarser largest step. Edges still land on the sources' breakpoints.
-    waves = run_macro(env, folder, schedule, 3, "hold leakage", saves, step="5n")
+    waves = run_macro(env, folder, schedule, 3, "hold leakage", saves, step="10n",
+                      options=LEAKAGE_OPTIONS)
 
-    states = []
+    figures = {name: [] for name in supplies}
+    powers = []
     for state, mark in zip(("zeros", "ones"), marks):
-        windows = standby_windows(waves, mark)
-        print(f"i_bit_{state}_window1_na = {windows[0]:.6g}")
-        print(f"i_bit_{state}_window2_na = {windows[1]:.6g}")
-        states.append(settled(windows))
-    bias = -integrate(waves, "i(vibias_supply)", marks[1] + WINDOWS[1][0], marks[1] + WINDOWS[1][1])
-    print(f"i_bias_ua = {bias / (WINDOWS[1][1] - WINDOWS[1][0]) * 1e6:.6g}")
-    show("i_bit_na", worst(states, max))
-    print(f"ratio_8t = {cell_ratio_8t(env, folder):.6g}")
+        power = 0.0
+        for name, (probe, volts) in supplies.items():
+            windows = standby_windows(waves, mark, probe)
+            tag = "" if name == "vdd" else f"_{name}"
+            print(f"i{tag}_bit_{state}_window1_na = {windows[0]:.6g}")
+            print(f"i{tag}_bit_{state}_window2_na = {windows[1]:.6g}")
+            # ibias is stopped in standby, so its windows read zero and need no agreement
+            value = windows[1] if name == "bias" else settled(windows)
+            figures[name].append(value)
+            power = None if value is None or power is None else power + value * volts
+        show(f"p_bit_{state}_nw", power)
+        powers.append(power)
+        kept = kept_word(waves, mark + WINDOWS[1][1], 0x0000 if state == "zeros" else 0xFFFF, vddh)
+        print(f"dout_kept_{state} = {int(kept)}")
+    show("i_bit_na", worst(figures["vdd"], max))
+    show("i_vddh_bit_na", worst(figures["vddh"], max))
+    show("i_bias_bit_na", worst(figures["bias"], max))
+    show("p_bit_nw", worst(powers, max))
+    ratio = cell_leakage(env, folder)
+    show("ratio_8t", ratio, missing=-FAILED)
 
 
-def cell_ratio_8t(env, folder):
-    """Leakage of a same-sized 8T cell over the QSRAM cell's, the worse of the two states."""
+def kept_word(waves, time, word, vddh):
+    """dout still carries the word read before the standby."""
+    for bit in range(16):
+        level = waves.at(f"v(dout{bit})", time)
+        if (level > 0.8 * vddh) != bool((word >> bit) & 1) or 0.2 * vddh <= level <= 0.8 * vddh:
+            return False
+    return True
+
+
+# cell comparison: one terminal a source, so each path's current is read apart
+CELL_PATHS = (("header", ("vdd",)), ("access", ("bl", "blb")), ("read", ("rbl",)), ("total", ("vss",)))
+
+
+def cell_deck(env, gmin):
     vdd = float(env["SIGNOFF_VDD"])
-    deck = ["* QSRAM cell against a same-sized 8T cell, standby bias",
+    deck = [f"* QSRAM cell against a same-sized 8T cell, standby bias, gmin {gmin:g}",
             f".include {env['SIGNOFF_HEADER']}",
             f".include {env['SIGNOFF_NETLIST']}",
             f".include {os.path.join(ROOT, 'benches', 'reference_8t.spice')}",
-            "vbl bl 0 {vdd}"]
+            f".options gmin={gmin:g} abstol={gmin:g}"]
     currents, starts = [], []
     for state in (0, 1):
         q, qb = (vdd, 0) if state == 0 else (0, vdd)
         for kind, cell in (("qsram", "qsram_cell"), ("reference", "reference_8t")):
             name = f"{kind}{state}"
-            deck += [f"v{name} vdd_{name} 0 {{vdd}}",
-                     f"x{name} 0 0 bl bl 0 vdd_{name} 0 {cell}"]
+            levels = {"vdd": "{vdd}", "bl": "{vdd}", "blb": "{vdd}", "rbl": "0", "vss": "0"}
+            for terminal, level in levels.items():
+                deck.append(f"v{terminal}_{name} {terminal}_{name} 0 {level}")
+                currents.append(f"i(v{terminal}_{name})")
+            deck.append(f"x{name} 0 0 bl_{name} blb_{name} rbl_{name} vdd_{name} vss_{name} {cell}")
             starts.append(f"v(x{name}.q)={q} v(x{name}.qb)={qb}")
-            currents.append(f"i(v{name})")
     deck += [".ic " + " ".join(starts),
              ".control",
              "save " + " ".join(currents),
-             "tran 10n 5u",
+             f"tran {CELL_WINDOW_S / 100:.4g} {CELL_SETTLE_S:.4g}",
              "wrdata cells.dat " + " ".join(currents),
              "quit 0",
              ".endc",
              ".end"]
-    run_spice(deck, folder, "cells")
-    waves = Waves(os.path.join(folder, "cells.dat"), currents)
-    end = waves.time[-1]
+    return deck, currents
+
+
+def cell_currents(waves, name, end):
+    """Mean current of one terminal over the last two windows, each in pA."""
+    windows = []
+    for start, stop in ((end - 2 * CELL_WINDOW_S, end - CELL_WINDOW_S), (end - CELL_WINDOW_S, end)):
+        windows.append(integrate(waves, name, start, stop) / CELL_WINDOW_S * 1e12)
+    return windows
+
+
+def cell_leakage(env, folder):
+    """Cell hold current by state and path, and a same-sized 8T cell's over the QSRAM cell's,
+    the worse state. Run at two values of gmin, so that gmin is seen not to set it."""
+    totals = {}
+    for gmin in CELL_GMIN:
+        name = f"cells_gmin{gmin:.0e}".replace("-", "m")
+        deck, currents = cell_deck(env, gmin)
+        run_spice(deck, folder, name)
+        waves = Waves(os.path.join(folder, "cells.dat"), currents)
+        end = waves.time[-1]
+        for state in (0, 1):
+            for kind in ("qsram", "reference"):
+                cell = f"{kind}{state}"
+                for path, terminals in CELL_PATHS:
+                    windows = [0.0, 0.0]
+                    for terminal in terminals:
+                        part = cell_currents(waves, f"i(v{terminal}_{cell})", end)
+                        # current out of a supply terminal reads negative, into vss positive
+                        sign = 1 if terminal == "vss" else -1
+                        windows = [w + sign * p for w, p in zip(windows, part)]
+                    if gmin == CELL_GMIN[0]:
+                        print(f"i_cell{state}_{kind}_{path}_pa = {windows[1]:.6g}")
+                    if path == "total":
+                        totals[(gmin, cell)] = settled(windows)
     ratios = []
     for state in (0, 1):
-        leak = {}
-        for kind in ("qsram", "reference"):
-            charge = -integrate(waves, f"i(v{kind}{state})", end - 1e-6, end)
-            leak[kind] = charge / 1e-6
-            print(f"i_cell{state}_{kind}_na = {leak[kind] * 1e9:.6g}")
-        ratios.append(leak["reference"] / leak["qsram"] if leak["qsram"] > 0 else None)
-    ratio = worst(ratios, min)
-    return -FAILED if ratio is None else ratio
+        low, lower = (totals[(gmin, f"qsram{state}")] for gmin in CELL_GMIN)
+        reference = totals[(CELL_GMIN[0], f"reference{state}")]
+        moved = None if low is None or lower is None else 100 * abs(low - lower) / lower
+        show(f"i_cell{state}_gmin_moved_pct", moved)
+        if low is None or reference is None or moved is None or moved > 5:
+            ratios.append(None)
+        else:
+            ratios.append(reference / low)
+    return worst(ratios, min)
 
 
 BENCHES = {"checkerboard": checkerboard, "read_access": read_access,
@@ -587,10 +713,15 @@ BENCHES = {"checkerboard": checkerboard, "read_access": read_access,
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--fine", action="store_true",
+                        help="checkerboard with time points every 0.1 ns through each read")
     args = parser.parse_args()
     try:
         env = environment()
-        BENCHES[args.bench](env, env["SIGNOFF_DIR"])
+        if args.fine and args.bench != "checkerboard":
+            raise BenchError("--fine is for the checkerboard only")
+        settings = FINE if args.fine else {}
+        BENCHES[args.bench](env, env["SIGNOFF_DIR"], **settings)
     except (BenchError, MeasureError) as problem:
         print(f"{args.bench}: {problem}", file=sys.stderr)
         return 1

@@ -69,7 +69,7 @@ rtrim1 trim1_source trim1 1k
 rtrim2 trim2_source trim2 1k
 rstart rsel_source start 1k
 
-* word lines shared by both columns, the other 14 columns as gate load
+* word lines shared by both columns, the other 14 columns' gates and extracted wire as load
 xrow0 wsel0 rsel0 wwl0 rwl0 vddh 0 wordline_driver
 xrow1 wsel_all 0 wwl1 rwl1 vddh 0 wordline_driver
 xrow2 wsel_all 0 wwl2 rwl2 vddh 0 wordline_driver
@@ -86,8 +86,8 @@ xrow12 wsel_all 0 wwl12 rwl12 vddh 0 wordline_driver
 xrow13 wsel_all 0 wwl13 rwl13 vddh 0 wordline_driver
 xrow14 wsel_all 0 wwl14 rwl14 vddh 0 wordline_driver
 xrow15 wsel_all 0 wwl15 rwl15 vddh 0 wordline_driver
-cload_wwl0 wwl0 0 32f
-cload_rwl0 rwl0 0 31f
+cload_wwl0 wwl0 0 42f
+cload_rwl0 rwl0 0 41f
 
 * columns
 xwrite_a a0 a1 bla blba vdd vddh 0 write_driver
@@ -98,12 +98,6 @@ xcol_a wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 xcol_b wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + blb blbb rblb pre park vdd 0 column
-cwire_bla bla 0 8f
-cwire_blba blba 0 8f
-cwire_rbla rbla 0 8f
-cwire_blb blb 0 8f
-cwire_blbb blbb 0 8f
-cwire_rblb rblb 0 8f
 
 * strobe delay line, its bias line as in the macro benches
 xdelay start trim0 trim1 trim2 ibias strobe vdd vddh 0 strobe_delay

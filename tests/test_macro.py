@@ -21,14 +21,6 @@ def step(time, at, low, high):
     return [high if t >= at else low for t in time]
 
 
-def ramp_trace(time, at, low, high, width=0.2e-9):
-    values = []
-    for t in time:
-        share = min(max((t - at) / width, 0.0), 1.0)
-        values.append(low + share * (high - low))
-    return values
-
-
 # crossings
 
 def test_crossing_known_answer_and_direction():
@@ -137,22 +129,62 @@ def has_edge(schedule, time):
     return any(abs(edge - time) < 1e-12 for edge in schedule.edges)
 
 
-def test_checkerboard_reads_every_word_after_its_write():
-    first, second = macro.checkerboard_schedules(VDDH)
-    assert first.reads[0]["label"] == "first"
-    assert first.reads[0]["edge"] - first.edges[-len(first.reads) - 16 - 1] > 1e-6
-    for schedule, inverse in ((first, False), (second, True)):
-        after = [read for read in schedule.reads if read["label"] == "after write"]
-        again = [read for read in schedule.reads if read["label"] in ("again", "last")]
-        assert sorted(read["address"] for read in after) == list(range(16))
-        assert sorted(read["address"] for read in again) == list(range(16))
-        for read in after + again:
-            assert read["expect"] == macro.checkerboard_word(read["address"], inverse)
-        for read in after:
-            assert has_edge(schedule, read["edge"] - macro.PERIOD)
+def test_checkerboard_covers_every_case():
+    schedule = macro.checkerboard_schedule(VDDH)
+    labels = [read["label"] for read in schedule.reads]
+    first = schedule.reads[labels.index("first")]
+    before = schedule.reads[labels.index("before standby")]
+    # the first read follows a standby of at least 1 us with ibias stopped and restored
+    assert first["edge"] - before["edge"] > 1e-6
+    (stop, restart), = schedule.bias_off
+    assert before["edge"] < stop < restart < first["edge"] - macro.WAKE_S + 1e-12
+    # both patterns at every address, each inverse read in the cycle after its write
+    pattern = [read for read in schedule.reads if read["label"] in ("first", "pattern")]
+    after = [read for read in schedule.reads if read["label"] in ("after write", "last")]
+    assert [read["address"] for read in pattern] == list(range(16))
+    assert [read["address"] for read in after] == list(range(16))
+    writes = [edge for edge in schedule.edges if edge < pattern[0]["edge"]]
+    assert len(writes) >= 17 and pattern[0]["edge"] - writes[-1] > 1e-6
+    for read in pattern:
+        assert read["expect"] == macro.checkerboard_word(read["address"], False)
+    for read in after:
+        assert read["expect"] == macro.checkerboard_word(read["address"], True)
+        assert has_edge(schedule, read["edge"] - macro.PERIOD)
+        assert not any(other["edge"] == read["edge"] - macro.PERIOD for other in schedule.reads)
+    assert len(schedule.edges) <= 68
     assert macro.checkerboard_word(0, False) == 0x5555
     assert macro.checkerboard_word(1, False) == 0xAAAA
     assert macro.checkerboard_word(1, True) == 0x5555
+
+
+def test_bias_stops_in_standby_only():
+    schedule = macro.Schedule(VDDH)
+    schedule.idle()
+    schedule.standby(1e-6)
+    points = schedule.bias_pwl(0.5e-6)[4:-1].split()
+    values = [float(value) for value in points[1::2]]
+    times = [float(time) for time in points[0::2]]
+    assert values[0] == 0.5e-6 and values[-1] == 0.5e-6 and min(values) == 0.0
+    assert times == sorted(times)
+    with pytest.raises(macro.BenchError):
+        macro.Schedule(VDDH).standby(0.3e-6)
+
+
+def test_standby_dout_change_is_counted():
+    schedule = macro.Schedule(VDDH)
+    schedule.idle()
+    schedule.write(0, 0x00FF)
+    schedule.read(0, "before standby")
+    schedule.idle()
+    schedule.standby(1e-6)
+    schedule.read(0, "first")
+    waves = read_waves(schedule)
+    assert macro.standby_dout_errors(waves, schedule, VDDH) == 0
+    late = schedule.reads[1]["edge"] - 2e-9
+    for bit in (0, 9):
+        trace = waves.values[f"v(dout{bit})"]
+        waves.values[f"v(dout{bit})"] = [VDDH - v if t >= late else v for t, v in zip(waves.time, trace)]
+    assert macro.standby_dout_errors(waves, schedule, VDDH) == 2
 
 
 def test_leakage_states_hold_each_latch_value():
@@ -193,45 +225,10 @@ def test_standby_windows_per_bit():
 
 def test_unsettled_windows_fail():
     assert macro.settled([1.00, 1.04]) == 1.04
+    assert macro.settled([1.04, 1.00]) == 1.00
     assert macro.settled([1.10, 1.00]) is None
     assert macro.settled([1.00, 1.10]) is None
-
-
-# read window
-
-def write_window(path, read_at, leak_at, qb_zero=0.0, qb_one=0.8):
-    time = [k * 0.1e-9 for k in range(40001)]
-    start = measure.READ_START_S
-    columns = [[VDD] * len(time),
-               ramp_trace(time, start, 0.0, VDDH),
-               ramp_trace(time, start + read_at, 0.0, VDD),
-               ramp_trace(time, start + leak_at, 0.0, VDD) if leak_at else [0.0] * len(time),
-               [qb_zero] * len(time),
-               [qb_one] * len(time)]
-    with open(path, "w") as handle:
-        for index, t in enumerate(time):
-            handle.write(" ".join(f"{t:.9e} {column[index]:.6e}" for column in columns) + "\n")
-
-
-def test_read_window_known_answer(tmp_path):
-    write_window(tmp_path / "read_window.dat", 2e-9, 1e-6)
-    ratio = measure.read_window(str(tmp_path))["ratio"]
-    assert ratio == pytest.approx(1e-6 / 2e-9, rel=0.05)
-
-
-def test_read_window_never_tripped_leak_is_capped(tmp_path):
-    write_window(tmp_path / "read_window.dat", 2e-9, None)
-    ratio = measure.read_window(str(tmp_path))["ratio"]
-    assert ratio == pytest.approx((4e-6 - measure.READ_START_S) / 2e-9, rel=0.05)
-
-
-def test_read_window_stuck_cell_fails(tmp_path):
-    write_window(tmp_path / "read_window.dat", 2e-9, 1e-6, qb_zero=0.8)
-    with pytest.raises(measure.MeasureError):
-        measure.read_window(str(tmp_path))
-
-
-def test_read_window_read_zero_never_trips_fails(tmp_path):
-    write_window(tmp_path / "read_window.dat", 10e-6, 1e-6)
-    with pytest.raises(measure.MeasureError):
-        measure.read_window(str(tmp_path))
+    # relative, so a small current must settle as tightly as a large one
+    assert macro.settled([0.010, 0.0104]) == 0.0104
+    assert macro.settled([0.010, 0.012]) is None
+    assert macro.settled([0.0, 0.0]) is None

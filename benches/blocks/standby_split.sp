@@ -130,11 +130,8 @@ xcol wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl blb rbl pre park vdd 0 column
 cwire_wsel wsel0 0 2f
 cwire_rsel rsel0 0 2f
-cwl wwl0 0 32f
-crwl rwl0 0 31f
-cwire_bl bl 0 8f
-cwire_blb blb 0 8f
-cwire_rbl rbl 0 8f
+cwl wwl0 0 46f
+crwl rwl0 0 43f
 
 * delay line at code 3, ibias stopped after the idle cycle
 * The bias line carries 200 fF, as a real one would.

@@ -24,14 +24,11 @@ rpre pre_src pre 1k
 rpark park_src park 1k
 
 xrow wsel rsel wwl0 rwl0 vddh 0 wordline_driver
-cwl wwl0 0 32f
-crwl rwl0 0 31f
+cwl wwl0 0 46f
+crwl rwl0 0 43f
 xwrite w0 0 bl blb vdd vddh 0 write_driver
 xcol wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl blb rbl pre park vdd 0 column
-cwire_bl bl 0 8f
-cwire_blb blb 0 8f
-cwire_rbl rbl 0 8f
 xsense rbl strobe3 q vdd 0 sense_latch
 cq q 0 3f
 

@@ -19,9 +19,9 @@ xdrv wsel rsel wwl0 rwl0 vddh 0 wordline_driver
 xcol wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd rbl pre 0 vdd 0 column
 vpre pre 0 {vddh}
-cwire_wwl wwl0 0 10f
-cwire_rwl rwl0 0 10f
-cwire_rbl rbl 0 8f
+* the other 15 columns' gates and extracted wire
+cload_wwl wwl0 0 46f
+cload_rwl rwl0 0 43f
 
 .meas tran t_wwl_rise trig v(wwl0) val={0.1*vddh} rise=1 targ v(wwl0) val={0.9*vddh} rise=1
 .meas tran t_wwl_fall trig v(wwl0) val={0.9*vddh} fall=1 targ v(wwl0) val={0.1*vddh} fall=1

@@ -19,10 +19,8 @@ xdrv w0 w1 bl blb vdd vddh 0 write_driver
 xcol wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl blb rbl 0 vss_park vdd 0 column
 vpark vss_park 0 {vddh}
-cwire_bl bl 0 8f
-cwire_blb blb 0 8f
-cwire_rbl rbl 0 8f
-cwire_wwl wwl0 0 10f
+* the other 15 columns' gates and extracted wire
+cload_wwl wwl0 0 46f
 
 .meas tran t_bl_fall trig v(w1) val={0.5*vddh} rise=1 targ v(bl) val={0.1*vdd} fall=1
 .meas tran t_blb_fall trig v(w0) val={0.5*vddh} rise=1 targ v(blb) val={0.1*vdd} fall=1
