@@ -9,7 +9,7 @@ CONTROL := build/kalvault_ctrl.spice
 COSIM := build/kalvault_trim_cosim.vvp
 LAYOUT := build/layout/column.gds
 
-.PHONY: all setup test checkerboard signoff ci clean layout-picture
+.PHONY: all setup test checkerboard checkerboard-fine crossings signoff ci clean layout-picture
 
 all: $(CONTROL) $(COSIM) $(LAYOUT)
 
@@ -45,6 +45,18 @@ test: all
 # the main job, the checkerboard at the typical corner
 checkerboard: all
 	signoff sim signoff/kalvault.toml checkerboard --corner tt
+
+# one-off runs outside CI, recorded in the README
+checkerboard-fine: all
+	signoff sim signoff/kalvault.toml checkerboard_fine --corner ss,ff
+
+CROSSINGS := ss_hot,ff_cold,ff_low,sf_cold,fs_hot,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := wordline_driver write_driver sense_latch level_shifter strobe_delay write_margin hold_snm read_window
+
+crossings: all
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
+	done
 
 signoff: all
 	signoff run signoff/kalvault.toml

@@ -29,8 +29,11 @@ LINE_CAP = "200f"
 # start of a read's low phase that holds the word line, read-0 and strobe edges
 READ_WINDOW = 20e-9
 
-# KLU for speed, gear because trapezoidal integration rings on the latch nodes
-SPEED_OPTIONS = ".options klu method=gear"
+# KLU and device bypass for speed, gear because trapezoidal integration rings on the latch nodes.
+# Against time points every 0.1 ns, this setting with points every 2 ns through each read moved
+# no timing figure by more than 0.1 ns at ss.
+SPEED_OPTIONS = ".options klu method=gear bypass=1"
+FORCED_SPACING = 2e-9
 
 # strobe bias, and the strobe input load of the 15 latches the slice leaves out (6.1 fF each at tt)
 IBIAS_A = 0.5e-6
@@ -399,18 +402,14 @@ def standby_dout_errors(waves, schedule, vddh):
 FINE = {"step": "1n", "spacing": 0.1e-9}
 
 
-def checkerboard(env, folder, step="5n", spacing=1e-9):
-    progress("checkerboard: trim step at 27 C and 0.8 V")
-    code, fail, passed = trim(env, folder)
-    progress(f"checkerboard: trim code {code}, fail {int(fail)}; macro run of "
-             f"{len(checkerboard_schedule(1.0).edges)} cycles")
+def checkerboard(env, folder, step="5n", spacing=FORCED_SPACING):
     vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
     schedule = checkerboard_schedule(vddh)
-    saves = read_saves()
-    run_spice(macro_deck(env, schedule, code, "checkerboard", saves, step=step, spacing=spacing),
-              folder, "macro")
+    progress("checkerboard: trim step at 27 C and 0.8 V")
+    code, fail, passed = trim(env, folder)
+    progress(f"checkerboard: trim code {code}, fail {int(fail)}; macro run of {len(schedule.edges)} cycles")
+    waves = run_macro(env, folder, schedule, code, "checkerboard", read_saves(), step=step, spacing=spacing)
 
-    waves = Waves(os.path.join(folder, "macro.dat"), saves)
     read_errors = bit_errors(waves, schedule.reads, vddh)
     dout_errors = standby_dout_errors(waves, schedule, vddh)
     timing = strobe_timing(waves, schedule.reads, vdd)
@@ -441,7 +440,8 @@ def trimmed_run(env, folder, make_schedule, title):
     return trimmed, schedule, waves
 
 
-def run_macro(env, folder, schedule, code, title, saves, step="5n", options=SPEED_OPTIONS, spacing=1e-9):
+def run_macro(env, folder, schedule, code, title, saves, step="5n", options=SPEED_OPTIONS,
+              spacing=FORCED_SPACING):
     """Runs the macro through the schedule and returns its waves."""
     run_spice(macro_deck(env, schedule, code, title, saves, step=step, options=options, spacing=spacing),
               folder, "macro")
@@ -544,7 +544,8 @@ WINDOWS = ((3.0e-6, 3.5e-6), (3.5e-6, 4.0e-6))
 AGREE = 0.05
 
 # gmin and abstol far below the femtoamps that hold a cell, so that they do not set the figure
-LEAKAGE_OPTIONS = SPEED_OPTIONS + " gmin=1e-16 abstol=1e-16"
+# No device bypass here, since it would hold the picoamps of a settling cell at old values.
+LEAKAGE_OPTIONS = ".options klu method=gear gmin=1e-16 abstol=1e-16"
 CELL_GMIN = (1e-18, 1e-19)
 CELL_SETTLE_S = 2e-3
 CELL_WINDOW_S = 0.2e-3
@@ -573,7 +574,8 @@ def standby_windows(waves, mark, name="i(vdd)"):
     windows = []
     for start, stop in WINDOWS:
         charge = -integrate(waves, name, mark + start, mark + stop)
-        windows.append(charge / (stop - start) / 256 * 1e9)
+        # adding 0.0 turns the -0.0 of a stopped source into 0.0
+        windows.append(charge / (stop - start) / 256 * 1e9 + 0.0)
     return windows
 
 

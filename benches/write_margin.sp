@@ -19,5 +19,7 @@ xw1 wwl 0 nsw high 0 vdd 0 q1 qb1 q1 qb1 qsram_loop
 * Swept downwards from reversed drive, so each cell starts on its old branch.
 dc vsweep 0.5 0 -0.0025
 wrdata write_margin.dat v(q0) v(qb0) v(q1) v(qb1)
+* CPU time of the whole run
+shell python3 -c "f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); import os; print('cpu_s', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'), 2))"
 .endc
 .end

@@ -120,3 +120,82 @@ Cases of the second reading
      - Standby is entered by one clock cycle with we and re low before the clock stops low.
      - hold_leakage enters each state by that idle cycle, once after a read and once after
        a write.
+
+Findings on the first landed macro
+----------------------------------
+
+The first landed macro was read as a whole, netlists, benches and the logs of a clean-clone
+sign-off run, and its standby was measured with every supply integrated. A further reading of
+the repairs for faults at mode changes added rows 20 to 23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Standby was counted in part. At ff, 70 C, 0.88 V the macro drew 89 nA from vdd, 1.3
+       to 1.6 uA from vddh and 0.5 uA of ibias, so the row's figure was about 4% of the
+       standby current.
+     - misleads every user of the macro
+     - ibias stops in standby. The delay line's detector node has a reset of its own from
+       the inverse of start. Off devices at vddh in the word-line drivers, write-driver
+       selects, level shifters and delay line are long or stacked.
+     - hold_leakage prints the vdd, vddh and ibias current a bit and the power a bit in
+       both states. standby_split gives the vddh split block by block.
+   * - 16
+     - No run showed the strobe against the read-0 under mismatch.
+     - risks checkerboard in silicon
+     - read_window holds the delay line and a latch on each column, and reads a 0 and a 1
+       at each code the search can return.
+     - read_window, 20 samples at every corner, prints the margin and the latched value
+       per code.
+   * - 17
+     - CI took 187 CPU-minutes, about 95 minutes on a 2-core machine.
+     - blocks every later landing
+     - One 67-cycle checkerboard run, KLU, forced time points only through the reads, a 1 us
+       leakage wait in read_window, and as many sign-off jobs as cores and memory allow.
+     - The CPU time that every macro bench prints, and the total that ``.ci/run`` prints.
+   * - 18
+     - The leakage figures at tt were set by gmin. The QSRAM and 8T cells read 2.49298 and
+       2.49294 pA.
+     - misleads the tt figure and the 8T ratio
+     - The macro's standby runs with gmin and abstol at 1e-16, the cell comparison at 1e-18
+       and again at 1e-19 with 2 ms of settling. Both settling tests are relative (5%).
+     - hold_leakage prints the cell current by state and path, and how far it moved for the
+       tenfold lower gmin.
+   * - 19
+     - Trapezoidal integration rang on the latch nodes, and a 5 ns step skipped the strobe
+       edge at ss.
+     - risks every timing figure
+     - Gear integration, and time points every 1 ns through the first 20 ns of each read.
+     - checkerboard_fine (0.1 ns) at ss and ff, run once outside CI and recorded in the
+       README.
+   * - 20
+     - With ibias off in standby only the ibias mirror pulled the detector node down, so the
+       strobe could stay high after the last read.
+     - blocks reads after wake-up
+     - The detector reset of row 15, and a 200 fF bias line in every bench.
+     - The checkerboard's first read after an ibias-off standby, at every corner.
+   * - 21
+     - After done the trim search leaves the trim pins at the last code swept, and the
+       benches apply the reported code as fixed sources.
+     - fails read access in the system
+     - Not fixed yet.
+     - Stands in ``signoff/pending`` as ``trim_pins``.
+   * - 22
+     - The mirror's discharge fades over milliseconds, after which picoamps decide whether
+       the strobe drifts up.
+     - risks dout retention
+     - The detector reset of row 15.
+     - standby_strobe, 3 ms with ibias at 0 A and gmin 1e-18, at ff, 70 C and ss, 0 C.
+   * - 23
+     - An 80-cycle checkerboard and the trim step still exceeded 15 CPU-minutes a corner.
+     - blocks the landing
+     - The cost of a cycle was measured with the new settings first, and the sequence was
+       cut to 67 cycles that keep every case.
+     - The CPU times of the clean-clone run.

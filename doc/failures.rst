@@ -119,3 +119,74 @@ were widened, which brings the setup time at sf to 1.2 ns in the sense_latch ben
 and the delay line gained a fixed unit of ramp load, so that the strobe comes about 1.7 ns
 after the read-0 transition there. The sense latch bench now also strobes 2 ns after a read 0
 and prints the setup time.
+
+Word lines shorted in the first drawn column
+--------------------------------------------
+
+The first extraction of the drawn column shorted wwl to rwl in all 16 rows, because the rwl
+poly contact pad touched the end cap of the wwl gate. The read stack was flipped so that its
+vss sits on the bitline axis and rbl on the supply axis, and the rwl contact moved to the
+supply axis. Later passes of the same script met Magic's poly-contact spacing to p-diffusion
+(licon.9 with psdm.5a, which KLayout's deck does not flag), a pull-up gate that no longer
+reached its contact pad after the fix, diffusion more than 15 um from a tap (LU.2 and LU.3,
+now two tap rows on the bitline axes below rows 6 and 12), and an n-tap implant too close to
+the cells' implant. Each was mended in ``layout/column.py`` until ``signoff run
+signoff/column.toml`` passed.
+
+Word-line drivers drew most of the standby current
+--------------------------------------------------
+
+A copy of hold_leakage that integrated every supply at ff, 70 C, 0.88 V read 1.6 uA from vddh
+in standby, 6 nA a bit. The standby_split bench (schematic) put 1187 nA of it in the
+word-line drivers, whose minimum-length output pfets sit off with vddh across them and leak
+about 20 nA/um there. The output pfets are now 0.25 um long and the input nfets 0.18 um,
+which costs 0.07 ns of RWL rise at ss. The level shifters and the delay line had the same
+fault on a smaller scale. The vddh standby current is now 67 nA at ff in that bench.
+
+Longer up pfet slowed the strobe
+--------------------------------
+
+Drawing the delay line's up pfet longer to cut its vddh leakage cost 0.3 ns of strobe delay at
+ss, because a longer pfet has a higher threshold and switches only once high_b is lower, and
+widening it did not help. The up pfet keeps its minimum length, and a long pfet gated by the
+inverse of start is stacked above it to take the standby voltage, for about 0.05 ns.
+
+Shifter output pfet slowed the falling output at fs
+---------------------------------------------------
+
+A longer and wider shifter output pfet pushed the falling output at fs, 0 C to 3.24 ns, over
+the 3 ns budget, because the added gate loads node_b, which rises only through the weak
+limiting pfet. The output pfet is now 0.6/0.25, with the gate area it had before. A longer
+load_p1 failed the same way (3.08 ns), so a shifter holding 1 keeps its few nA of vddh
+leakage at ff.
+
+Standby transient with no largest step
+--------------------------------------
+
+The first standby_strobe deck, ``.tran 0.1n 3m``, would have taken hours, because ngspice
+limits the largest step to the print step when none is given. The deck now gives a largest
+step of 10 us and runs in about half a CPU-second.
+
+Checkerboard timing moved with the integration setting
+------------------------------------------------------
+
+With gear and a 5 ns largest step, the read-0 to strobe margin of a short checkerboard at ss
+was 0.35 ns away from a run with time points every 0.1 ns through each read, and loosening
+trtol or reltol to save time moved it by up to 1.3 ns. Forcing time points every 1 or 2 ns
+through the first 20 ns of each read brought every timing figure within 0.06 ns of the fine
+run. That run is the setting the macro benches use.
+
+Read-0 latched wrong under mismatch at ss
+-----------------------------------------
+
+Once read_window strobed a real latch from the delay line, 20 mismatch samples at ss read
+some read-0s as 1 at every code the search can return (13 of 20 samples in the first run, with
+the drawn column's wire, 2 of 20 in a rerun on the schematic column). The q-gated read device
+(0.84/0.15) runs near threshold at 0.72 V and 0 C, so its current goes exponentially with its
+threshold mismatch, and the read-0 spread from 4.4 to 14.1 ns against a strobe at code 3 of
+11 to 25 ns, itself spread by the replica's own mismatch. A slow sense edge also needed more
+than 2 ns of latch setup. Three attempts were recorded on the schematic at ss, 20 samples:
+a 1.26 um read stack (1 of 20 wrong), a sense switching point nearer vdd (4 of 20 wrong, and
+a slower read-0), and a doubled fixed ramp load alone (1 of 20 wrong, and a strobe at code 3
+up to 26 ns, past the access limit). The read stack and its replica are now 1.68 um wide and
+the fixed ramp load is two units.

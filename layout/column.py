@@ -26,17 +26,17 @@ ROWS = 16
 STRAP = 1.2
 STRAP_ROWS = (6, 12)
 
-# Cell pitch. Contacts on the mirror axes are shared with the neighbour: bl, blb and the read
+# Cell height. Contacts on the mirror axes are shared with the neighbour: bl, blb and the read
 # stack's vss at y = 0, vss, vdd and rbl at y = HEIGHT.
 HEIGHT = 2.24
-WIDTH = 5.915
 
 # diffusion strips, left to right: header, pull-up pair, q side, qb side, read stack
 HEADER = (0.60, 1.44)
 PULLUP = (1.92, 2.34)
 Q_SIDE = (2.935, 3.355)
 QB_SIDE = (3.905, 4.325)
-READ = (4.875, 5.715)
+READ = (4.875, 6.555)
+WIDTH = READ[1] + 0.2
 
 NWELL_X = (0.42, 2.52)
 NSDM_X = (Q_SIDE[0] - 0.125, READ[1] + 0.125)
@@ -48,8 +48,11 @@ VDD_X = 1.02
 BL_X = 3.145
 BLB_X = 4.115
 VSS_X = 4.705
-RBL_X = 5.295
 RAIL = 0.26
+
+# rbl narrow and clear of the vss rail, for its capacitance
+RBL_X = 6.35
+RBL_RAIL = 0.14
 
 # word lines on met1
 WWL_Y = (0.31, 0.54)
@@ -172,7 +175,7 @@ def draw_cell(layout):
 
     # diffusion contacts on the axes, shared with the neighbour
     header_x = (0.805, 1.235)
-    read_x = (5.08, 5.51)
+    read_x = (5.08, 5.505, 5.93, 6.35)
     q_x = middle(Q_SIDE)
     qb_x = middle(QB_SIDE)
     pu_x = middle(PULLUP)
@@ -181,7 +184,7 @@ def draw_cell(layout):
         d.axis_contact(qb_x, y)
         for x in read_x:
             d.square(LICON, x, y, 0.17)
-        d.box(LI, read_x[0] - 0.085, y - 0.165, read_x[1] + 0.085, y + 0.165)
+        d.box(LI, read_x[0] - 0.165, y - 0.085, read_x[-1] + 0.165, y + 0.085)
     for x in header_x:
         d.square(LICON, x, h, 0.17)
     d.box(LI, header_x[0] - 0.165, h - 0.085, header_x[1] + 0.165, h + 0.085)
@@ -218,9 +221,10 @@ def draw_cell(layout):
     d.via_stack(BL_X, 0)
     d.via_stack(BLB_X, 0)
     d.via_stack(RBL_X, h)
+    d.box(MET2, RBL_X - RAIL / 2, h - 0.16, RBL_X + RAIL / 2, h + 0.16)
     d.via_stack(VDD_X, h)
-    d.box(MET1, VSS_X - 0.145, -0.16, RBL_X + 0.145, 0.16)
-    d.mcon(RBL_X, 0)
+    d.box(MET1, VSS_X - 0.145, -0.16, read_x[0] + 0.145, 0.16)
+    d.mcon(read_x[0], 0)
     d.box(MET1, q_x - 0.145, h - 0.16, VSS_X + 0.14, h + 0.16)
     d.mcon(q_x, h)
     d.mcon(qb_x, h)
@@ -265,9 +269,10 @@ def draw_foot(layout):
     d.box(MET1, 0, -0.92, WIDTH, -0.69)           # pre
 
     # rbl to its rail
-    d.mcon(RBL_X, y_rbl)
-    d.box(MET1, RBL_X - 0.17, y_rbl - 0.13, RBL_X + 0.17, y_rbl + 0.13)
+    d.mcon(rbl_x[-1], y_rbl)
+    d.box(MET1, rbl_x[-1] - 0.145, y_rbl - 0.13, RBL_X + 0.17, y_rbl + 0.13)
     d.square(VIA, RBL_X, y_rbl, 0.15)
+    d.box(MET2, RBL_X - 0.17, y_rbl - 0.13, RBL_X + 0.17, y_rbl + 0.13)
 
     # vdd bar with the well tap
     tap_x = (1.26, 2.04)
@@ -312,7 +317,7 @@ def draw_strap(layout):
     # substrate tap under the vss rail
     d.box(TAP, Q_SIDE[0], y - 0.145, READ[1], y + 0.145)
     d.box(PSDM, Q_SIDE[0] - 0.125, y - 0.27, READ[1] + 0.125, y + 0.27)
-    licons = [Q_SIDE[0] + 0.205 + 0.39 * i for i in range(7)]
+    licons = [Q_SIDE[0] + 0.205 + 0.39 * i for i in range(9)]
     for x in licons:
         d.square(LICON, x, y, 0.17)
     d.box(LI, licons[0] - 0.165, y - 0.085, licons[-1] + 0.165, y + 0.085)
@@ -348,8 +353,9 @@ def draw_column(layout):
     height = ROWS * HEIGHT + STRAP * len(STRAP_ROWS)
 
     # vertical rails
-    for name, x in (("vdd", VDD_X), ("bl", BL_X), ("blb", BLB_X), ("vss", VSS_X), ("rbl", RBL_X)):
-        d.box(MET2, x - RAIL / 2, bottom, x + RAIL / 2, height + 0.2)
+    for name, x, width in (("vdd", VDD_X, RAIL), ("bl", BL_X, RAIL), ("blb", BLB_X, RAIL),
+                           ("vss", VSS_X, RAIL), ("rbl", RBL_X, RBL_RAIL)):
+        d.box(MET2, x - width / 2, bottom, x + width / 2, height + 0.2)
         d.label(MET2_LABEL, name, x, bottom + 0.2)
 
     # word lines, one pair a row

@@ -25,8 +25,9 @@ xacc_q bl wwl q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1
 xacc_qb blb wwl qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * read buffer, gated from q which is driven in both states
-* Twice minimum width: at ss, 0 C, 0.72 V the q-gated device carries only about 1 uA a 0.42 um.
-xrd_wl rbl rwl rd_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.244 ad=0.118 ps=2.26 pd=1.12
-xrd_q rd_mid gq vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.118 ad=0.244 ps=1.12 pd=2.26
+* Four times minimum width. At ss, 0 C, 0.72 V the q-gated device runs near threshold, so the
+* read-0 time goes exponentially with its threshold mismatch, and the area narrows that spread.
+xrd_wl rbl rwl rd_mid vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.487 ad=0.235 ps=3.94 pd=1.96
+xrd_q rd_mid gq vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.235 ad=0.487 ps=1.96 pd=3.94
 
 .ends qsram_loop

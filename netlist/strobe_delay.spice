@@ -9,13 +9,14 @@ xpre ramp start vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 p
 * replica read stack
 * The same two devices as the cell's read buffer, driven as a selected stored 0 is: the word-line
 * device from a vddh-level start, the data device from vdd.
-xrd_wl ramp start rd_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.244 ad=0.118 ps=2.26 pd=1.12
-xrd_q rd_mid vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.118 ad=0.244 ps=1.12 pd=2.26
+xrd_wl ramp start rd_mid vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.487 ad=0.235 ps=3.94 pd=1.96
+xrd_q rd_mid vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.235 ad=0.487 ps=1.96 pd=3.94
 
 * ramp load, trim code in binary
-* Each unit, about 6 fF, adds about a third of a read-0 time at tt. The fixed unit keeps even
-* code 0 past the sense latch's setup time after a read-0 sense transition.
-xbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+* Each unit, about 6 fF, adds about a third of a read-0 time at tt. The two fixed units put
+* code 3 past the slow tail of 256 read stacks under mismatch, with the latch's setup after it.
+xbase_a ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
+xbase_b ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
 xsw0 ramp trim0 cap0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xunit0 cap0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
 xsw1 ramp trim1 cap1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -232,3 +232,13 @@ def test_unsettled_windows_fail():
     assert macro.settled([0.010, 0.0104]) == 0.0104
     assert macro.settled([0.010, 0.012]) is None
     assert macro.settled([0.0, 0.0]) is None
+
+
+def test_kept_word_reads_levels():
+    time = [0.0, 1e-6]
+    values = {f"v(dout{bit})": [VDDH * ((0x00F0 >> bit) & 1)] * 2 for bit in range(16)}
+    waves = FakeWaves(time, values)
+    assert macro.kept_word(waves, 0.5e-6, 0x00F0, VDDH)
+    assert not macro.kept_word(waves, 0.5e-6, 0x0F00, VDDH)
+    values["v(dout4)"] = [0.5 * VDDH] * 2
+    assert not macro.kept_word(waves, 0.5e-6, 0x00F0, VDDH)
