@@ -27,11 +27,11 @@ BIAS_EDGE = 10e-9
 LINE_CAP = "200f"
 
 # start of a read's low phase that holds the word line, read-0 and strobe edges
-READ_WINDOW = 20e-9
+READ_WINDOW = 15e-9
 
 # KLU and device bypass for speed, gear because trapezoidal integration rings on the latch nodes.
-# Against time points every 0.1 ns, this setting with points every 2 ns through each read moved
-# no timing figure by more than 0.1 ns at ss.
+# Time points are forced every 2 ns through each read and left free elsewhere, which the fine
+# checkerboard (every 0.1 ns) judges at ss and ff.
 SPEED_OPTIONS = ".options klu method=gear bypass=1"
 FORCED_SPACING = 2e-9
 
@@ -402,7 +402,7 @@ def standby_dout_errors(waves, schedule, vddh):
 FINE = {"step": "1n", "spacing": 0.1e-9}
 
 
-def checkerboard(env, folder, step="5n", spacing=FORCED_SPACING):
+def checkerboard(env, folder, step="10n", spacing=FORCED_SPACING):
     vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
     schedule = checkerboard_schedule(vddh)
     progress("checkerboard: trim step at 27 C and 0.8 V")
@@ -440,7 +440,7 @@ def trimmed_run(env, folder, make_schedule, title):
     return trimmed, schedule, waves
 
 
-def run_macro(env, folder, schedule, code, title, saves, step="5n", options=SPEED_OPTIONS,
+def run_macro(env, folder, schedule, code, title, saves, step="10n", options=SPEED_OPTIONS,
               spacing=FORCED_SPACING):
     """Runs the macro through the schedule and returns its waves."""
     run_spice(macro_deck(env, schedule, code, title, saves, step=step, options=options, spacing=spacing),
