@@ -151,14 +151,16 @@ the repairs for faults at mode changes added rows 20 to 23.
      - No run showed the strobe against the read-0 under mismatch.
      - risks checkerboard in silicon
      - read_window holds the delay line and a latch on each column, and reads a 0 and a 1
-       at each code the search can return.
+       at each code the search can return. It found read-0s latched as 1 at ss, and the read
+       stack and its replica were widened to 1.68 um with a second fixed ramp unit.
      - read_window, 20 samples at every corner, prints the margin and the latched value
        per code.
    * - 17
      - CI took 187 CPU-minutes, about 95 minutes on a 2-core machine.
      - blocks every later landing
-     - One 67-cycle checkerboard run, KLU, forced time points only through the reads, a 1 us
-       leakage wait in read_window, and as many sign-off jobs as cores and memory allow.
+     - One 67-cycle checkerboard run, KLU with device bypass, forced time points only through
+       the reads, a 1 us leakage wait in read_window, and as many sign-off jobs as cores and
+       memory allow.
      - The CPU time that every macro bench prints, and the total that ``.ci/run`` prints.
    * - 18
      - The leakage figures at tt were set by gmin. The QSRAM and 8T cells read 2.49298 and
@@ -172,7 +174,7 @@ the repairs for faults at mode changes added rows 20 to 23.
      - Trapezoidal integration rang on the latch nodes, and a 5 ns step skipped the strobe
        edge at ss.
      - risks every timing figure
-     - Gear integration, and time points every 1 ns through the first 20 ns of each read.
+     - Gear integration, and time points every 2 ns through the first 15 ns of each read.
      - checkerboard_fine (0.1 ns) at ss and ff, run once outside CI and recorded in the
        README.
    * - 20
