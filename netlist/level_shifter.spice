@@ -4,7 +4,8 @@
 
 * input complement at vdd
 * Long pfet: with in high it is off in standby, and a short lvt pfet leaks far too much hot.
-xinb_p in_b in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Wide because in_b's rise through it sets the falling output at ss, 0 C.
+xinb_p in_b in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xinb_n in_b in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * input pair
