@@ -544,7 +544,7 @@ WINDOWS = ((3.0e-6, 3.5e-6), (3.5e-6, 4.0e-6))
 AGREE = 0.05
 
 # gmin and abstol far below the femtoamps that hold a cell, so that they do not set the figure
-# No device bypass here, since it would hold the picoamps of a settling cell at old values.
+# Device bypass stays off here, so that no device's current is carried over from an earlier step.
 LEAKAGE_OPTIONS = ".options klu method=gear gmin=1e-16 abstol=1e-16"
 CELL_GMIN = (1e-18, 1e-19)
 CELL_SETTLE_S = 2e-3
@@ -592,9 +592,7 @@ def hold_leakage(env, folder):
     schedule, marks = leakage_schedule(vddh)
     supplies = {"vdd": ("i(vdd)", vdd), "vddh": ("i(vddh)", vddh), "bias": ("i(vibias_supply)", vddh)}
     saves = [probe for probe, _ in supplies.values()] + [f"v(dout{bit})" for bit in range(16)]
-    # Long standby spans, so a coarser largest step. Edges still land on the sources' breakpoints.
-    waves = run_macro(env, folder, schedule, 3, "hold leakage", saves, step="10n",
-                      options=LEAKAGE_OPTIONS)
+    waves = run_macro(env, folder, schedule, 3, "hold leakage", saves, options=LEAKAGE_OPTIONS)
 
     figures = {name: [] for name in supplies}
     powers = []

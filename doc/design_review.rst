@@ -200,4 +200,5 @@ the repairs for faults at mode changes added rows 20 to 23.
      - blocks the landing
      - The cost of a cycle was measured with the new settings first, and the sequence was
        cut to 67 cycles that keep every case.
-     - The CPU times of the clean-clone run.
+     - The CPU times of the clean-clone run: 13.0 to 14.4 minutes a corner, trim step
+       included, and 133 CPU-minutes for the whole of CI.

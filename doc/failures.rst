@@ -174,7 +174,9 @@ With gear and a 5 ns largest step, the read-0 to strobe margin of a short checke
 was 0.35 ns away from a run with time points every 0.1 ns through each read, and loosening
 trtol or reltol to save time moved it by up to 1.3 ns. Forcing time points every 1 or 2 ns
 through the first 20 ns of each read brought every timing figure within 0.06 ns of the fine
-run. That run is the setting the macro benches use.
+run. The macro benches now force them every 2 ns through the first 15 ns with a 10 ns largest
+step, and the whole checkerboard at that setting agreed with checkerboard_fine (every 0.1 ns)
+within 0.04 ns at ss and ff.
 
 Read-0 latched wrong under mismatch at ss
 -----------------------------------------
@@ -190,3 +192,13 @@ a 1.26 um read stack (1 of 20 wrong), a sense switching point nearer vdd (4 of 2
 a slower read-0), and a doubled fixed ramp load alone (1 of 20 wrong, and a strobe at code 3
 up to 26 ns, past the access limit). The read stack and its replica are now 1.68 um wide and
 the fixed ramp load is two units.
+
+Shifter output slow to fall at ss
+---------------------------------
+
+The crossing runs found the level shifter's output falling 6.1 ns after its input at ss, 0 C
+and 7.6 ns at sf, 0 C, against the 3 ns it was sized for at fs. The input inverter's pfet, an
+lvt pfet kept 1 um long for its standby leakage, raises in_b slowly there, and in_b opens the
+path that pulls node_b up. Widened from 1 to 2 um it gave 4.4 ns at ss, and to 3 um 3.8 ns
+(4.9 ns at sf, 0 C), where it stands, with about 0.7 nA more vdd leakage a shifter at ff. The
+budget is still missed and listed. Read access is taken at the latch output, so no row moves.

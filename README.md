@@ -37,12 +37,26 @@ Results
 The column (16 cells, the precharge and the park device) is drawn, and every macro bench and the
 read_window bench simulate Magic's extraction of it in all 16 places. Everything else is
 schematic, simulated in ngspice on the kit's models. Unless a table says otherwise, the figures
-come from `.ci/run` on a clean clone of commit @COMMIT@, whose sign-off ended @VERDICT@, and
-"extracted" below means the array with its extracted column.
+come from `.ci/run` on a clean clone of commit fa597d1. Its sign-off ended SIGNOFF OPEN for the
+macro, with every row that has a bench met and the parts not built yet pending, and SIGNOFF PASS
+for the column. "Extracted" below means the array with its extracted column.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-@ROWS@
+| Checkerboard and inverse, bit errors after trim | 0 | 0 at every corner | tt, ss, ff, fs, sf | extracted |
+| Read access time after trim | at most 25 ns | 12.09 ns | ss | extracted |
+| Read-window ratio, 20 mismatch samples a corner | at least 10 | 220 (leakage never tripped in 1 us) | ss, sample 18 | extracted |
+| Write margin, mean minus 3 sigma of 30 samples | at least 60 mV | 355 mV | ss | schematic cell |
+| Hold margin at 0.72 V, mean minus 3 sigma of 30 samples | at least 15 mV | 203 mV | sf | schematic cell |
+| Hold leakage per bit, vdd, larger state | at most 2 nA | 0.343 nA | ff | extracted |
+| Read energy per 16-bit access, every supply | at most 3.5 pJ | 2.26 pJ | tt | extracted |
+| Hold margin at least 40 mV (stretch) | at least 40 mV | 203 mV | sf | schematic cell |
+| Leakage against a same-sized 8T cell (stretch) | at least 2 | 1.00, missed | tt | schematic cells |
+| Column alone: RBL capacitance with its wire | at most 25 fF | 24.06 fF | fs | extracted column |
+| Column alone: precharge restore to 0.95 vdd | at most 20 ns | 0.32 ns | ff | extracted column |
+
+The last two rows are the column's own configuration, `signoff/column.toml`, with its DRC in
+KLayout and Magic and its LVS in netgen.
 
 The stretch row against the 8T cell cannot be met, and the reason is in the cell's current by
 path below. The parts not built yet, and two block budgets missed at the crossings of the
@@ -52,7 +66,11 @@ The checkerboard's own figures, from the same run:
 
 | Corner | Trim code | Errors | Strobe after RWL | Strobe over read-0 time | Read-0 to strobe | Strobe to next edge | First read after standby | CPU time |
 |---|---|---|---|---|---|---|---|---|
-@CHECKERBOARD@
+| tt | 3 | 0 | 1.52 ns | 2.94 | 0.99 ns | 47.9 ns | 1.2% | 13.7 min |
+| ss | 3 | 0 | 8.40 ns | 2.81 | 5.39 ns | 41.0 ns | 0.08% | 14.4 min |
+| ff | 3 | 0 | 0.79 ns | 2.39 | 0.45 ns | 48.7 ns | 1.0% | 13.0 min |
+| fs | 3 | 0 | 5.76 ns | 5.09 | 4.62 ns | 43.7 ns | 0.39% | 14.0 min |
+| sf | 3 | 0 | 1.98 ns | 2.92 | 1.30 ns | 47.5 ns | 0.04% | 13.6 min |
 
 The trim search passed every code at every corner's process, so it kept code 3, the centre of
 0 to 7. Errors count every bit read wrong over 33 reads, and every dout bit that changed over
@@ -68,7 +86,15 @@ corner. From the same run, the worst over samples:
 
 | Corner | Latched right | Read-0 to strobe, code 3 | code 7 | Read-0 time | Ratio |
 |---|---|---|---|---|---|
-@WINDOW@
+| tt | 20 of 20 at every code | 0.72 ns | 1.02 ns | 0.47 to 0.54 ns | 1858 |
+| ss | 20 of 20 at every code | 3.03 ns | 5.58 ns | 2.19 to 4.55 ns | 220 |
+| ff | 20 of 20 at every code | 0.23 ns | 0.33 ns | 0.30 to 0.33 ns | 3070 |
+| fs | 20 of 20 at every code | 2.94 ns | 4.33 ns | 0.81 to 1.73 ns | 578 |
+| sf | 20 of 20 at every code | 0.92 ns | 1.26 ns | 0.60 to 0.74 ns | 1357 |
+
+The read-0 to strobe margin is taken from the sense stage's output at vdd/2, and at ff its
+0.23 ns is the smallest in the design. The latch still resolved every sample there, because at
+ff the sense edge is fast.
 
 The leakage case never tripped within its 1 us wait, so each ratio is a lower bound. The first
 version of this bench, with read stacks of 0.84 um, latched read-0s as 1 in up to 13 of 20
@@ -82,7 +108,18 @@ time points forced every 2 ns through the first 15 ns of each read. The checkerb
 Against it, the same checkerboard at the CI setting (`signoff sim signoff/kalvault.toml
 checkerboard --corner ss,ff`, schematic with the extracted column):
 
-@FINE@
+| Figure | ss, 0.1 ns | ss, CI setting | ff, 0.1 ns | ff, CI setting |
+|---|---|---|---|---|
+| Errors | 0 | 0 | 0 | 0 |
+| Read-0 to strobe, smallest | 5.381 ns | 5.389 ns | 0.453 ns | 0.452 ns |
+| Strobe after RWL, largest | 8.357 ns | 8.396 ns | 0.773 ns | 0.791 ns |
+| Strobe to next edge, smallest | 41.056 ns | 41.002 ns | 48.742 ns | 48.722 ns |
+| Strobe over read-0 time, smallest | 2.810 | 2.812 | 2.440 | 2.386 |
+| First read after standby | 0.02% | 0.08% | 0.32% | 1.00% |
+| CPU time | 33.7 min | 12.2 min | 31.1 min | 10.9 min |
+
+Every verdict agrees and every timing figure is within 0.04 ns. These two pairs ran before the
+level shifter's input pfet was widened, which does not touch the strobe or the sense stage.
 
 Standby
 -------
@@ -93,16 +130,24 @@ bitline is parked at ground. ibias may then be stopped too. The delay line's det
 held at ground by a reset of its own while start is low, so nothing in the macro waits on ibias
 in standby or between reads. ibias must be back at least 400 ns before the first rising clock
 edge. With the 200 fF that every bench hangs on the bias line, the diode node charges to
-0.74 V at ss in C·V/I = 300 ns (250 ns at sf), and the strobe_delay bench, restoring ibias
-400 ns ahead from a fully drained line, strobes the first read within 1% of later reads at
-every corner. dout keeps the last word read through standby.
+its 0.74 V at ss in C·V/I = 300 ns (250 ns at sf), and the strobe_delay bench, restoring ibias
+400 ns ahead from a fully drained line, strobes the first read within 1.1% of later reads at
+every corner (`signoff sim signoff/kalvault.toml strobe_delay`, schematic with the extracted
+column). dout keeps the last word read through standby.
 
 The macro's standby current a bit, from every supply, in hold_leakage (same run, extracted,
 3 us after entering standby, ibias stopped):
 
 | Corner | State | vdd | vddh | ibias | Power a bit |
 |---|---|---|---|---|---|
-@STANDBY@
+| ff, 70 C, 0.88 V | all 0s | 0.343 nA | 0.159 nA | 0 | 0.588 nW |
+| ff, 70 C, 0.88 V | all 1s | 0.330 nA | 0.261 nA | 0 | 0.759 nW |
+| tt, 27 C, 0.8 V | all 0s | 0.79 pA | 3.31 pA | 0 | 6.6 pW |
+| tt, 27 C, 0.8 V | all 1s | 7.88 pA | 3.91 pA | 0 | 13.3 pW |
+
+Left on in standby, ibias would add its 0.5 uA, 1.95 nA a bit or 3.5 nW a bit at 1.8 V, more
+than everything else at ff together. dout kept its word through both standby periods at both
+corners.
 
 The row's figure is the vdd column. The vddh column is outside it and is mostly the level
 shifters. Split block by block in the standby_split bench (`signoff sim signoff/kalvault.toml
@@ -133,7 +178,17 @@ and at ss, 0 C.
 hold_leakage also runs two QSRAM cells and two same-sized 8T cells (the cell without its header)
 in standby bias for 2 ms with gmin at 1e-18, each terminal on its own source:
 
-@CELLS@
+| Corner | Cell | State | Header (vdd) | Access (bl, blb) | Read stack (rbl) | Total (vss) |
+|---|---|---|---|---|---|---|
+| ff | QSRAM | 0 | 2.430 pA | 2.213 pA | 0.000 pA | 4.643 pA |
+| ff | QSRAM | 1 | 2.430 pA | 2.213 pA | 0.000 pA | 4.643 pA |
+| ff | 8T | 0 and 1 | 2.430 pA | 2.213 pA | 0.000 pA | 4.643 pA |
+| tt | QSRAM | 0 | 0.0930 pA | 0.0129 pA | 0.000 pA | 0.1059 pA |
+| tt | QSRAM | 1 | 0.0929 pA | 0.0129 pA | 0.000 pA | 0.1058 pA |
+| tt | 8T | 0 and 1 | 0.0929 pA | 0.0129 pA | 0.000 pA | 0.1059 pA |
+
+(hold_leakage at ff and tt, from `signoff sim signoff/kalvault.toml hold_leakage`, schematic
+cells. The "header" column is all the current the cell's vdd terminal delivers.)
 
 The header saves nothing measurable. QB of a held 1 sits a fraction of a millivolt below vdd,
 so the header is off with no voltage across it, and the current is set by the loads, the off
@@ -143,7 +198,17 @@ same figures at gmin 1e-19 moved by less than 0.01%. For the macro's vdd figure,
 of hold_leakage's macro deck at gmin and abstol of 1e-17 instead of 1e-16 (outside signoff, on
 the same netlists and corner models, without mismatch) gave:
 
-@GMIN@
+| Corner | State | vdd, gmin 1e-16 | vdd, gmin 1e-17 | vddh, gmin 1e-16 | vddh, gmin 1e-17 |
+|---|---|---|---|---|---|
+| ff | all 0s | 0.342776 nA | 0.342775 nA | 0.159119 nA | 0.159119 nA |
+| ff | all 1s | 0.288012 nA | 0.288012 nA | 0.260489 nA | 0.260489 nA |
+| tt | all 0s | 0.793 pA | 0.793 pA | 3.310 pA | 3.310 pA |
+| tt | all 1s | 6.729 pA | 6.728 pA | 3.910 pA | 3.909 pA |
+
+At tt a held 1 takes about 0.5 ms to settle, far longer than the macro run, so the tt figures
+are those 3.5 to 4 us into standby, where the two windows agreed within 5%. These one-off runs
+were made before the level shifter's input pfet was widened to 3 um, which adds about 0.7 nA a
+shifter from vdd at ff.
 
 Layout
 ------
@@ -161,8 +226,8 @@ most 25 fF, precharge restore at most 20 ns).
 | Column | 6.755 um by 41.225 um, 278.5 um2 |
 | Area a bit, column | 17.4 um2 |
 | Cell pitch | 6.755 um by 2.24 um, 15.1 um2 for 9 transistors |
-| RBL capacitance, extracted | @CRBL@ |
-| Precharge restore, extracted | @RESTORE@ |
+| RBL capacitance, extracted | 20.7 fF (sf) to 24.06 fF (fs) |
+| Precharge restore, extracted | 0.21 ns (sf) to 0.32 ns (ff) |
 
 ![Foot and lower rows of the column](doc/column_layout.png)
 
@@ -264,4 +329,17 @@ write_margin decks print theirs as `cpu_s`.
 
 | Bench | CPU time | Runs |
 |---|---|---|
-@RUNTIME@
+| checkerboard (trim step and one macro run) | 13.0 to 14.4 min a corner, 68.6 min in all | tt, ss, ff, fs, sf |
+| read_window | 17 to 22 s a sample, 34.1 min in all | 20 samples at each corner |
+| hold_leakage | 5.5 min at ff, 5.7 min at tt | ff, tt |
+| hold_leakage with the planted shifter fault | 5.7 min (i_bit_na 22.2 nA, caught) | ff |
+| read_access | 4.1 min | ss |
+| read_energy | 2.1 min | tt |
+| hold_snm | 0.3 to 0.5 min a corner | 30 samples at each corner |
+| write_margin | 0.2 min a corner | 30 samples at each corner |
+| column (DRC, LVS, extraction, two rows, the layout fault) | under 1 min | tt, ss, ff, fs, sf |
+
+The whole of `.ci/run` took 30 minutes and 133.2 CPU-minutes with six sign-off jobs at once on
+8 cores. On a 2-core machine the same work is about 67 minutes of the 120 that CI may take.
+The CPU times were taken with the six jobs sharing the machine, which slows each run a little,
+so a lone run is somewhat faster.
