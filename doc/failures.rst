@@ -201,4 +201,5 @@ and 7.6 ns at sf, 0 C, against the 3 ns it was sized for at fs. The input invert
 lvt pfet kept 1 um long for its standby leakage, raises in_b slowly there, and in_b opens the
 path that pulls node_b up. Widened from 1 to 2 um it gave 4.4 ns at ss, and to 3 um 3.8 ns
 (4.9 ns at sf, 0 C), where it stands, with about 0.7 nA more vdd leakage a shifter at ff. The
-budget is still missed and listed. Read access is taken at the latch output, so no row moves.
+wider pfet loads the latch output, so the strobe to q time at ss in the checkerboard is now
+3.7 ns and read access 12.1 ns, from 11.2 ns. Both budgets are still missed and listed.
