@@ -234,7 +234,8 @@ def read_window(folder):
     figures["t_read0_ns"] = round(read_time * 1e9, 4)
     figures["t_leak_ns"] = round(leak_time * 1e9, 2)
     figures["leak_capped"] = int(capped)
-    figures["ratio"] = round(leak_time / read_time, 3)
+    # A window in which some code latches a read wrong is no window, so the ratio fails with it.
+    figures["ratio"] = round(leak_time / read_time, 3) if min(latched) else FAIL
     return figures
 
 

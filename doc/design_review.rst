@@ -154,7 +154,7 @@ the repairs for faults at mode changes added rows 20 to 23.
        at each code the search can return. It found read-0s latched as 1 at ss, and the read
        stack and its replica were widened to 1.68 um with a second fixed ramp unit.
      - read_window, 20 samples at every corner, prints the margin and the latched value
-       per code.
+       per code, and its ratio fails in any sample where a code latches a read wrong.
    * - 17
      - CI took 187 CPU-minutes, about 95 minutes on a 2-core machine.
      - blocks every later landing

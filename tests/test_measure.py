@@ -238,6 +238,7 @@ def test_read_window_wrong_latch_in_both_orders(tmp_path):
         assert figures[f"latched_code{code}"] == 0
         assert figures["latched_worst"] == 0
         assert sum(figures[f"latched_code{other}"] for _, other, _, _ in measure.WINDOW_READS) == 4
+        assert figures["ratio"] == measure.FAIL
 
 
 def test_read_window_strobe_ahead_of_read_is_negative(tmp_path):

@@ -96,7 +96,8 @@ The read-0 to strobe margin is taken from the sense stage's output at vdd/2, and
 0.23 ns is the smallest in the design. The latch still resolved every sample there, because at
 ff the sense edge is fast.
 
-The leakage case never tripped within its 1 us wait, so each ratio is a lower bound. The first
+The ratio is printed as a failure when any code latches a read wrong in that sample. The
+leakage case never tripped within its 1 us wait, so each ratio is a lower bound. The first
 version of this bench, with read stacks of 0.84 um, latched read-0s as 1 in up to 13 of 20
 samples at ss. The read stack and its replica are now 1.68 um wide (see `doc/failures.rst`).
 
