@@ -203,3 +203,23 @@ path that pulls node_b up. Widened from 1 to 2 um it gave 4.4 ns at ss, and to 3
 (4.9 ns at sf, 0 C), where it stands, with about 0.7 nA more vdd leakage a shifter at ff. The
 wider pfet loads the latch output, so the strobe to q time at ss in the checkerboard is now
 3.7 ns and read access 12.1 ns, from 11.2 ns. Both budgets are still missed and listed.
+
+RBL capacitance over its row after the wider read stack
+-------------------------------------------------------
+
+With only the read strip widened to 1.68 um, the column's RBL capacitance came out at 26.6 fF at
+fs against its limit of 25 fF (``signoff run signoff/column.toml``, extracted). Of its 9.7 fF of
+wire, 6.6 fF was to vss, because the rbl rail sat 0.33 um from the vss rail with the read
+stack's vss strap under it. The rbl rail now runs over the last read contact, clear of vss, at
+0.14 um with pads at its vias, and the strap stops at the first read contact, which brings the
+wire to 7.1 fF and the row to 24.1 fF at fs.
+
+Checkerboard over its CPU budget
+--------------------------------
+
+The first 67-cycle checkerboard with gear, KLU, a 5 ns largest step and forced time points
+every 1 ns through 20 ns of each read took 19 CPU-minutes at ss, against 15, because each time
+point of the whole macro costs about 0.1 CPU-second. Device bypass cut the cost of a point by
+about a fifth at the same timing (within 0.01 ns on a short run at ss), and forced points every
+2 ns through 15 ns with a 10 ns largest step cut their number, which brought the checkerboard to
+13.0 to 14.4 CPU-minutes a corner in the clean-clone run.
