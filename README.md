@@ -37,7 +37,7 @@ Results
 The column (16 cells, the precharge and the park device) is drawn, and every macro bench and the
 read_window bench simulate Magic's extraction of it in all 16 places. Everything else is
 schematic, simulated in ngspice on the kit's models. Unless a table says otherwise, the figures
-come from `.ci/run` on a clean clone of commit fa597d1. Its sign-off ended SIGNOFF OPEN for the
+come from `.ci/run` on a clean clone of commit be652f8. Its sign-off ended SIGNOFF OPEN for the
 macro, with every row that has a bench met and the parts not built yet pending, and SIGNOFF PASS
 for the column. "Extracted" below means the array with its extracted column.
 
@@ -66,11 +66,11 @@ The checkerboard's own figures, from the same run:
 
 | Corner | Trim code | Errors | Strobe after RWL | Strobe over read-0 time | Read-0 to strobe | Strobe to next edge | First read after standby | CPU time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0 | 1.52 ns | 2.94 | 0.99 ns | 47.9 ns | 1.2% | 13.7 min |
-| ss | 3 | 0 | 8.40 ns | 2.81 | 5.39 ns | 41.0 ns | 0.08% | 14.4 min |
-| ff | 3 | 0 | 0.79 ns | 2.39 | 0.45 ns | 48.7 ns | 1.0% | 13.0 min |
-| fs | 3 | 0 | 5.76 ns | 5.09 | 4.62 ns | 43.7 ns | 0.39% | 14.0 min |
-| sf | 3 | 0 | 1.98 ns | 2.92 | 1.30 ns | 47.5 ns | 0.04% | 13.6 min |
+| tt | 3 | 0 | 1.52 ns | 2.94 | 0.99 ns | 47.9 ns | 1.2% | 14.7 min |
+| ss | 3 | 0 | 8.40 ns | 2.81 | 5.39 ns | 41.0 ns | 0.08% | 15.6 min |
+| ff | 3 | 0 | 0.79 ns | 2.39 | 0.45 ns | 48.7 ns | 1.0% | 13.8 min |
+| fs | 3 | 0 | 5.76 ns | 5.09 | 4.62 ns | 43.7 ns | 0.39% | 14.6 min |
+| sf | 3 | 0 | 1.98 ns | 2.92 | 1.30 ns | 47.5 ns | 0.04% | 14.8 min |
 
 The trim search passed every code at every corner's process, so it kept code 3, the centre of
 0 to 7. Errors count every bit read wrong over 33 reads, and every dout bit that changed over
@@ -330,17 +330,20 @@ write_margin decks print theirs as `cpu_s`.
 
 | Bench | CPU time | Runs |
 |---|---|---|
-| checkerboard (trim step and one macro run) | 13.0 to 14.4 min a corner, 68.6 min in all | tt, ss, ff, fs, sf |
-| read_window | 17 to 22 s a sample, 34.1 min in all | 20 samples at each corner |
-| hold_leakage | 5.5 min at ff, 5.7 min at tt | ff, tt |
-| hold_leakage with the planted shifter fault | 5.7 min (i_bit_na 22.2 nA, caught) | ff |
-| read_access | 4.1 min | ss |
-| read_energy | 2.1 min | tt |
+| checkerboard (trim step and one macro run) | 13.8 to 15.6 min a corner, 73.6 min in all | tt, ss, ff, fs, sf |
+| read_window | 15 to 38 s a sample, 38.1 min in all | 20 samples at each corner |
+| hold_leakage | 5.5 min at ff, 5.6 min at tt | ff, tt |
+| hold_leakage with the planted shifter fault | 5.1 min (i_bit_na 22.2 nA, caught) | ff |
+| read_access | 4.6 min | ss |
+| read_energy | 2.4 min | tt |
 | hold_snm | 0.3 to 0.5 min a corner | 30 samples at each corner |
 | write_margin | 0.2 min a corner | 30 samples at each corner |
 | column (DRC, LVS, extraction, two rows, the layout fault) | under 1 min | tt, ss, ff, fs, sf |
 
-The whole of `.ci/run` took 30 minutes and 133.2 CPU-minutes with six sign-off jobs at once on
-8 cores. On a 2-core machine the same work is about 67 minutes of the 120 that CI may take.
-The CPU times were taken with the six jobs sharing the machine, which slows each run a little,
-so a lone run is somewhat faster.
+The whole of `.ci/run` took 28 minutes and 142.6 CPU-minutes with six sign-off jobs at once on
+8 cores. On a 2-core machine the same work is about 71 minutes of the 120 that CI may take.
+The CPU times were taken with the six jobs sharing the machine, which slows each run, and the
+same benches read 5 to 10% less in the earlier clean-clone run of fa597d1 (133.2 CPU-minutes in
+all, the checkerboard 13.0 to 14.4 minutes a corner). The checkerboard at ss, at 15.6 minutes
+in this run, is over the 15 CPU-minutes that one bench run may take, and is listed in
+`signoff/pending`.
