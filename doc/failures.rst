@@ -222,4 +222,5 @@ every 1 ns through 20 ns of each read took 19 CPU-minutes at ss, against 15, bec
 point of the whole macro costs about 0.1 CPU-second. Device bypass cut the cost of a point by
 about a fifth at the same timing (within 0.01 ns on a short run at ss), and forced points every
 2 ns through 15 ns with a 10 ns largest step cut their number, which brought the checkerboard to
-13.0 to 14.4 CPU-minutes a corner in the clean-clone run.
+13.0 to 14.4 CPU-minutes a corner in the first clean-clone run. The last one, with six jobs
+sharing the machine, read 13.8 to 15.6, so ss is still over and listed.
