@@ -26,6 +26,9 @@ WAKE_S = 400e-9
 BIAS_EDGE = 10e-9
 LINE_CAP = "200f"
 
+# a schedule's trim code moves this long after a rising edge
+TRIM_SET_S = 5e-9
+
 # start of a read's low phase that holds the word line, read-0 and strobe edges
 READ_WINDOW = 15e-9
 
@@ -39,12 +42,16 @@ FORCED_SPACING = 2e-9
 IBIAS_A = 0.5e-6
 PARAMETERS = {"ibias": f"{IBIAS_A:g}", "strobe_load": "92f", "power_up": "20n"}
 
+# the code that the trim search keeps at every corner, for benches that skip the trim step
+KEPT_CODE = 3
+
 
 class BenchError(Exception):
     pass
 
 
 # run environment
+
 
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
@@ -117,18 +124,38 @@ def trim(env, folder):
             f".include {env['SIGNOFF_NETLIST']}",
             slice_text,
             ".control",
-            "save v(done) v(fail) v(dout)",
+            "save v(done) v(fail) v(dout) v(trim0) v(trim1) v(trim2)",
             f"tran 1n {TRIM_STOP:.4g}",
-            "wrdata trim.dat v(done) v(fail)",
+            "wrdata trim.dat v(done) v(fail) v(trim0) v(trim1) v(trim2)",
             "quit 0",
             ".endc",
             ".end"]
     code, fail, passed = parse_trim(run_spice(deck, folder, "trim"))
-    scale, (done, failed) = read_wrdata(os.path.join(folder, "trim.dat"), 2)
+    scale, (done, failed, *pins) = read_wrdata(os.path.join(folder, "trim.dat"), 5)
     vddh = float(env["SIGNOFF_VDDH"])
     if done[-1] < 0.8 * vddh or (failed[-1] > 0.5 * vddh) != bool(fail):
         raise BenchError("trim: done and fail levels disagree with the search's report")
+    pin_code = trim_pin_code(scale, done, pins, vddh)
+    if pin_code != code:
+        raise BenchError(f"trim: the trim pins carry {pin_code} after done, the search reported {code}")
     return code, fail, passed
+
+
+def trim_pin_code(scale, done, pins, vddh):
+    """Code on the trim pins from 20 ns after done rose to the end of the run, None when a pin
+    is between the rails or moves."""
+    rise = crossing(scale, done, 0.5 * vddh, True, 0.0, scale[-1])
+    if rise is None:
+        return None
+    codes = set()
+    for time, *levels in zip(scale, *pins):
+        if time < rise + 20e-9:
+            continue
+        bits = [1 if level > 0.8 * vddh else 0 if level < 0.2 * vddh else None for level in levels]
+        if None in bits:
+            return None
+        codes.add(bits[0] | bits[1] << 1 | bits[2] << 2)
+    return codes.pop() if len(codes) == 1 else None
 
 
 def parse_trim(log):
@@ -145,7 +172,7 @@ def parse_trim(log):
 class Schedule:
     """Clock edges, input levels and the bias current of a sequence of macro cycles."""
 
-    def __init__(self, vddh):
+    def __init__(self, vddh, trimmed=False):
         self.vddh = vddh
         self.time = PERIOD
         self.edges = []
@@ -153,6 +180,11 @@ class Schedule:
         self.memory = {}
         self.reads = []
         self.bias_off = []
+        # With trimmed set the schedule drives the trim pins itself, from code.
+        self.trimmed = trimmed
+        self.code = 0
+        if trimmed:
+            self.inputs.update({f"trim{bit}": [] for bit in range(3)})
 
     def _cycle(self, we, re_, address, word):
         set_at = self.time - PERIOD / 2
@@ -163,6 +195,10 @@ class Schedule:
             levels[f"din{bit}"] = (word >> bit) & 1
         for name, level in levels.items():
             self.inputs[name].append((set_at, level))
+        # A new code is set just after the rising edge, so it never moves during a read's low phase.
+        if self.trimmed:
+            for bit in range(3):
+                self.inputs[f"trim{bit}"].append((self.time + TRIM_SET_S, (self.code >> bit) & 1))
         self.edges.append(self.time)
         start = self.time
         self.time += PERIOD
@@ -177,7 +213,7 @@ class Schedule:
             raise BenchError(f"read of address {address} before any write")
         start = self._cycle(0, 1, address, 0)
         self.reads.append({"edge": start, "address": address, "expect": self.memory[address],
-                           "label": label})
+                           "label": label, "code": self.code})
 
     def idle(self):
         self._cycle(0, 0, 0, 0)
@@ -206,7 +242,7 @@ class Schedule:
 
     def input_pwl(self, name):
         points, level = [(0.0, 0.0)], 0
-        for time, new in self.inputs[name]:
+        for time, new in sorted(self.inputs[name]):
             if new != level:
                 points += [(time, level * self.vddh), (time + EDGE, new * self.vddh)]
                 level = new
@@ -261,9 +297,10 @@ def macro_deck(env, schedule, code, title, saves, step="1n", data="macro", optio
     for name in schedule.inputs:
         deck += [f"v{name} {name}_source 0 {schedule.input_pwl(name)}",
                  f"r{name} {name}_source {name} {SOURCE_OHMS}"]
-    for bit in range(3):
-        deck += [f"vtrim{bit} trim{bit}_source 0 {((code >> bit) & 1) * vddh}",
-                 f"rtrim{bit} trim{bit}_source trim{bit} {SOURCE_OHMS}"]
+    if not schedule.trimmed:
+        for bit in range(3):
+            deck += [f"vtrim{bit} trim{bit}_source 0 {((code >> bit) & 1) * vddh}",
+                     f"rtrim{bit} trim{bit}_source trim{bit} {SOURCE_OHMS}"]
     deck += [f"cload_dout{bit} dout{bit} 0 10f" for bit in range(16)]
     deck += ["xmacro " + " ".join(pins) + " kalvault",
              ".control",
@@ -480,18 +517,26 @@ def read_access(env, folder):
     errors = bit_errors(waves, schedule.reads, vddh)
     times = []
     for read in schedule.reads[1:]:
-        window = (read["edge"] + PERIOD / 2, read["edge"] + PERIOD + 10e-9)
-        rwl = waves.crossing(f"v(xmacro.rwl{read['address']})", vdd / 2, True, *window)
-        for bit in range(16):
-            rising = bool((read["expect"] >> bit) & 1)
-            latched = waves.crossing(f"v(xmacro.q{bit})", vdd / 2, rising, *window)
-            times.append(None if rwl is None or latched is None else latched - rwl)
+        times += access_times(waves, read, vdd)
     access = worst(times, max)
 
     print(f"trim_code = {code}")
     print(f"trim_fail = {int(fail)}")
     print(f"errors = {errors}")
     show("t_access_ns", None if fail or errors else access, 1e9)
+
+
+def access_times(waves, read, vdd):
+    """RWL crossing vdd/2 to each latch output crossing vdd/2 towards the word read, None where
+    either is missing."""
+    window = (read["edge"] + PERIOD / 2, read["edge"] + PERIOD + 10e-9)
+    rwl = waves.crossing(f"v(xmacro.rwl{read['address']})", vdd / 2, True, *window)
+    times = []
+    for bit in range(16):
+        rising = bool((read["expect"] >> bit) & 1)
+        latched = waves.crossing(f"v(xmacro.q{bit})", vdd / 2, rising, *window)
+        times.append(None if rwl is None or latched is None else latched - rwl)
+    return times
 
 
 def energy_schedule(vddh):
@@ -506,12 +551,12 @@ def energy_schedule(vddh):
     return schedule
 
 
-def read_energy(env, folder):
+def read_energy(env, folder, code=KEPT_CODE):
     vddh = float(env["SIGNOFF_VDDH"])
     vdd = float(env["SIGNOFF_VDD"])
     schedule = energy_schedule(vddh)
     saves = ["i(vdd)", "i(vddh)", "i(vibias_supply)", *[f"v(dout{bit})" for bit in range(16)]]
-    waves = run_macro(env, folder, schedule, 3, "read energy", saves)
+    waves = run_macro(env, folder, schedule, code, "read energy", saves)
     errors = bit_errors(waves, schedule.reads, vddh)
 
     # whole read cycles after the first read, every one toggling all 16 outputs
@@ -551,7 +596,7 @@ CELL_SETTLE_S = 2e-3
 CELL_WINDOW_S = 0.2e-3
 
 
-def leakage_schedule(vddh):
+def leakage_schedule(vddh, bias_off=True):
     """All 0s entered after a read, then all 1s entered after a write that follows a read of 1s,
     so the latches hold each value too. Each standby begins with an idle edge."""
     schedule = Schedule(vddh)
@@ -565,7 +610,7 @@ def leakage_schedule(vddh):
             schedule.write(15, word)
         schedule.idle()
         marks.append(schedule.time - PERIOD / 2)
-        schedule.standby(STANDBY)
+        schedule.standby(STANDBY, bias_off)
     return schedule, marks
 
 
@@ -587,12 +632,12 @@ def settled(windows, agree=AGREE):
     return second
 
 
-def hold_leakage(env, folder):
+def hold_leakage(env, folder, bias_off=True, code=KEPT_CODE):
     vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
-    schedule, marks = leakage_schedule(vddh)
+    schedule, marks = leakage_schedule(vddh, bias_off)
     supplies = {"vdd": ("i(vdd)", vdd), "vddh": ("i(vddh)", vddh), "bias": ("i(vibias_supply)", vddh)}
     saves = [probe for probe, _ in supplies.values()] + [f"v(dout{bit})" for bit in range(16)]
-    waves = run_macro(env, folder, schedule, 3, "hold leakage", saves, options=LEAKAGE_OPTIONS)
+    waves = run_macro(env, folder, schedule, code, "hold leakage", saves, options=LEAKAGE_OPTIONS)
 
     figures = {name: [] for name in supplies}
     powers = []
@@ -603,8 +648,8 @@ def hold_leakage(env, folder):
             tag = "" if name == "vdd" else f"_{name}"
             print(f"i{tag}_bit_{state}_window1_na = {windows[0]:.6g}")
             print(f"i{tag}_bit_{state}_window2_na = {windows[1]:.6g}")
-            # ibias is stopped in standby, so its windows read zero and need no agreement
-            value = windows[1] if name == "bias" else settled(windows)
+            # A stopped ibias reads zero in both windows and needs no agreement.
+            value = windows[1] if name == "bias" and bias_off else settled(windows)
             figures[name].append(value)
             power = None if value is None or power is None else power + value * volts
         show(f"p_bit_{state}_nw", power)
@@ -615,6 +660,8 @@ def hold_leakage(env, folder):
     show("i_vddh_bit_na", worst(figures["vddh"], max))
     show("i_bias_bit_na", worst(figures["bias"], max))
     show("p_bit_nw", worst(powers, max))
+    if not bias_off or code != KEPT_CODE:
+        return
     ratio = cell_leakage(env, folder)
     show("ratio_8t", ratio, missing=-FAILED)
 
@@ -715,12 +762,24 @@ def main():
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--fine", action="store_true",
                         help="checkerboard with time points every 0.1 ns through each read")
+    parser.add_argument("--bias-on", action="store_true",
+                        help="hold_leakage with ibias left running through standby")
+    parser.add_argument("--code", type=int, choices=range(8),
+                        help="read_energy or hold_leakage at this trim code, before trim")
     args = parser.parse_args()
     try:
         env = environment()
         if args.fine and args.bench != "checkerboard":
             raise BenchError("--fine is for the checkerboard only")
+        if args.bias_on and args.bench != "hold_leakage":
+            raise BenchError("--bias-on is for hold_leakage only")
+        if args.code is not None and args.bench not in ("read_energy", "hold_leakage"):
+            raise BenchError("--code is for read_energy and hold_leakage only")
         settings = FINE if args.fine else {}
+        if args.bias_on:
+            settings = {"bias_off": False}
+        if args.code is not None:
+            settings = dict(settings, code=args.code)
         BENCHES[args.bench](env, env["SIGNOFF_DIR"], **settings)
     except (BenchError, MeasureError) as problem:
         print(f"{args.bench}: {problem}", file=sys.stderr)

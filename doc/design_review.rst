@@ -187,8 +187,11 @@ the repairs for faults at mode changes added rows 20 to 23.
      - After done the trim search leaves the trim pins at the last code swept, and the
        benches apply the reported code as fixed sources.
      - fails read access in the system
-     - Not fixed yet.
-     - Stands in ``signoff/pending`` as ``trim_pins``.
+     - From the edge that asserts done the trim pins carry the code kept.
+     - The trim step of every macro bench reads the pins' levels on the slice after done and
+       fails when they differ from the reported code, which the macro run then applies. The
+       logic bench checks the pins against the kept code at done and for 32 cycles after, in
+       every case.
    * - 22
      - The mirror's discharge fades over milliseconds, after which picoamps decide whether
        the strobe drifts up.

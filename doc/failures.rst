@@ -224,3 +224,52 @@ about a fifth at the same timing (within 0.01 ns on a short run at ss), and forc
 2 ns through 15 ns with a 10 ns largest step cut their number, which brought the checkerboard to
 13.0 to 14.4 CPU-minutes a corner in the first clean-clone run. The last one, with six jobs
 sharing the machine, read 13.8 to 15.6, so ss is still over and listed.
+
+Model too fast at ff with ideal start sources
+---------------------------------------------
+
+The first block deck of the model drove rsel and each delay line's start from ideal sources
+through 1 kOhm, and timed the strobe from start. Against the whole macro at codes 0, 3 and 7
+the model read access 0.25 to 0.3 ns short at every corner, which was 20.9% at ff (limit 15%),
+11.7% at tt and under 5% at ss (``signoff sim signoff/kalvault.toml model``, schematic with the
+extracted column). In the macro, rd_start comes from an hd nor2_1 that drives the delay line's
+heavy start input, while rsel from the same kind of gate drives only a word-line driver, so the
+strobe lands about 0.25 ns later after the word line than the ideal sources showed. The deck now
+drives rsel and every start from their own nor2_1 of a 1.8 V clock through 500 Ohm, and times the
+word line and each strobe from the clock's falling edge. The worst error became 11.4% at ff, 8.0%
+at tt, 6.9% at fs, 5.5% at sf and 3.9% at ss.
+
+Model block deck too slow
+-------------------------
+
+With a 50 ps largest step over its 930 ns, the model's block deck took 84 CPU-seconds at ff and
+about 140 s with the machine shared, nine times over in each corner's sweep. A 0.5 ns largest
+step alone took 13 s but read the latch's setup 10% short and the read-0 time 3% long, because
+the crossings fell between coarse points. The deck now runs a 0.5 ns largest step with a source
+whose corners every 50 ps force time points through the latch's settling and the two reads. It
+takes 52 s at ff, and every figure is within 0.3% of a run forced every 20 ps.
+
+Model sweep lost at its last step
+---------------------------------
+
+The first sweep of the model's data at five corners ran its 45 block decks and then stopped on
+writing its results, because it read a process name from an environment variable that the
+command bench does not set. The sweep now writes only the corner's name, which the data package
+uses.
+
+Flow stopped on an empty antenna report
+---------------------------------------
+
+The first flow script read the antenna count from ``drt_antennas.log``, and stopped with "no net
+count", because ``check_antennas`` leaves its report empty when no net breaks the rule. The
+script now takes the count from the router log's last ANT-0002 line, and checks the router's
+marker count against its DRC report.
+
+Port buffers and clock tree too large for the logic
+---------------------------------------------------
+
+The stock flow's port buffering picked the delay cell clkdlybuf4s15_1 for all 96 ports, and its
+clock tree used clkbuf_16, together about 2000 um2 of a 3500 um2 design, which also slowed every
+pass of the detailed router. The flow now names buf_2 for the ports and clkbuf_4 and clkbuf_8 for
+the tree, and setup and hold still close at both Liberty corners. Routing from met2 upwards was
+tried and not kept, because it left 849 markers after the router's first pass against about 130.

@@ -3,6 +3,7 @@
 // back right. The code kept is the centre of the longest run of passing codes, rounded down, and
 // fail is raised when no code passes. Commands leave here one cycle ahead of the macro's own
 // registers, so the trim code and the expected data are delayed to match the cycle that uses them.
+// From the edge that raises done, the trim pins carry the code kept.
 module kalvault_trim (
     input  logic       clk,
     input  logic       rst_n,
@@ -78,12 +79,10 @@ module kalvault_trim (
             taken_read   <= 1'b0;
             taken_code   <= '0;
             taken_expect <= 1'b0;
-            trim         <= '0;
         end else begin
             taken_read   <= re;
             taken_code   <= issue_code;
             taken_expect <= pattern(addr);
-            trim         <= issue_code;
         end
     end
 
@@ -123,17 +122,33 @@ module kalvault_trim (
         any_pass = (best != 0);
     end
 
+    logic [2:0] centre;
+    logic       finish;
+
+    assign centre = 3'((4'(best_start) + 4'(best_end)) >> 1);
+    assign finish = state == DRAIN && !re && !taken_read && !done;
+
     // result, once the last read has been sampled
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            done       <= 1'b0;
-            fail       <= 1'b0;
-            code       <= '0;
-        end else if (state == DRAIN && !re && !taken_read && !done) begin
+            done <= 1'b0;
+            fail <= 1'b0;
+            code <= '0;
+        end else if (finish) begin
             done <= 1'b1;
             fail <= !any_pass;
-            code <= 3'((4'(best_start) + 4'(best_end)) >> 1);
+            code <= centre;
         end
+    end
+
+    // trim pins, the code of the read under way, then the code kept
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            trim <= '0;
+        else if (finish)
+            trim <= centre;
+        else if (!done)
+            trim <= issue_code;
     end
 
 endmodule

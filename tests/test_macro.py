@@ -47,6 +47,30 @@ def test_parse_trim_missing_or_twice_fails():
         macro.parse_trim(line + line)
 
 
+def pin_levels(time, code_before, code_after, switch):
+    return [step(time, switch, VDDH * ((code_before >> bit) & 1), VDDH * ((code_after >> bit) & 1))
+            for bit in range(3)]
+
+
+def test_trim_pins_read_after_done():
+    time = [k * 1e-9 for k in range(200)]
+    done = step(time, 100e-9, 0.0, VDDH)
+    # 6 while the search runs, 5 (101) from done on
+    assert macro.trim_pin_code(time, done, pin_levels(time, 6, 5, 100e-9), VDDH) == 5
+    # the last code swept left on the pins, as before the pins followed done
+    assert macro.trim_pin_code(time, done, pin_levels(time, 6, 7, 100e-9), VDDH) == 7
+
+
+def test_trim_pins_moving_between_rails_or_without_done_fail():
+    time = [k * 1e-9 for k in range(200)]
+    done = step(time, 100e-9, 0.0, VDDH)
+    assert macro.trim_pin_code(time, done, pin_levels(time, 3, 5, 150e-9), VDDH) is None
+    half = pin_levels(time, 3, 3, 100e-9)
+    half[1] = [0.5 * VDDH] * len(time)
+    assert macro.trim_pin_code(time, done, half, VDDH) is None
+    assert macro.trim_pin_code(time, [0.0] * len(time), pin_levels(time, 3, 3, 0.0), VDDH) is None
+
+
 # checkerboard reads
 
 def read_waves(schedule, stuck_bit=None, strobe_low=False, sense_delay=2e-9, strobe_delay=6e-9):

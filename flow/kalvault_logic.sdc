@@ -1,0 +1,19 @@
+# Kalvault logic, 100 ns cycle
+source /opt/signoff/sdc.tcl
+
+set period 100.0
+create_clock -name clk -period $period [get_ports clk]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ports
+set inputs [all_inputs -no_clocks]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+set outside [at_mean_arrival clk]
+set_input_delay {*}$outside -max [expr {0.2 * $period}] $inputs
+set_input_delay {*}$outside -min 0.0 $inputs
+set_output_delay {*}$outside -max [expr {0.2 * $period}] [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]

@@ -266,7 +266,8 @@ Usage
 Kalvault needs `signoff`, the project's sign-off command, which is installed on the machines
 this project runs on and is not part of this repository. Only a `signoff run` whose last line
 is SIGNOFF PASS is signed off. It also needs ngspice, Yosys, Icarus Verilog, KLayout's Python
-module and the SKY130 kit under `$PDK_ROOT`.
+module, OpenROAD with the OpenROAD flow scripts (under `$FLOW_HOME`, by default
+`/opt/orfs/flow`) and the SKY130 kit under `$PDK_ROOT`. `make plots` installs matplotlib.
 
 On a fresh machine, the tests and the main job (the trim step and the checkerboard at tt) are:
 
@@ -302,11 +303,35 @@ The trim code is found once, at 27 C and 0.8 V, by `rtl/kalvault_trim.sv`. It wr
 checkerboard (0x5555 at even addresses, 0xAAAA at odd ones), reads the 16 rows of one column at
 each of the eight codes, and keeps the centre of the longest run of codes that read all 16 rows
 correctly, rounded down. When no code passes it raises `fail`, and every bench that uses the code
-then fails. In the benches the search runs in Icarus through ngspice's `d_cosim`, on a slice of
-the macro: one extracted column with its write driver, sense latch and level shifter, the delay
-line and the 16 word-line drivers. After `done` the search still leaves the trim pins at the
-last code swept, which the benches hide by applying the reported code. That is listed in
-`signoff/pending`.
+then fails. From the edge that raises `done`, the trim pins carry the code kept. In the benches
+the search runs in Icarus through ngspice's `d_cosim`, on a slice of the macro: one extracted
+column with its write driver, sense latch and level shifter, the delay line and the 16 word-line
+drivers. The trim step reads the slice's trim pins after `done` and fails when they differ from
+the code reported, and the macro run then applies that code. `rtl/kalvault_logic.sv` joins the
+search to the control as one block for the digital flow.
+
+### Model
+
+`model/` holds a real-number SystemVerilog model of the read path. Its equations are in
+`model/kalvault_model_pkg.sv`: the strobe comes a fixed delay plus one unit a code after clk
+falls, the word line a fixed delay after the same edge, a stored 0 is past the sense stage in
+the read-0 time, and a stored 1 takes the charge above the switching point over the column's
+leakage to get there. Every quantity is measured by the block deck `benches/model_blocks.spice`
+at points of supply and temperature for each process, and interpolated in its logarithm.
+`model/kalvault_model.sv` wraps the equations in a cycle model of the macro for the logic
+bench.
+
+| Target | What it does | Where the result goes |
+|---|---|---|
+| `make model-data` | The block deck at 0.72, 0.8 and 0.88 V and 0, 27 and 70 C at each process, about 8 CPU-minutes a process | `model/kalvault_model_data.sv`, generated |
+| `make model-sweeps` | The model over every process, 0.72 to 0.88 V in 0.04 V steps, 0, 27, 50 and 70 C and eight codes | `doc/model_sweep.csv`, generated |
+| `make plots` | The datasheet's plots | `doc/*.png` |
+| `make standby-temperature`, `make standby-bias`, `make before-trim` | Whole-macro standby and energy runs outside CI, for the datasheet | the datasheet |
+
+In the last sweep every code passed at every point. The smallest read-0 margin was 0.021 ns,
+at ff, 0.72 V, 0 C and code 0, and the longest read access 15.1 ns, at ss, 0.72 V, 0 C and
+code 7. The datasheet, `doc/datasheet.rst`, has the figures before and after trim at every
+corner and the model's curves.
 
 Repository
 ----------
@@ -315,12 +340,14 @@ Repository
 |---|---|
 | `netlist/` | One hand-written subcircuit a block, and `array.spice` and `kalvault.spice` above them |
 | `layout/` | The column's klayout.db script and the script of its picture |
-| `rtl/` | Control logic, trim search and its co-simulation wrapper |
-| `benches/` | Block benches, cell margin benches, macro benches, their measurement scripts, and the crossing configuration |
+| `rtl/` | Control logic, trim search, their wrapper for the digital flow, and the co-simulation wrapper |
+| `model/` | The read path's real-number model, its cycle model and its generated data |
+| `benches/` | Block benches, cell margin benches, macro benches, the model's block deck and bench, the logic's testbenches, their measurement scripts, and the crossing configuration |
+| `flow/` | The stock OpenROAD flow's configuration, constraints and script for the logic |
 | `scripts/` | Yosys script and the writer of the control's SPICE netlist |
 | `signoff/` | Sign-off configurations of the macro and the column, the locked limits and the pending list |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
-| `doc/` | Design review table, the record of design failures and the layout picture |
+| `doc/` | Datasheet and its plots, design review table, the record of design failures, the model's sweep and the layout picture |
 
 Run time
 --------
