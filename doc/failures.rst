@@ -273,3 +273,38 @@ clock tree used clkbuf_16, together about 2000 um2 of a 3500 um2 design, which a
 pass of the detailed router. The flow now names buf_2 for the ports and clkbuf_4 and clkbuf_8 for
 the tree, and setup and hold still close at both Liberty corners. Routing from met2 upwards was
 tried and not kept, because it left 849 markers after the router's first pass against about 130.
+
+Sense latch bench with too light a load
+---------------------------------------
+
+The sense_latch bench hung 3 fF on q in place of the level shifter, whose input pfet is 3 um by
+1 um. It read strobe to q as 2.56 ns at sf, 0 C, where the latch driving a real shifter takes
+5.2 ns in the same bench, and 3.5 ns at ss, near the 3.7 ns that the checkerboard shows. The
+bench now drives a level shifter from q, on supplies of its own so that the latch's parked
+current is still read alone.
+
+Read output path faster only at the cost of standby
+---------------------------------------------------
+
+Three attempts on the latch and two more on the shifter met both block budgets at every
+crossing, on the schematic blocks, and none was kept:
+
+- Shifter input pfet 3 um by 0.7 um: fall 3.08 ns at sf, 0 C, and 7.6 nA of vdd leakage a
+  shifter at ff, 70 C against 2.84 nA.
+- Shifter input pfet 3 um by 0.65 um: fall 2.77 ns at sf, 0 C and 2.51 ns at ss, 9.9 nA a
+  shifter. Two 0.35 um pfets in series leaked 35 to 54 nA instead, because the kit's lvt pfet
+  leaks about as much at any width above 1 um, so length is the only lever.
+- Latch slave pfets 6/0.5 and 6/0.35, slave nfets 3 um, master pfet 3.5 um and master input
+  nfets 2 um: 1.88 ns at ss, but the inner slave pfet's leakage lifted a stored 0 to 0.31 V at
+  fs, 70 C between precharge and strobe.
+- The same with a 4 um inner pfet, 2.5 um slave nfets and lvt keeper nfets 0.6/0.15: q held
+  below 0.1 V, but q fell in 2.06 ns at fs.
+- Slave nfets then 3 um: 1.80 ns at sf, 0 C, 1.76 ns at ss, read access at ss 10.27 ns against
+  12.1 ns, read energy 2.33 pJ against 2.26 pJ.
+
+With the last latch and the 0.65 um shifter pfet the whole macro drew 0.842 nA a bit from vdd in
+standby at ff, 70 C, against 0.343 nA, because a latch holding 0 then keeps 13.5 nA against
+5.35 nA and a shifter holding 1 about 7 nA more. Standby is the figure this macro is chosen for,
+and read access already meets its limit with 12.9 ns to spare, so both blocks stay as they were
+and both budgets stay listed. A faster output path that keeps the standby current would need a
+shifter whose input stage is off in standby, for example one gated by the strobe.

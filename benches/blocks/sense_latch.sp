@@ -1,6 +1,7 @@
 * sense_latch: strobe to q, q held through precharge and park, switching point, parked leakage
 
 .include ../../netlist/sense_latch.spice
+.include ../../netlist/level_shifter.spice
 
 vdd vdd 0 {vdd}
 vdd_trip vdd_trip 0 {vdd}
@@ -19,9 +20,14 @@ vstb stb_src 0 pwl(0 0 60n 0 60.3n {vdd} 100n {vdd} 100.3n 0 160n 0 160.3n {vdd}
 + 760n 0 760.3n {vdd} 800n {vdd} 800.3n 0)
 rstb stb_src strobe 1k
 
-* level shifter input pair and inverter, with wire
+* q drives a level shifter, its own supplies so that i(vdd) stays the latch's, and wire
+* The shifter's input pfet is most of the load on q, so the shifter itself is placed here.
 xlatch rbl strobe q vdd 0 sense_latch
-cq q 0 3f
+vdd_shift vdd_shift 0 {vdd}
+vddh_shift vddh_shift 0 {vddh}
+xshift q dout vdd_shift vddh_shift 0 level_shifter
+cdout dout 0 10f
+cq q 0 1f
 
 * slow bitline ramp for the switching point
 vramp ramp_src 0 pwl(0 {vdd} 900n 0)
