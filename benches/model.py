@@ -241,20 +241,22 @@ def run_model(folder, data_path, process, vdd, temp):
 
 
 def parse_model(text):
-    figures = {}
+    printed = {}
     for line in text.splitlines():
         found = re.fullmatch(r"(model_\w+) = (\S+)", line.strip())
         if found:
-            name, value = found.groups()
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                raise BenchError(f"unreadable line '{line.strip()}' in the model's report") from None
+            printed[found.group(1)] = found.group(2)
     expected = ["model_t_read0_ns", "model_t_leak_ns", "model_ratio"]
     expected += [f"model_t_access_code{code}_ns" for code in range(8)]
-    missing = [name for name in expected if name not in figures]
+    missing = [name for name in expected if name not in printed]
     if missing:
         raise BenchError("no " + ", ".join(missing) + " in its report")
+    figures = {}
+    for name in expected:
+        try:
+            figures[name] = float(printed[name])
+        except ValueError:
+            raise BenchError(f"unreadable {name} = {printed[name]} in the model's report") from None
     return figures
 
 

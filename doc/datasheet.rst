@@ -168,8 +168,9 @@ After rst_n is released the search writes the checkerboard (0x5555 at even addre
 at odd ones), then reads the 16 rows of column 0 at each of the eight codes and marks a code as
 passing when all 16 reads come back right. It keeps the centre of the longest run of passing
 codes, rounded down, and the first run on a tie. For example, passing codes 2 to 7 give code 4,
-and codes 0 to 1 with 4 to 6 give code 5. The search asserts done 147 cycles after rst_n is released, and is meant to run at
-27 C and 0.8 V, and the code then holds over the whole range of supply and temperature.
+and codes 0 to 1 with 4 to 6 give code 5. The search asserts done 147 cycles after rst_n is
+released. It is meant to run at 27 C and 0.8 V, and the code then holds over the whole range of
+supply and temperature.
 
 Timing
 ------
@@ -184,17 +185,17 @@ Timing
    * - Clock period, duty cycle
      - 100 ns, 50%
      - every bench
-   * - Inputs valid after the rising edge, latest
+   * - Inputs settled after the previous rising edge, at the latest
      - 20 ns
      - flow constraint
-   * - Inputs held after the rising edge, least
+   * - Inputs held after the registering rising edge, at least
      - 0 ns
      - flow constraint
    * - Read access, RWL to latched data, ss, 0 C, 0.72 V, trimmed
      - READ_ACCESS_SS
      - extracted, read_access
-   * - dout valid before the next rising edge, ss, trimmed
-     - DOUT_MARGIN
+   * - Strobe to the next rising edge, ss, trimmed, least over all reads
+     - STROBE_EDGE
      - extracted, checkerboard
    * - ibias restored before the first edge after standby
      - 400 ns
@@ -357,24 +358,174 @@ Read-0 margin, ns:
 .. image:: strobe_delay_code.png
 
 Over the model's whole sweep (five processes, 0.72 to 0.88 V in 0.04 V steps, 0, 27, 50 and
-70 C, eight codes) every code passes at every point. The smallest read-0 margin is 0.021 ns, at ff, 0.72 V, 0 C and code 0,
-and the longest read access is 15.1 ns, at ss, 0.72 V, 0 C and code 7.
+70 C, eight codes) every code passes at every point. The smallest read-0 margin is 0.021 ns,
+at ff, 0.72 V, 0 C and code 0, and the longest read access is 15.1 ns, at ss, 0.72 V, 0 C and
+code 7. The thin margin at ff, 0.72 V, 0 C is at a crossing of the ranges rather than a corner
+of the specification, and code 3, which the search keeps, has 0.28 ns there.
 
 Standby current
 ---------------
 
-Current a bit (the macro's total over 256), 3 us into standby, from the whole macro with its
-extracted column (hold_leakage and hold_leakage_bias_on benches):
+Current a bit is the macro's supply current over 256 bits, averaged from 3.5 to 4 us into
+standby, in the whole macro with its extracted column. The hold_leakage bench stops ibias,
+hold_leakage_bias_on (``make standby-bias``) leaves it running, and the macro's power is the sum
+over its three supplies. The trim pins sit at code 3 in both.
 
-TABLE_STANDBY
+.. list-table::
+   :header-rows: 1
 
-The vddh current is mostly the 16 level shifters. ibias, when left running, is sunk whole
-through the delay line's diode nfet, so it adds its 0.5 uA (1.95 nA a bit) and nothing else.
-dout kept its word through every standby run.
+   * - Corner
+     - Data
+     - ibias
+     - vdd
+     - vddh
+     - ibias pin
+     - Power a bit
+     - Macro power
+   * - ff, 70 C, 0.88 V
+     - all 0s
+     - stopped
+     - 0.343 nA
+     - 0.159 nA
+     - 0
+     - 0.588 nW
+     - 150 nW
+   * - ff, 70 C, 0.88 V
+     - all 1s
+     - stopped
+     - 0.330 nA
+     - 0.261 nA
+     - 0
+     - 0.759 nW
+     - 194 nW
+   * - ff, 70 C, 0.88 V
+     - all 0s
+     - running
+     - 0.343 nA
+     - 0.159 nA
+     - 1.953 nA
+     - 4.10 nW
+     - 1.05 uW
+   * - ff, 70 C, 0.88 V
+     - all 1s
+     - running
+     - 0.330 nA
+     - 0.261 nA
+     - 1.953 nA
+     - 4.27 nW
+     - 1.09 uW
+   * - tt, 27 C, 0.8 V
+     - all 0s
+     - stopped
+     - 0.79 pA
+     - 3.31 pA
+     - 0
+     - 6.6 pW
+     - 1.7 nW
+   * - tt, 27 C, 0.8 V
+     - all 1s
+     - stopped
+     - 7.88 pA
+     - 3.91 pA
+     - 0
+     - 13.3 pW
+     - 3.4 nW
+   * - tt, 27 C, 0.8 V
+     - all 0s
+     - running
+     - 0.79 pA
+     - 3.31 pA
+     - 1.953 nA
+     - 3.52 nW
+     - 0.90 uW
+   * - tt, 27 C, 0.8 V
+     - all 1s
+     - running
+     - 7.88 pA
+     - 3.91 pA
+     - 1.953 nA
+     - 3.53 nW
+     - 0.90 uW
 
-Against temperature (``make standby-temperature``), the worse data state at each point:
+The specification's row is the vdd column at ff, 0.343 nA a bit against 2 nA. The vddh current
+is mostly the 16 level shifters. ibias, when left running, is sunk whole through the delay line's
+diode nfet, so it adds its own 0.5 uA (1.95 nA a bit) and moved neither vdd nor vddh by more than
+0.1%. Left running, it takes more power than everything else together, so it should be stopped in
+standby. dout kept its word through every standby run. The same bench at code 0, before trim,
+drew 0.343 nA a bit from vdd at ff (``make before-trim``).
 
-TABLE_TEMPERATURE
+Against temperature (``make standby-temperature``), from the same bench with ibias stopped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - vdd, all 0s
+     - vdd, all 1s
+     - vddh, all 0s
+     - vddh, all 1s
+     - Windows agree
+   * - ff, 0.88 V
+     - 0 C
+     - 1.48 pA
+     - 8.03 pA
+     - 6.5 pA
+     - 7.99 pA
+     - yes
+   * - ff, 0.88 V
+     - 27 C
+     - 36.2 pA
+     - 46.2 pA
+     - 23.1 pA
+     - 33.7 pA
+     - yes
+   * - ff, 0.88 V
+     - 50 C
+     - 0.131 nA
+     - 0.135 nA
+     - 67.3 pA
+     - 0.106 nA
+     - yes
+   * - ff, 0.88 V
+     - 70 C
+     - 0.343 nA
+     - 0.33 nA
+     - 0.159 nA
+     - 0.261 nA
+     - yes
+   * - tt, 0.8 V
+     - 0 C
+     - 0.267 pA
+     - 1.18 pA
+     - 2.15 pA
+     - 1.96 pA
+     - no
+   * - tt, 0.8 V
+     - 27 C
+     - 0.787 pA
+     - 7.88 pA
+     - 3.31 pA
+     - 3.91 pA
+     - yes
+   * - tt, 0.8 V
+     - 50 C
+     - 15.2 pA
+     - 27.6 pA
+     - 6.85 pA
+     - 10.7 pA
+     - no
+   * - tt, 0.8 V
+     - 70 C
+     - 48.9 pA
+     - 55.5 pA
+     - 15.3 pA
+     - 28.4 pA
+     - yes
+
+The bench takes a figure only when the two windows, 3 to 3.5 us and 3.5 to 4 us, agree within 5%.
+At tt, 0 C and 50 C they did not, because a held 1 settles over about 0.5 ms at tt, far past the
+run, and the later window is given there.
 
 .. image:: standby_temperature.png
 
@@ -404,4 +555,16 @@ given.
 Unmet and stretch rows
 ----------------------
 
-UNMET
+Every row of the specification is met at every corner it names. Of the two stretch rows, a
+hold margin of at least 40 mV is met (HOLD_STRETCH), and a standby current at least two times
+below a same-sized 8T cell at typical is not: the ratio is 1.00. The header gated from QB cuts
+off nothing measurable, because QB of a held 1 sits a fraction of a millivolt below vdd, so the
+header has no voltage across it and the cell's current is set by its off pull-down and pull-up
+exactly as in the 8T cell (hold_leakage's two-cell runs, schematic cells, in the README).
+
+Two budgets that the architecture gives the read output path are missed, and are kept so on
+purpose. Strobe to q takes 3.53 ns at ss and 5.24 ns at sf, 0 C against 2 ns, and the level
+shifter's falling output 3.8 ns at ss and 4.9 ns at sf, 0 C against 3 ns (block benches,
+schematic). Versions of both that met their budgets raised the macro's standby current at ff
+from 0.343 to 0.842 nA a bit. Read access still meets its limit with 12.9 ns to spare, and dout
+settles well inside the low phase.

@@ -134,6 +134,7 @@ def test_error_pct_and_worst_in_both_orders():
 def model_report(**changes):
     lines = {"model_t_read0_ns": "0.5", "model_t_leak_ns": "1000", "model_ratio": "2000"}
     lines.update({f"model_t_access_code{code}_ns": str(2.0 + 0.1 * code) for code in range(8)})
+    lines["model_process"] = "tt"
     lines.update(changes)
     return "\n".join(f"{name} = {value}" for name, value in lines.items() if value is not None)
 

@@ -246,7 +246,7 @@ and ff devices with high ones, all with vddh at 1.8 V.
 |---|---|---|---|---|
 | wordline_driver | RWL rise 10 to 90% | 1 ns | 0.55 ns, sf at 0 C | yes |
 | write_driver | bitline fall, cell written | 2 ns | 0.13 ns, ss at 70 C | yes |
-| sense_latch | strobe to q | 2 ns | 2.56 ns, sf at 0 C | no, listed |
+| sense_latch | strobe to q | 2 ns | 5.24 ns, sf at 0 C, rerun with a level shifter as its load | no, listed |
 | level_shifter | falling output | 3 ns | 4.9 ns, sf at 0 C (3.8 ns at ss) | no, listed |
 | level_shifter | energy a toggle | 60 fJ | 54 fJ, fs at 70 C | yes |
 | strobe_delay | first read against later reads | 10% | 1.5%, ff at 0 C | yes |
@@ -258,7 +258,10 @@ and ff devices with high ones, all with vddh at 1.8 V.
 Every block kept working at every crossing. The two budget misses are in `signoff/pending`:
 read access is taken at the latch output, and at ss the shifter's 3.8 ns still leaves dout
 settled about 35 ns before the next edge. The level shifter's rows were rerun after its input
-inverter pfet was widened to 3 um.
+inverter pfet was widened to 3 um. The sense latch's row was rerun once its bench drove a real
+level shifter in place of 3 fF, which had read 2.56 ns. Latches and shifters that met both
+budgets were tried and not kept, because they more than doubled the macro's standby current
+(see `doc/failures.rst`).
 
 Usage
 -----
