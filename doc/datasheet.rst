@@ -192,10 +192,10 @@ Timing
      - 0 ns
      - flow constraint
    * - Read access, RWL to latched data, ss, 0 C, 0.72 V, trimmed
-     - READ_ACCESS_SS
+     - 12.09 ns
      - extracted, read_access
    * - Strobe to the next rising edge, ss, trimmed, least over all reads
-     - STROBE_EDGE
+     - 41.0 ns
      - extracted, checkerboard
    * - ibias restored before the first edge after standby
      - 400 ns
@@ -207,22 +207,130 @@ Timing
 Figures before and after trim
 -----------------------------
 
-The trim code moves only the strobe. Before trim the pins are at code 0. At every corner the
-search passed all eight codes and kept code 3, in the checkerboard's own trim step on
+The trim code moves only the strobe. The figures before trim are taken at code 0. At every
+corner the search passed all eight codes and kept code 3, in the checkerboard's own trim step on
 transistors and in the logic bench around the model.
 
 Read access and bit errors on transistors, from the model bench's whole-macro run (extracted)
 at codes 0, 3 and 7, each read of all 0s and all 1s:
 
-TABLE_ACCESS
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0, before trim
+     - Code 3, kept
+     - Code 7
+   * - tt, 0.80 V, 27 C
+     - 2.45 ns, 0 errors
+     - 2.80 ns, 0 errors
+     - 3.15 ns, 0 errors
+   * - ss, 0.72 V, 0 C
+     - 9.24 ns, 0 errors
+     - 12.05 ns, 0 errors
+     - 15.50 ns, 0 errors
+   * - ff, 0.88 V, 70 C
+     - 1.49 ns, 0 errors
+     - 1.54 ns, 0 errors
+     - 1.64 ns, 0 errors
+   * - fs, 0.72 V, 0 C
+     - 7.17 ns, 0 errors
+     - 8.54 ns, 0 errors
+     - 10.41 ns, 0 errors
+   * - sf, 0.72 V, 70 C
+     - 3.87 ns, 0 errors
+     - 4.21 ns, 0 errors
+     - 4.59 ns, 0 errors
 
 The same figures from the model, at each corner's own supply and temperature:
 
-TABLE_MODEL
+.. list-table::
+   :header-rows: 1
 
-Every row of the specification, after trim (code 3) and before it (code 0):
+   * - Corner
+     - Code 0
+     - Code 3
+     - Code 7
+     - Worst error
+   * - tt, 0.80 V, 27 C
+     - 2.31 ns (5.7%)
+     - 2.58 ns (7.8%)
+     - 2.94 ns (6.5%)
+     - 7.8%
+   * - ss, 0.72 V, 0 C
+     - 8.95 ns (3.2%)
+     - 11.60 ns (3.8%)
+     - 15.13 ns (2.4%)
+     - 3.8%
+   * - ff, 0.88 V, 70 C
+     - 1.32 ns (11.5%)
+     - 1.39 ns (10.3%)
+     - 1.48 ns (9.7%)
+     - 11.5%
+   * - fs, 0.72 V, 0 C
+     - 6.68 ns (6.8%)
+     - 8.20 ns (3.9%)
+     - 10.23 ns (1.7%)
+     - 6.8%
+   * - sf, 0.72 V, 70 C
+     - 3.68 ns (5.1%)
+     - 3.98 ns (5.4%)
+     - 4.39 ns (4.5%)
+     - 5.4%
 
-TABLE_ROWS
+Every row of the specification, after trim (code 3) and before it (code 0). The logic and flow
+rows do not depend on the code and are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 30 34
+
+   * - Row
+     - Limit
+     - After trim, code 3
+     - Before trim, code 0
+   * - Checkerboard and inverse, bit errors
+     - at most 0
+     - 0 at every corner (extracted, checkerboard)
+     - 0 at every corner in the model bench's reads of all 0s and all 1s at code 0 (extracted); the
+       checkerboard itself runs trimmed only
+   * - Read access, ss, 0 C, 0.72 V
+     - at most 25 ns
+     - 12.09 ns (extracted, read_access)
+     - 9.24 ns (extracted, model bench)
+   * - Read-window ratio, 20 mismatch samples a corner
+     - at least 10
+     - 220 at ss, sample 18 (extracted, read_window, codes 3 to 7 latched right in every sample)
+     - The same ratio, because it does not depend on the code. Code 0 is not run in read_window, and
+       its read-0 margin in the model is 0.08 ns at ff and at least 0.24 ns at the other corners
+   * - Write margin, mean minus 3 sigma
+     - at least 60 mV
+     - 355 mV at ss (schematic cell)
+     - The same, because the cell bench has no strobe
+   * - Hold margin at 0.72 V, mean minus 3 sigma
+     - at least 15 mV
+     - 203 mV at sf (schematic cell)
+     - The same, because the cell bench has no strobe
+   * - Hold leakage a bit, vdd, ff, 70 C, 0.88 V
+     - at most 2 nA
+     - 0.343 nA (extracted, hold_leakage)
+     - 0.343 nA (extracted, hold_leakage_code0, ``make before-trim``)
+   * - Read energy a 16-bit access, tt, 0.8 V, 27 C
+     - at most 3.5 pJ
+     - 2.263 pJ (extracted, read_energy)
+     - 2.226 pJ (extracted, read_energy_code0, ``make before-trim``)
+   * - Model against transistor read access
+     - at most 15%
+     - 11.5% at ff, worst of codes 0, 3 and 7 (model against extracted)
+     - Included: code 0 is one of the codes compared
+   * - Hold margin, stretch
+     - at least 40 mV
+     - 203 mV at sf (schematic cell)
+     - The same
+   * - Leakage against a same-sized 8T cell, stretch
+     - at least 2
+     - 1.00, missed (schematic cells)
+     - The same, because the cell bench has no strobe
 
 Strobe delay and read window against code
 -----------------------------------------
@@ -555,12 +663,13 @@ given.
 Unmet and stretch rows
 ----------------------
 
-Every row of the specification is met at every corner it names. Of the two stretch rows, a
-hold margin of at least 40 mV is met (HOLD_STRETCH), and a standby current at least two times
-below a same-sized 8T cell at typical is not: the ratio is 1.00. The header gated from QB cuts
-off nothing measurable, because QB of a held 1 sits a fraction of a millivolt below vdd, so the
-header has no voltage across it and the cell's current is set by its off pull-down and pull-up
-exactly as in the 8T cell (hold_leakage's two-cell runs, schematic cells, in the README).
+Every row of the specification is met at every corner it names. Of the two stretch rows, a hold
+margin of at least 40 mV is met (203 mV at sf, schematic cell), and a standby current at least
+two times below a same-sized 8T cell at typical is not: the ratio is 1.00. The header gated from
+QB cuts off nothing measurable, because QB of a held 1 sits a fraction of a millivolt below vdd,
+so the header has no voltage across it and the cell's current is set by its off pull-down and
+pull-up exactly as in the 8T cell (hold_leakage's two-cell runs, schematic cells, in the
+README).
 
 Two budgets that the architecture gives the read output path are missed, and are kept so on
 purpose. Strobe to q takes 3.53 ns at ss and 5.24 ns at sf, 0 C against 2 ns, and the level

@@ -205,4 +205,4 @@ the repairs for faults at mode changes added rows 20 to 23.
        cut to 67 cycles that keep every case.
      - The CPU times of the clean-clone runs: 13.0 to 14.4 minutes a corner, trim step
        included, and 133 CPU-minutes for the whole of CI in the first, 13.8 to 15.6 and 143
-       in the last. The checkerboard at ss over 15 minutes stands in ``signoff/pending``.
+       in the second, and 10.5 to 12.0 and 132 in the third, with the model and the flow.
