@@ -300,13 +300,6 @@ def error_pct(model_ns, transistor_ns):
     return 100 * abs(model_ns - transistor_ns) / transistor_ns
 
 
-def worst_error(errors):
-    """The largest error, None when any code gave none."""
-    if not errors or any(error is None for error in errors):
-        return None
-    return max(errors)
-
-
 # benches
 
 def point_of_corner(env):
@@ -346,7 +339,7 @@ def compare(env, folder):
         show(f"code{code}_transistor_ns", measured)
         show(f"code{code}_error_pct", error)
         errors_pct.append(error)
-    show("error_pct", worst_error(errors_pct))
+    show("error_pct", macro.worst(errors_pct, max))
 
 
 def sweep(env, folder):

@@ -328,3 +328,18 @@ standby at ff, 70 C, against 0.343 nA, because a latch holding 0 then keeps 13.5
 and read access already meets its limit with 12.9 ns to spare, so both blocks stay as they were
 and both budgets stay listed. A faster output path that keeps the standby current would need a
 shifter whose input stage is off in standby, for example one gated by the strobe.
+
+Model sweep rejected by Icarus
+------------------------------
+
+The first sweep of the model over supply, temperature and code kept its temperature points in
+an unpacked array parameter, which Icarus does not support, so ``make model-sweeps`` stopped at
+compilation. The points now come from a small function.
+
+Standby against temperature read from the wrong file
+----------------------------------------------------
+
+The first collect step of ``make standby-temperature`` read its currents from the sign-off
+table of values, which holds only each row's figure, and found no current for each supply. It
+now reads every run folder's own log, and writes down whether the bench found the two standby
+windows in agreement, so that the two unsettled points at tt stay in the record.

@@ -6,13 +6,23 @@ import csv
 import os
 import re
 import sys
+import tomllib
 
-# each corner's supply and temperature, as the specification sets them
-CORNERS = {"tt": (0.80, 27), "ss": (0.72, 0), "ff": (0.88, 70), "fs": (0.72, 0), "sf": (0.72, 70)}
+LIMITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "signoff", "kalvault.limits.toml")
 # what hold_leakage prints for a figure it could not settle
 FAILED = 999
 
 COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "fs": "tab:green", "sf": "tab:orange"}
+
+
+def corners():
+    """Each corner's supply and temperature, from the specification's corner table."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle).get("corner", [])
+    found = {corner["name"]: (float(corner["vdd"]), float(corner["temp"])) for corner in table}
+    if not found:
+        raise ValueError(f"no corners in {LIMITS}")
+    return found
 
 
 def rows_of(path):
@@ -22,8 +32,8 @@ def rows_of(path):
 
 # model sweep
 
-def corner_rows(rows, corner):
-    vdd, temp = CORNERS[corner]
+def corner_rows(rows, corner, points):
+    vdd, temp = points[corner]
     found = [row for row in rows if row["process"] == corner
              and abs(float(row["vdd"]) - vdd) < 1e-6 and abs(float(row["temp"]) - temp) < 1e-6]
     if len(found) != 8:
@@ -38,14 +48,15 @@ def window(row):
 
 def draw_model(pyplot, sweep, folder):
     rows = rows_of(sweep)
+    points = corners()
     codes = list(range(8))
 
     figure, axes = pyplot.subplots(figsize=(5.5, 3.6))
     smallest = None
-    for corner in CORNERS:
-        margins = [window(row) for row in corner_rows(rows, corner)]
+    for corner in points:
+        margins = [window(row) for row in corner_rows(rows, corner, points)]
         smallest = min(margins) if smallest is None else min(smallest, min(margins))
-        axes.plot(codes, margins, marker="o", color=COLOURS[corner], label=corner_label(corner))
+        axes.plot(codes, margins, marker="o", color=COLOURS[corner], label=corner_label(corner, points))
     # a closed window shows below zero on a linear scale
     if smallest > 0:
         axes.set_yscale("log")
@@ -58,10 +69,10 @@ def draw_model(pyplot, sweep, folder):
     save(figure, folder, "read_window_code.png")
 
     figure, axes = pyplot.subplots(figsize=(5.5, 3.6))
-    for corner in CORNERS:
-        found = corner_rows(rows, corner)
+    for corner in points:
+        found = corner_rows(rows, corner, points)
         axes.plot(codes, [float(row["t_strobe_ns"]) for row in found], marker="o", color=COLOURS[corner],
-                  label=corner_label(corner))
+                  label=corner_label(corner, points))
     axes.set_xlabel("trim code")
     axes.set_ylabel("strobe delay after the clock's fall (ns)")
     axes.set_title("Strobe delay against trim code (model)")
@@ -69,9 +80,9 @@ def draw_model(pyplot, sweep, folder):
     save(figure, folder, "strobe_delay_code.png")
 
 
-def corner_label(corner):
-    vdd, temp = CORNERS[corner]
-    return f"{corner}, {vdd:.2f} V, {temp} C"
+def corner_label(corner, points):
+    vdd, temp = points[corner]
+    return f"{corner}, {vdd:.2f} V, {temp:g} C"
 
 
 # standby against temperature

@@ -121,14 +121,11 @@ def test_integral_and_mean_of_a_known_current():
 
 # comparison
 
-def test_error_pct_and_worst_in_both_orders():
+def test_error_pct_either_side():
     assert model.error_pct(9.0, 10.0) == pytest.approx(10.0)
     assert model.error_pct(11.0, 10.0) == pytest.approx(10.0)
     assert model.error_pct(1.0, None) is None
-    assert model.worst_error([3.0, 12.0]) == 12.0
-    assert model.worst_error([12.0, 3.0]) == 12.0
-    assert model.worst_error([3.0, None]) is None
-    assert model.worst_error([]) is None
+
 
 
 def model_report(**changes):
