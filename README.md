@@ -37,7 +37,7 @@ Results
 The column (16 cells, the precharge and the park device) is drawn, and every macro bench, the
 model bench and the read_window bench simulate Magic's extraction of it in all 16 places.
 Everything else is schematic, simulated in ngspice on the kit's models. Unless a table says
-otherwise, the figures come from `.ci/run` on a clean clone of commit 3a572ce. Its sign-off
+otherwise, the figures come from `.ci/run` on a clean clone of commit a4cbaf3. Its sign-off
 ended SIGNOFF PASS for the macro and for the column. "Extracted" below means the array with its
 extracted column. The datasheet, `doc/datasheet.rst`, gives every figure before and after trim.
 
@@ -75,11 +75,11 @@ The checkerboard's own figures, from the same run:
 
 | Corner | Trim code | Errors | Strobe after RWL | Strobe over read-0 time | Read-0 to strobe | Strobe to next edge | First read after standby | CPU time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0 | 1.52 ns | 2.94 | 0.99 ns | 47.9 ns | 1.2% | 11.3 min |
-| ss | 3 | 0 | 8.40 ns | 2.81 | 5.39 ns | 41.0 ns | 0.08% | 12.0 min |
+| tt | 3 | 0 | 1.52 ns | 2.94 | 0.99 ns | 47.9 ns | 1.2% | 10.7 min |
+| ss | 3 | 0 | 8.40 ns | 2.81 | 5.39 ns | 41.0 ns | 0.08% | 11.4 min |
 | ff | 3 | 0 | 0.79 ns | 2.39 | 0.45 ns | 48.7 ns | 1.0% | 10.5 min |
-| fs | 3 | 0 | 5.76 ns | 5.09 | 4.62 ns | 43.7 ns | 0.39% | 11.3 min |
-| sf | 3 | 0 | 1.98 ns | 2.92 | 1.30 ns | 47.5 ns | 0.04% | 11.5 min |
+| fs | 3 | 0 | 5.76 ns | 5.09 | 4.62 ns | 43.7 ns | 0.39% | 11.0 min |
+| sf | 3 | 0 | 1.98 ns | 2.92 | 1.30 ns | 47.5 ns | 0.04% | 10.9 min |
 
 The trim search passed every code at every corner's process, so it kept code 3, the centre of
 0 to 7. Errors count every bit read wrong over 33 reads, and every dout bit that changed over
@@ -340,8 +340,9 @@ bench.
 | `make plots` | The datasheet's plots | `doc/*.png` |
 | `make standby-temperature`, `make standby-bias`, `make before-trim` | Whole-macro standby and energy runs outside CI, for the datasheet | the datasheet |
 
-In the last sweep every code passed at every point. The smallest read-0 margin was 0.021 ns,
-at ff, 0.72 V, 0 C and code 0, and the longest read access 15.1 ns, at ss, 0.72 V, 0 C and
+In the model's sweep of `doc/model_sweep.csv` (model, with data from the schematic block deck
+and the extracted column) every code passed at every point. The smallest read-0 margin was 0.021
+ns, at ff, 0.72 V, 0 C and code 0, and the longest read access 15.1 ns, at ss, 0.72 V, 0 C and
 code 7. The datasheet, `doc/datasheet.rst`, has the figures before and after trim at every
 corner and the model's curves.
 
@@ -368,23 +369,24 @@ CPU times of the same clean-clone run. Every bench prints its own as `cpu_s`.
 
 | Bench | CPU time | Runs |
 |---|---|---|
-| checkerboard (trim step and one macro run) | 10.5 to 12.0 min a corner, 56.6 min in all | tt, ss, ff, fs, sf |
-| read_window | 13 to 23 s a sample, 27.0 min in all | 20 samples at each corner |
-| model (block deck, model, macro at codes 0, 3 and 7) | 2.6 to 2.9 min a corner, 13.7 min in all | tt, ss, ff, fs, sf |
-| hold_leakage | 5.3 min at ff, 5.4 min at tt | ff, tt |
-| hold_leakage with the planted shifter fault | 5.1 min (i_bit_na 22.2 nA, caught) | ff |
-| flow (synthesis to routing, two timing sessions) | 3.8 min | one run |
-| read_access | 3.2 min | ss |
-| read_access with the planted replica fault | 3.3 min (80 bit errors, caught) | ss |
-| read_energy | 2.0 min | tt |
-| hold_snm | 0.5 to 1.3 s a sample, 1.9 min in all | 30 samples at each corner |
+| checkerboard (trim step and one macro run) | 10.5 to 11.4 min a corner, 54.6 min in all | tt, ss, ff, fs, sf |
+| read_window | 13 to 23 s a sample, 26.3 min in all | 20 samples at each corner |
+| model (block deck, model, macro at codes 0, 3 and 7) | 2.3 to 2.7 min a corner, 12.3 min in all | tt, ss, ff, fs, sf |
+| hold_leakage | 4.8 min at ff, 4.5 min at tt | ff, tt |
+| hold_leakage with the planted shifter fault | 4.4 min (i_bit_na 22.2 nA, caught) | ff |
+| flow (synthesis to routing, two timing sessions) | 3.2 min | one run |
+| read_access | 3.4 min | ss |
+| read_access with the planted replica fault | 2.9 min (80 bit errors, caught) | ss |
+| read_energy | 1.9 min | tt |
+| hold_snm | 0.4 to 1.3 s a sample, 1.8 min in all | 30 samples at each corner |
 | write_margin | 0.3 to 0.7 s a sample, 1.1 min in all | 30 samples at each corner |
-| logic, and with the planted logic fault | 2.0 s, and 2.6 s (11 failed checks, caught) | one run each |
+| logic, and with the planted logic fault | 2.0 s, and 1.9 s (11 failed checks, caught) | one run each |
 | column (DRC, LVS, extraction, two rows, the layout fault) | under 1 min | tt, ss, ff, fs, sf |
 
-The whole of `.ci/run` took 26 minutes and 132.4 CPU-minutes with seven sign-off jobs at once on
-8 cores. On a 2-core machine the same work is about 66 minutes of the 120 that CI may take. The
-checkerboard read 13.8 to 15.6 minutes a corner in the run before this one, with six jobs and
-no model or flow beside it, so its CPU time moves with the load on the machine by more than a
-fifth, and at 12.0 minutes at ss it now has 3 minutes in hand against the 15 that one bench run
-may take.
+The whole of `.ci/run` took 24 minutes and 124.9 CPU-minutes with seven sign-off jobs at once on
+8 cores. On a 2-core machine the same work is about 63 minutes of the 120 that CI may take. Two
+earlier clean-clone runs of the same circuits (3a572ce and 01a2091) took 132.4 and 131.4
+CPU-minutes, with the checkerboard at 10.5 to 12.5 minutes a corner. The checkerboard read 13.8 to
+15.6 minutes a corner in the run of be652f8, with six jobs and no model or flow beside it, so its
+CPU time moves with the load on the machine by up to a third. Its largest figure here, 11.4
+minutes at ss, leaves more than 3 minutes against the 15 that one bench run may take.
