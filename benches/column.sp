@@ -55,7 +55,7 @@ crbl_sense rbl 0 7f
 * the column under test
 xcol wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ bl blb rbl pre park vdd 0 column
++ bl blb rbl pre park vdd vdd 0 column
 
 * a second column for the capacitance, its rbl stepped from 0 to vdd through 100 ohms, pre and park off
 vstep step_source 0 pwl(0 0 2n 0 2.2n {vdd})
@@ -98,7 +98,7 @@ rfrwl14 frwl14 0 2k
 rfrwl15 frwl15 0 2k
 xfix fwwl0 fwwl1 fwwl2 fwwl3 fwwl4 fwwl5 fwwl6 fwwl7 fwwl8 fwwl9 fwwl10 fwwl11 fwwl12 fwwl13 fwwl14 fwwl15
 + frwl0 frwl1 frwl2 frwl3 frwl4 frwl5 frwl6 frwl7 frwl8 frwl9 frwl10 frwl11 frwl12 frwl13 frwl14 frwl15
-+ fbl fblb frbl fpre fpark vdd 0 column
++ fbl fblb frbl fpre fpark vdd vdd 0 column
 
 * measures
 .meas tran q_rbl integ i(vstep) from=1n to=9n

@@ -4,18 +4,16 @@
 import argparse
 import os
 import re
-import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, crossing, read_wrdata, sample_at  # noqa: E402
+from simulate import BenchError, cpu_seconds, kit_cells, progress, run_spice  # noqa: E402
 
 ROOT = os.getcwd()
 PERIOD = 100e-9
 EDGE = 200e-12
 SOURCE_OHMS = 500
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = "build/kalvault_trim_cosim.vvp"
 CONTROL = "build/kalvault_ctrl.spice"
 TRIM_STOP = 15.2e-6
@@ -46,10 +44,6 @@ PARAMETERS = {"ibias": f"{IBIAS_A:g}", "strobe_load": "92f", "power_up": "20n"}
 KEPT_CODE = 3
 
 
-class BenchError(Exception):
-    pass
-
-
 # run environment
 
 
@@ -67,46 +61,10 @@ def environment():
     return env
 
 
-def kit_cells():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
-
-
 def parameter_lines(extra=None):
     values = dict(PARAMETERS)
     values.update(extra or {})
     return [f".param {name}={value}" for name, value in values.items()]
-
-
-def progress(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def run_spice(deck, folder, name):
-    """Runs one ngspice deck and returns its log. Any error line voids the run."""
-    before = cpu_seconds()
-    path = os.path.join(folder, name + ".sp")
-    log = os.path.join(folder, name + ".log")
-    with open(path, "w") as handle:
-        handle.write("\n".join(deck) + "\n")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    errors = [line for line in text.splitlines()
-              if re.search(r"\berror\b", line, re.IGNORECASE) or "Transient op finished" in line
-              or "timestep too small" in line]
-    if errors:
-        raise BenchError(f"{name}: {errors[0].strip()} (see {log})")
-    progress(f"{name}: {cpu_seconds() - before:.0f} CPU-s")
-    return text
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # trim step

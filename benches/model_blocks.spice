@@ -30,15 +30,15 @@ rw1 w1_source w1 1k
 rpre pre_source pre 1k
 rpark park_source park 1k
 
-xrow wsel rsel wwl0 rwl0 vddh 0 wordline_driver
+xrow wsel rsel vddh wwl0 rwl0 vddh 0 wordline_driver
 * the other 15 columns' gates and wire
 cwwl wwl0 0 46f
 crwl rwl0 0 43f
-xwrite w0 w1 bl blb vdd vddh 0 write_driver
+xwrite w0 w1 vddh bl blb vdd vddh 0 write_driver
 xcol_a wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ bl blb rbl_a pre park vdd 0 column
++ bl blb rbl_a pre park vdd vdd 0 column
 xsense_a rbl_a strobe7 q_a vdd 0 sense_latch
-xshift_a q_a dout_a vdd vddh 0 level_shifter
+xshift_a q_a dout_a 0 vdd vddh 0 level_shifter
 cdout_a dout_a 0 10f
 
 * strobe delay, one line a code, each with its own rd_start gate and bias line
@@ -129,9 +129,9 @@ rwwl_b0 wwl_b0_source wwl_b0 1k
 rw0_b w0_b_source w0_b 1k
 rw1_b w1_b_source w1_b 1k
 rrwl_b0 rwl_b0_source rwl_b0 1k
-xwrite_b w0_b w1_b bl_b blb_b vdd vddh 0 write_driver
+xwrite_b w0_b w1_b vddh bl_b blb_b vdd vddh 0 write_driver
 xcol_b wwl_b0 wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest rwl_b0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ bl_b blb_b rbl_b 0 0 vdd 0 column
++ bl_b blb_b rbl_b 0 0 vdd vdd 0 column
 vrbl rbl_b 0 pwl(0 {vdd} 900n {vdd} 920n 0)
 xsense_b rbl_b 0 q_b vdd 0 sense_latch
 

@@ -70,34 +70,34 @@ rtrim2 trim2_source trim2 1k
 rstart rsel_source start 1k
 
 * word lines shared by both columns, the other 14 columns' gates and extracted wire as load
-xrow0 wsel0 rsel0 wwl0 rwl0 vddh 0 wordline_driver
-xrow1 wsel_all 0 wwl1 rwl1 vddh 0 wordline_driver
-xrow2 wsel_all 0 wwl2 rwl2 vddh 0 wordline_driver
-xrow3 wsel_all 0 wwl3 rwl3 vddh 0 wordline_driver
-xrow4 wsel_all 0 wwl4 rwl4 vddh 0 wordline_driver
-xrow5 wsel_all 0 wwl5 rwl5 vddh 0 wordline_driver
-xrow6 wsel_all 0 wwl6 rwl6 vddh 0 wordline_driver
-xrow7 wsel_all 0 wwl7 rwl7 vddh 0 wordline_driver
-xrow8 wsel_all 0 wwl8 rwl8 vddh 0 wordline_driver
-xrow9 wsel_all 0 wwl9 rwl9 vddh 0 wordline_driver
-xrow10 wsel_all 0 wwl10 rwl10 vddh 0 wordline_driver
-xrow11 wsel_all 0 wwl11 rwl11 vddh 0 wordline_driver
-xrow12 wsel_all 0 wwl12 rwl12 vddh 0 wordline_driver
-xrow13 wsel_all 0 wwl13 rwl13 vddh 0 wordline_driver
-xrow14 wsel_all 0 wwl14 rwl14 vddh 0 wordline_driver
-xrow15 wsel_all 0 wwl15 rwl15 vddh 0 wordline_driver
+xrow0 wsel0 rsel0 vddh wwl0 rwl0 vddh 0 wordline_driver
+xrow1 wsel_all 0 vddh wwl1 rwl1 vddh 0 wordline_driver
+xrow2 wsel_all 0 vddh wwl2 rwl2 vddh 0 wordline_driver
+xrow3 wsel_all 0 vddh wwl3 rwl3 vddh 0 wordline_driver
+xrow4 wsel_all 0 vddh wwl4 rwl4 vddh 0 wordline_driver
+xrow5 wsel_all 0 vddh wwl5 rwl5 vddh 0 wordline_driver
+xrow6 wsel_all 0 vddh wwl6 rwl6 vddh 0 wordline_driver
+xrow7 wsel_all 0 vddh wwl7 rwl7 vddh 0 wordline_driver
+xrow8 wsel_all 0 vddh wwl8 rwl8 vddh 0 wordline_driver
+xrow9 wsel_all 0 vddh wwl9 rwl9 vddh 0 wordline_driver
+xrow10 wsel_all 0 vddh wwl10 rwl10 vddh 0 wordline_driver
+xrow11 wsel_all 0 vddh wwl11 rwl11 vddh 0 wordline_driver
+xrow12 wsel_all 0 vddh wwl12 rwl12 vddh 0 wordline_driver
+xrow13 wsel_all 0 vddh wwl13 rwl13 vddh 0 wordline_driver
+xrow14 wsel_all 0 vddh wwl14 rwl14 vddh 0 wordline_driver
+xrow15 wsel_all 0 vddh wwl15 rwl15 vddh 0 wordline_driver
 cload_wwl0 wwl0 0 42f
 cload_rwl0 rwl0 0 41f
 
 * columns
-xwrite_a a0 a1 bla blba vdd vddh 0 write_driver
-xwrite_b b0 b1 blb blbb vdd vddh 0 write_driver
+xwrite_a a0 a1 vddh bla blba vdd vddh 0 write_driver
+xwrite_b b0 b1 vddh blb blbb vdd vddh 0 write_driver
 xcol_a wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ bla blba rbla pre park vdd 0 column
++ bla blba rbla pre park vdd vdd 0 column
 xcol_b wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ blb blbb rblb pre park vdd 0 column
++ blb blbb rblb pre park vdd vdd 0 column
 
 * strobe delay line, its bias line as in the macro benches
 xdelay start trim0 trim1 trim2 ibias strobe vdd vddh 0 strobe_delay
@@ -109,8 +109,8 @@ cload_strobe strobe 0 85f
 * sense latches and level shifters
 xsense_a rbla strobe data_a vdd 0 sense_latch
 xsense_b rblb strobe data_b vdd 0 sense_latch
-xshift_a data_a dout_a vdd vddh 0 level_shifter
-xshift_b data_b dout_b vdd vddh 0 level_shifter
+xshift_a data_a dout_a 0 vdd vddh 0 level_shifter
+xshift_b data_b dout_b 0 vdd vddh 0 level_shifter
 cload_dout_a dout_a 0 10f
 cload_dout_b dout_b 0 10f
 

@@ -69,29 +69,29 @@ rtrim1 trim1_o trim1 1k
 rtrim2 trim2_o trim2 1k
 
 * one column with its drivers and read path
-xrow0 wsel0 rsel0 wwl0 rwl0 vddh 0 wordline_driver
-xrow1 wsel1 rsel1 wwl1 rwl1 vddh 0 wordline_driver
-xrow2 wsel2 rsel2 wwl2 rwl2 vddh 0 wordline_driver
-xrow3 wsel3 rsel3 wwl3 rwl3 vddh 0 wordline_driver
-xrow4 wsel4 rsel4 wwl4 rwl4 vddh 0 wordline_driver
-xrow5 wsel5 rsel5 wwl5 rwl5 vddh 0 wordline_driver
-xrow6 wsel6 rsel6 wwl6 rwl6 vddh 0 wordline_driver
-xrow7 wsel7 rsel7 wwl7 rwl7 vddh 0 wordline_driver
-xrow8 wsel8 rsel8 wwl8 rwl8 vddh 0 wordline_driver
-xrow9 wsel9 rsel9 wwl9 rwl9 vddh 0 wordline_driver
-xrow10 wsel10 rsel10 wwl10 rwl10 vddh 0 wordline_driver
-xrow11 wsel11 rsel11 wwl11 rwl11 vddh 0 wordline_driver
-xrow12 wsel12 rsel12 wwl12 rwl12 vddh 0 wordline_driver
-xrow13 wsel13 rsel13 wwl13 rwl13 vddh 0 wordline_driver
-xrow14 wsel14 rsel14 wwl14 rwl14 vddh 0 wordline_driver
-xrow15 wsel15 rsel15 wwl15 rwl15 vddh 0 wordline_driver
-xwrite w0 w1 bl blb vdd vddh 0 write_driver
+xrow0 wsel0 rsel0 vddh wwl0 rwl0 vddh 0 wordline_driver
+xrow1 wsel1 rsel1 vddh wwl1 rwl1 vddh 0 wordline_driver
+xrow2 wsel2 rsel2 vddh wwl2 rwl2 vddh 0 wordline_driver
+xrow3 wsel3 rsel3 vddh wwl3 rwl3 vddh 0 wordline_driver
+xrow4 wsel4 rsel4 vddh wwl4 rwl4 vddh 0 wordline_driver
+xrow5 wsel5 rsel5 vddh wwl5 rwl5 vddh 0 wordline_driver
+xrow6 wsel6 rsel6 vddh wwl6 rwl6 vddh 0 wordline_driver
+xrow7 wsel7 rsel7 vddh wwl7 rwl7 vddh 0 wordline_driver
+xrow8 wsel8 rsel8 vddh wwl8 rwl8 vddh 0 wordline_driver
+xrow9 wsel9 rsel9 vddh wwl9 rwl9 vddh 0 wordline_driver
+xrow10 wsel10 rsel10 vddh wwl10 rwl10 vddh 0 wordline_driver
+xrow11 wsel11 rsel11 vddh wwl11 rwl11 vddh 0 wordline_driver
+xrow12 wsel12 rsel12 vddh wwl12 rwl12 vddh 0 wordline_driver
+xrow13 wsel13 rsel13 vddh wwl13 rwl13 vddh 0 wordline_driver
+xrow14 wsel14 rsel14 vddh wwl14 rwl14 vddh 0 wordline_driver
+xrow15 wsel15 rsel15 vddh wwl15 rwl15 vddh 0 wordline_driver
+xwrite w0 w1 vddh bl blb vdd vddh 0 write_driver
 xcol wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ bl blb rbl pre park vdd 0 column
++ bl blb rbl pre park vdd vdd 0 column
 xstrobe rd_start trim0 trim1 trim2 ibias strobe vdd vddh 0 strobe_delay
 xsense rbl strobe q vdd 0 sense_latch
-xshift q dout vdd vddh 0 level_shifter
+xshift q dout 0 vdd vddh 0 level_shifter
 
 * the other 15 columns as load: two access gates and one 0.84 um read gate a row, and the
 * 1.4 fF of word-line wire that the extracted column carries for each

@@ -283,10 +283,14 @@ def draw_foot(layout):
         d.square(LICON, x, y_vdd, 0.17)
         d.mcon(x, y_vdd)
     d.box(LI, 1.30, y_vdd - 0.085, 2.00, y_vdd + 0.085)
+    d.box(MET1, VDD_X - 0.17, y_vdd - 0.14, 1.98, y_vdd + 0.14)
+    d.square(VIA, VDD_X, y_vdd, 0.15)
+
+    # The precharge has a supply of its own, the periphery's switched vdd, so that it is cut off
+    # in deep sleep. Its bar runs to the column's edge, where the level above meets it.
     for x in (rbl_x[0], rbl_x[-1]):
         d.mcon(x, y_vdd)
-    d.box(MET1, VDD_X - 0.17, y_vdd - 0.14, rbl_x[-1] + 0.145, y_vdd + 0.14)
-    d.square(VIA, VDD_X, y_vdd, 0.15)
+    d.box(MET1, rbl_x[0] - 0.145, y_vdd - 0.14, WIDTH, y_vdd + 0.14)
 
     # vss bar with the substrate tap
     tap_x = (3.09, 3.5)
@@ -368,6 +372,7 @@ def draw_column(layout):
 
     d.label(MET1_LABEL, "park", 0.1, -0.435)
     d.label(MET1_LABEL, "pre", 0.1, -0.805)
+    d.label(MET1_LABEL, "vpre", WIDTH - 0.1, -2.235)
     return top
 
 

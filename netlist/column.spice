@@ -1,6 +1,6 @@
 * column: sixteen qsram_cell on one bitline pair and read bitline, with precharge and park
 
-.subckt column wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 bl blb rbl pre park vdd vss
+.subckt column wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 bl blb rbl pre park vpre vdd vss
 
 * cells
 xcell0 wwl0 rwl0 bl blb rbl vdd vss qsram_cell
@@ -22,7 +22,8 @@ xcell15 wwl15 rwl15 bl blb rbl vdd vss qsram_cell
 
 * read bitline precharge and park
 * pre swings to vddh, so this nfet pulls rbl to exactly vdd and restores it fast at 0.72 V.
-xpre vdd pre rbl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Its drain is the periphery's switched vdd, which is cut off in deep sleep.
+xpre vpre pre rbl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpark rbl park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 .ends column

@@ -18,40 +18,40 @@ xctrl clk we re addr0 addr1 addr2 addr3
 + pre park rd_start vddh vss kalvault_ctrl
 
 * word-line drivers
-xrow0 wsel0 rsel0 wwl0 rwl0 vddh vss wordline_driver
-xrow1 wsel1 rsel1 wwl1 rwl1 vddh vss wordline_driver
-xrow2 wsel2 rsel2 wwl2 rwl2 vddh vss wordline_driver
-xrow3 wsel3 rsel3 wwl3 rwl3 vddh vss wordline_driver
-xrow4 wsel4 rsel4 wwl4 rwl4 vddh vss wordline_driver
-xrow5 wsel5 rsel5 wwl5 rwl5 vddh vss wordline_driver
-xrow6 wsel6 rsel6 wwl6 rwl6 vddh vss wordline_driver
-xrow7 wsel7 rsel7 wwl7 rwl7 vddh vss wordline_driver
-xrow8 wsel8 rsel8 wwl8 rwl8 vddh vss wordline_driver
-xrow9 wsel9 rsel9 wwl9 rwl9 vddh vss wordline_driver
-xrow10 wsel10 rsel10 wwl10 rwl10 vddh vss wordline_driver
-xrow11 wsel11 rsel11 wwl11 rwl11 vddh vss wordline_driver
-xrow12 wsel12 rsel12 wwl12 rwl12 vddh vss wordline_driver
-xrow13 wsel13 rsel13 wwl13 rwl13 vddh vss wordline_driver
-xrow14 wsel14 rsel14 wwl14 rwl14 vddh vss wordline_driver
-xrow15 wsel15 rsel15 wwl15 rwl15 vddh vss wordline_driver
+xrow0 wsel0 rsel0 vddh wwl0 rwl0 vddh vss wordline_driver
+xrow1 wsel1 rsel1 vddh wwl1 rwl1 vddh vss wordline_driver
+xrow2 wsel2 rsel2 vddh wwl2 rwl2 vddh vss wordline_driver
+xrow3 wsel3 rsel3 vddh wwl3 rwl3 vddh vss wordline_driver
+xrow4 wsel4 rsel4 vddh wwl4 rwl4 vddh vss wordline_driver
+xrow5 wsel5 rsel5 vddh wwl5 rwl5 vddh vss wordline_driver
+xrow6 wsel6 rsel6 vddh wwl6 rwl6 vddh vss wordline_driver
+xrow7 wsel7 rsel7 vddh wwl7 rwl7 vddh vss wordline_driver
+xrow8 wsel8 rsel8 vddh wwl8 rwl8 vddh vss wordline_driver
+xrow9 wsel9 rsel9 vddh wwl9 rwl9 vddh vss wordline_driver
+xrow10 wsel10 rsel10 vddh wwl10 rwl10 vddh vss wordline_driver
+xrow11 wsel11 rsel11 vddh wwl11 rwl11 vddh vss wordline_driver
+xrow12 wsel12 rsel12 vddh wwl12 rwl12 vddh vss wordline_driver
+xrow13 wsel13 rsel13 vddh wwl13 rwl13 vddh vss wordline_driver
+xrow14 wsel14 rsel14 vddh wwl14 rwl14 vddh vss wordline_driver
+xrow15 wsel15 rsel15 vddh wwl15 rwl15 vddh vss wordline_driver
 
 * write drivers
-xwrite0 w0_0 w1_0 bl0 blb0 vdd vddh vss write_driver
-xwrite1 w0_1 w1_1 bl1 blb1 vdd vddh vss write_driver
-xwrite2 w0_2 w1_2 bl2 blb2 vdd vddh vss write_driver
-xwrite3 w0_3 w1_3 bl3 blb3 vdd vddh vss write_driver
-xwrite4 w0_4 w1_4 bl4 blb4 vdd vddh vss write_driver
-xwrite5 w0_5 w1_5 bl5 blb5 vdd vddh vss write_driver
-xwrite6 w0_6 w1_6 bl6 blb6 vdd vddh vss write_driver
-xwrite7 w0_7 w1_7 bl7 blb7 vdd vddh vss write_driver
-xwrite8 w0_8 w1_8 bl8 blb8 vdd vddh vss write_driver
-xwrite9 w0_9 w1_9 bl9 blb9 vdd vddh vss write_driver
-xwrite10 w0_10 w1_10 bl10 blb10 vdd vddh vss write_driver
-xwrite11 w0_11 w1_11 bl11 blb11 vdd vddh vss write_driver
-xwrite12 w0_12 w1_12 bl12 blb12 vdd vddh vss write_driver
-xwrite13 w0_13 w1_13 bl13 blb13 vdd vddh vss write_driver
-xwrite14 w0_14 w1_14 bl14 blb14 vdd vddh vss write_driver
-xwrite15 w0_15 w1_15 bl15 blb15 vdd vddh vss write_driver
+xwrite0 w0_0 w1_0 vddh bl0 blb0 vdd vddh vss write_driver
+xwrite1 w0_1 w1_1 vddh bl1 blb1 vdd vddh vss write_driver
+xwrite2 w0_2 w1_2 vddh bl2 blb2 vdd vddh vss write_driver
+xwrite3 w0_3 w1_3 vddh bl3 blb3 vdd vddh vss write_driver
+xwrite4 w0_4 w1_4 vddh bl4 blb4 vdd vddh vss write_driver
+xwrite5 w0_5 w1_5 vddh bl5 blb5 vdd vddh vss write_driver
+xwrite6 w0_6 w1_6 vddh bl6 blb6 vdd vddh vss write_driver
+xwrite7 w0_7 w1_7 vddh bl7 blb7 vdd vddh vss write_driver
+xwrite8 w0_8 w1_8 vddh bl8 blb8 vdd vddh vss write_driver
+xwrite9 w0_9 w1_9 vddh bl9 blb9 vdd vddh vss write_driver
+xwrite10 w0_10 w1_10 vddh bl10 blb10 vdd vddh vss write_driver
+xwrite11 w0_11 w1_11 vddh bl11 blb11 vdd vddh vss write_driver
+xwrite12 w0_12 w1_12 vddh bl12 blb12 vdd vddh vss write_driver
+xwrite13 w0_13 w1_13 vddh bl13 blb13 vdd vddh vss write_driver
+xwrite14 w0_14 w1_14 vddh bl14 blb14 vdd vddh vss write_driver
+xwrite15 w0_15 w1_15 vddh bl15 blb15 vdd vddh vss write_driver
 
 * array
 xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -59,7 +59,7 @@ xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ pre park vdd vss array
++ pre park vdd vdd vss array
 
 * read path
 xstrobe rd_start trim0 trim1 trim2 ibias strobe vdd vddh vss strobe_delay
@@ -79,22 +79,22 @@ xsense12 rbl12 strobe q12 vdd vss sense_latch
 xsense13 rbl13 strobe q13 vdd vss sense_latch
 xsense14 rbl14 strobe q14 vdd vss sense_latch
 xsense15 rbl15 strobe q15 vdd vss sense_latch
-xshift0 q0 dout0 vdd vddh vss level_shifter
-xshift1 q1 dout1 vdd vddh vss level_shifter
-xshift2 q2 dout2 vdd vddh vss level_shifter
-xshift3 q3 dout3 vdd vddh vss level_shifter
-xshift4 q4 dout4 vdd vddh vss level_shifter
-xshift5 q5 dout5 vdd vddh vss level_shifter
-xshift6 q6 dout6 vdd vddh vss level_shifter
-xshift7 q7 dout7 vdd vddh vss level_shifter
-xshift8 q8 dout8 vdd vddh vss level_shifter
-xshift9 q9 dout9 vdd vddh vss level_shifter
-xshift10 q10 dout10 vdd vddh vss level_shifter
-xshift11 q11 dout11 vdd vddh vss level_shifter
-xshift12 q12 dout12 vdd vddh vss level_shifter
-xshift13 q13 dout13 vdd vddh vss level_shifter
-xshift14 q14 dout14 vdd vddh vss level_shifter
-xshift15 q15 dout15 vdd vddh vss level_shifter
+xshift0 q0 dout0 vss vdd vddh vss level_shifter
+xshift1 q1 dout1 vss vdd vddh vss level_shifter
+xshift2 q2 dout2 vss vdd vddh vss level_shifter
+xshift3 q3 dout3 vss vdd vddh vss level_shifter
+xshift4 q4 dout4 vss vdd vddh vss level_shifter
+xshift5 q5 dout5 vss vdd vddh vss level_shifter
+xshift6 q6 dout6 vss vdd vddh vss level_shifter
+xshift7 q7 dout7 vss vdd vddh vss level_shifter
+xshift8 q8 dout8 vss vdd vddh vss level_shifter
+xshift9 q9 dout9 vss vdd vddh vss level_shifter
+xshift10 q10 dout10 vss vdd vddh vss level_shifter
+xshift11 q11 dout11 vss vdd vddh vss level_shifter
+xshift12 q12 dout12 vss vdd vddh vss level_shifter
+xshift13 q13 dout13 vss vdd vddh vss level_shifter
+xshift14 q14 dout14 vss vdd vddh vss level_shifter
+xshift15 q15 dout15 vss vdd vddh vss level_shifter
 
 * wire between blocks, estimated from a 16-column floor plan about 60 um wide
 * decoder to row drivers and write drivers, a few um each

@@ -1,6 +1,6 @@
 * level_shifter: vdd-level read data to a 1.8 V dout
 
-.subckt level_shifter in out vdd vddh vss
+.subckt level_shifter in out clamp vdd vddh vss
 
 * input complement at vdd
 * Long pfet: with in high it is off in standby, and a short lvt pfet leaks far too much hot.
@@ -28,5 +28,9 @@ xload_p2 node node_b lim vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.122 ad=
 * Narrow as well as long, so that node_b carries no more gate than before.
 xout_p out node_b vddh vddh sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 as=0.174 ad=0.174 ps=1.78 pd=1.78
 xout_n out node_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* dout clamp, on in deep sleep while both supplies of the shifter are cut off
+* Long, because it sits off under a high dout with vddh across it in every other mode.
+xclamp out clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 .ends level_shifter

@@ -11,7 +11,7 @@ vsource source 0 pwl(0 0 20n 0 20.5n {vdd} 70n {vdd} 70.5n 0
 + 120n 0 120.5n {vdd} 170n {vdd} 170.5n 0 700n 0 700.5n {vdd} 1300n {vdd})
 rsource source in 2k
 
-xshift in out vdd vddh 0 level_shifter
+xshift in out 0 vdd vddh 0 level_shifter
 
 * dout pin, its buffer and wire
 cload out 0 10f

@@ -25,7 +25,7 @@ rstb stb_src strobe 1k
 xlatch rbl strobe q vdd 0 sense_latch
 vdd_shift vdd_shift 0 {vdd}
 vddh_shift vddh_shift 0 {vddh}
-xshift q dout vdd_shift vddh_shift 0 level_shifter
+xshift q dout 0 vdd_shift vddh_shift 0 level_shifter
 cdout dout 0 10f
 cq q 0 1f
 

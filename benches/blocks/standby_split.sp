@@ -124,10 +124,10 @@ cpre pre 0 40f
 cpark park 0 30f
 
 * row 0 and column 0, driven by the control
-xrow wsel0 rsel0 wwl0 rwl0 vddh_row 0 wordline_driver
-xwrite w0_0 w1_0 bl blb vdd vddh_write 0 write_driver
+xrow wsel0 rsel0 vddh_row wwl0 rwl0 vddh_row 0 wordline_driver
+xwrite w0_0 w1_0 vddh_write bl blb vdd vddh_write 0 write_driver
 xcol wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ bl blb rbl pre park vdd 0 column
++ bl blb rbl pre park vdd vdd 0 column
 cwire_wsel wsel0 0 2f
 cwire_rsel rsel0 0 2f
 cwl wwl0 0 46f
@@ -152,8 +152,8 @@ cq q 0 3f
 vin1 in1_src 0 pwl(0 0 20n {vdd})
 rin0 0 in0 2k
 rin1 in1_src in1 2k
-xshift0 in0 out0 vdd vddh_shift0 0 level_shifter
-xshift1 in1 out1 vdd vddh_shift1 0 level_shifter
+xshift0 in0 out0 0 vdd vddh_shift0 0 level_shifter
+xshift1 in1 out1 0 vdd vddh_shift1 0 level_shifter
 cout0 out0 0 10f
 cout1 out1 0 10f
 

@@ -23,12 +23,12 @@ rread rsel_src rsel 1k
 rpre pre_src pre 1k
 rpark park_src park 1k
 
-xrow wsel rsel wwl0 rwl0 vddh 0 wordline_driver
+xrow wsel rsel vddh wwl0 rwl0 vddh 0 wordline_driver
 cwl wwl0 0 46f
 crwl rwl0 0 43f
-xwrite w0 0 bl blb vdd vddh 0 write_driver
+xwrite w0 0 vddh bl blb vdd vddh 0 write_driver
 xcol wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ bl blb rbl pre park vdd 0 column
++ bl blb rbl pre park vdd vdd 0 column
 xsense rbl strobe3 q vdd 0 sense_latch
 cq q 0 3f
 

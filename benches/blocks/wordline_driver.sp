@@ -13,15 +13,15 @@ vrsel rsel_src 0 pwl(0 0 22n 0 22.2n {vddh} 32n {vddh} 32.2n 0)
 rwsel wsel_src wsel 1k
 rrsel rsel_src rsel 1k
 
-xdrv wsel rsel wwl0 rwl0 vddh 0 wordline_driver
+xdrv wsel rsel vddh wwl0 rwl0 vddh 0 wordline_driver
 
 * row 0 of a column, the other rows off
 xcol wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vdd rbl pre 0 vdd 0 column
++ vdd vdd rbl pre 0 vdd vdd 0 column
 vpre pre 0 {vddh}
-* the other 15 columns' gates and extracted wire
-cload_wwl wwl0 0 46f
-cload_rwl rwl0 0 43f
+* the other 15 columns, each as its extracted netlist loads the lines
+cload_wwl wwl0 0 {15*load_wwl}
+cload_rwl rwl0 0 {15*load_rwl}
 
 .meas tran t_wwl_rise trig v(wwl0) val={0.1*vddh} rise=1 targ v(wwl0) val={0.9*vddh} rise=1
 .meas tran t_wwl_fall trig v(wwl0) val={0.9*vddh} fall=1 targ v(wwl0) val={0.1*vddh} fall=1

@@ -15,9 +15,9 @@ rw1 w1_src w1 1k
 rw0 w0_src w0 1k
 rwwl wwl_src wwl0 200
 
-xdrv w0 w1 bl blb vdd vddh 0 write_driver
+xdrv w0 w1 vddh bl blb vdd vddh 0 write_driver
 xcol wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ bl blb rbl 0 vss_park vdd 0 column
++ bl blb rbl 0 vss_park vdd vdd 0 column
 vpark vss_park 0 {vddh}
 * the other 15 columns' gates and extracted wire
 cload_wwl wwl0 0 46f

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Runs a plain bench deck with the loads of the blocks it leaves out, from benches/loads.py."""
+
+import argparse
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loads  # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from simulate import BenchError, cpu_seconds, run_spice  # noqa: E402
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDH"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def deck_body(path):
+    """The deck after its title line, without the includes of our own netlists, which the
+    sign-off netlist replaces."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{path}: no title line")
+    body = [line for line in lines[1:]
+            if not re.match(r"\s*\.include\s+\S*netlist/\S+\.spice\s*$", line, re.IGNORECASE)]
+    return lines[0], body
+
+
+def measure_names(body):
+    names = []
+    for line in body:
+        match = re.match(r"\s*\.meas(?:ure)?\s+tran\s+(\w+)", line, re.IGNORECASE)
+        if match:
+            names.append(match.group(1))
+    return names
+
+
+def measured(log, names, may_fail=()):
+    """Each measure's value from ngspice's report, in the deck's order. A measure that did not
+    report fails the run, unless it is one that may fail."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{name}\s*=\s*({NUMBER})", log, re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            if name in may_fail:
+                continue
+            raise MeasureError(f"measure {name} did not report once")
+        values[name] = float(found[0])
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck")
+    parser.add_argument("--measure", choices=sorted(measure.BENCHES),
+                        help="figures from the deck's data by benches/measure.py")
+    parser.add_argument("--may-fail", default="", help="measures, comma-separated, that may find nothing")
+    args = parser.parse_args()
+    try:
+        env = environment()
+        folder = env["SIGNOFF_DIR"]
+        title, body = deck_body(args.deck)
+        values, width = loads.column_loads(env, folder)
+        deck = [title,
+                f".include {env['SIGNOFF_HEADER']}",
+                f".include {env['SIGNOFF_NETLIST']}",
+                *loads.parameter_lines(values, width),
+                *body]
+        log = run_spice(deck, folder, "run")
+        loads.report(values)
+        for name, value in measured(log, measure_names(body), args.may_fail.split(",")).items():
+            print(f"{name} = {value:.6g}")
+        if args.measure:
+            for name, value in measure.BENCHES[args.measure](folder).items():
+                print(f"{name} = {value}")
+    except (BenchError, MeasureError) as problem:
+        print(f"{args.deck}: {problem}", file=sys.stderr)
+        return 1
+    finally:
+        print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
