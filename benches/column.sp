@@ -43,14 +43,11 @@ rrwl13 rwl13 0 2k
 rrwl14 rwl14 0 2k
 rrwl15 rwl15 0 2k
 
-* bitlines held at vdd by the write driver's pull-ups, with its drains on them
-rbl_hold vdd bl 3k
-rblb_hold vdd blb 3k
-cbl_drains bl 0 2f
-cblb_drains blb 0 2f
+* bitlines held at vdd by the write driver's pull-ups
+xwrite 0 0 vddh bl blb vdd vddh 0 write_driver
 
-* one sense stage's input on the read bitline
-crbl_sense rbl 0 7f
+* the sense latch on the read bitline, its strobe low
+xsense rbl 0 q vdd 0 sense_latch
 
 * the column under test
 xcol wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15

@@ -35,6 +35,19 @@ def deck_body(path):
     return lines[0], body
 
 
+def extracted_names(body, netlist_text):
+    """Probes into a cell of the column, such as v(xcol.xcell0.q), renamed to the flat nets of
+    the column's extraction (v(xcol.xcell0_q)) when the netlist holds the extracted column."""
+    try:
+        column = loads.subcircuit(netlist_text, "column")
+    except MeasureError:
+        return body
+    if not any(re.search(r"\bxcell0_q\b", line) for line in column):
+        return body
+    return [re.sub(r"(\.xcell\d+)\.([\w.]+)", lambda m: m.group(1) + "_" + m.group(2).replace(".", "_"), line)
+            for line in body]
+
+
 def measure_names(body):
     names = []
     for line in body:
@@ -69,6 +82,8 @@ def main():
         env = environment()
         folder = env["SIGNOFF_DIR"]
         title, body = deck_body(args.deck)
+        with open(env["SIGNOFF_NETLIST"]) as handle:
+            body = extracted_names(body, handle.read())
         values, width = loads.column_loads(env, folder)
         deck = [title,
                 f".include {env['SIGNOFF_HEADER']}",

@@ -9,7 +9,7 @@ runs the array's width from the word-line wire that the extraction gives for one
 import os
 import re
 
-from measure import MeasureError, read_wrdata
+from measure import MeasureError, read_wrdata, sample_at
 from simulate import BenchError, run_spice
 
 ROOT = os.getcwd()
@@ -147,11 +147,15 @@ def probe_deck(env):
 
 
 def charge(time, current, start, stop):
+    """Integral of the current from start to stop, linear between points."""
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the run does not cover {start:.4g} to {stop:.4g} s")
     total = 0.0
     for index in range(1, len(time)):
         left, right = max(time[index - 1], start), min(time[index], stop)
         if right > left:
-            total += 0.5 * (current[index - 1] + current[index]) * (right - left)
+            a, b = sample_at(time, current, [left, right])
+            total += 0.5 * (a + b) * (right - left)
     return total
 
 
@@ -194,3 +198,41 @@ def parameter_lines(loads, width):
 def report(loads):
     for name, value in loads.items():
         print(f"load_{name}_ff = {value * 1e15:.4g}")
+
+
+def clock_loads(env, folder, control):
+    """The clock pin's load in the macro (the control and sleep_control), and one nor2_1's clock
+    input, in F, for a bench that places some of the control's gates itself."""
+    from simulate import kit_cells
+
+    outputs = " ".join(f"out{index}" for index in range(67))
+    inputs = " ".join(["0"] * 22)
+    start = 2e-9
+    deck = ["* bench loads: charge over swing of the clock pin",
+            f".include {env['SIGNOFF_HEADER']}",
+            f".include {env['SIGNOFF_NETLIST']}",
+            f".include {kit_cells()}",
+            f".include {control}",
+            ".options klu method=gear",
+            "vddh vddh 0 {vddh}",
+            f"vclk clk 0 {pwl([(0, 0), (start, 0), (start + RAMP_S, '{vddh}')])}",
+            f"vclk_gate clk_gate 0 {pwl([(0, 0), (start, 0), (start + RAMP_S, '{vddh}')])}",
+            f"xcontrol clk {inputs} {outputs} vddh 0 kalvault_ctrl",
+            "xsleep 0 clk 0 0 power_on power_off isolate_b pre park vddh 0 sleep_control",
+            "xgate clk_gate vddh 0 0 vddh vddh gate_out sky130_fd_sc_hd__nor2_1",
+            ".control",
+            "save i(vclk) i(vclk_gate)",
+            f"tran 20p {start + WINDOW_S:.4g} 0 0.1n",
+            "wrdata clock.dat i(vclk) i(vclk_gate)",
+            "quit 0",
+            ".endc",
+            ".end"]
+    run_spice(deck, folder, "clock_load")
+    time, (pin, gate) = read_wrdata(os.path.join(folder, "clock.dat"), 2)
+    vddh = float(env["SIGNOFF_VDDH"])
+    found = {"clock": abs(charge(time, pin, start - 0.2e-9, start + WINDOW_S)) / vddh,
+             "nor2_clock": abs(charge(time, gate, start - 0.2e-9, start + WINDOW_S)) / vddh}
+    for name, value in found.items():
+        if not value > 0:
+            raise MeasureError(f"loads: no charge on the {name} pin")
+    return found

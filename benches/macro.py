@@ -7,45 +7,25 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossing, read_wrdata, sample_at  # noqa: E402
+import loads  # noqa: E402
+from measure import MeasureError, crossing, read_wrdata  # noqa: E402
+from schedule import (FORCED_SPACING, PERIOD, PIN_INPUTS, ROOT, SPEED_OPTIONS, Schedule,  # noqa: E402
+                      macro_deck, parameter_lines)
 from simulate import BenchError, cpu_seconds, kit_cells, progress, run_spice  # noqa: E402
+from waves import (FAILED, Waves, access_times, bit_errors, dout_errors, integrate,  # noqa: E402
+                   integrate_product, read_right, relative_change, settled, show, strobe_timing,
+                   supply_windows, worst)
 
-ROOT = os.getcwd()
-PERIOD = 100e-9
-EDGE = 200e-12
-SOURCE_OHMS = 500
 COSIM = "build/kalvault_trim_cosim.vvp"
 CONTROL = "build/kalvault_ctrl.spice"
 TRIM_STOP = 15.2e-6
-FAILED = 999.0
-
-# ibias stops with the clock in standby and must be back this long before the first access
-WAKE_S = 400e-9
-BIAS_EDGE = 10e-9
-LINE_CAP = "200f"
-
-# a schedule's trim code moves this long after a rising edge
-TRIM_SET_S = 5e-9
-
-# start of a read's low phase that holds the word line, read-0 and strobe edges
-READ_WINDOW = 15e-9
-
-# KLU and device bypass for speed, gear because trapezoidal integration rings on the latch nodes.
-# Time points are forced every 2 ns through each read and left free elsewhere, which the fine
-# checkerboard (every 0.1 ns) judges at ss and ff.
-SPEED_OPTIONS = ".options klu method=gear bypass=1"
-FORCED_SPACING = 2e-9
-
-# strobe bias, and the strobe input load of the 15 latches the slice leaves out (6.1 fF each at tt)
-IBIAS_A = 0.5e-6
-PARAMETERS = {"ibias": f"{IBIAS_A:g}", "strobe_load": "92f", "power_up": "20n"}
+TRIM_MAX_STEP = 5e-9
 
 # the code that the trim search keeps at every corner, for benches that skip the trim step
 KEPT_CODE = 3
 
 
 # run environment
-
 
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
@@ -61,15 +41,16 @@ def environment():
     return env
 
 
-def parameter_lines(extra=None):
-    values = dict(PARAMETERS)
-    values.update(extra or {})
-    return [f".param {name}={value}" for name, value in values.items()]
+def bench_loads(env, folder):
+    """The loads of one extracted column and one latch at the corner, and the column width."""
+    found = loads.column_loads(env, folder)
+    loads.report(found[0])
+    return found
 
 
 # trim step
 
-def trim(env, folder):
+def trim(env, folder, found):
     """Runs the trim search on the slice at the corner's process, 27 C and 0.8 V."""
     with open(os.path.join(ROOT, "benches", "trim_slice.spice")) as handle:
         slice_text = handle.read().replace("{cosim}", os.path.join(ROOT, COSIM))
@@ -79,11 +60,12 @@ def trim(env, folder):
             ".temp 27",
             ".param vdd=0.8",
             *parameter_lines(),
+            *loads.parameter_lines(*found),
             f".include {env['SIGNOFF_NETLIST']}",
             slice_text,
             ".control",
             "save v(done) v(fail) v(dout) v(trim0) v(trim1) v(trim2)",
-            f"tran 1n {TRIM_STOP:.4g}",
+            f"tran 1n {TRIM_STOP:.4g} 0 {TRIM_MAX_STEP:.4g}",
             "wrdata trim.dat v(done) v(fail) v(trim0) v(trim1) v(trim2)",
             "quit 0",
             ".endc",
@@ -125,322 +107,15 @@ def parse_trim(log):
     return code, bool(fail), passed
 
 
-# stimulus
+# macro runs
 
-class Schedule:
-    """Clock edges, input levels and the bias current of a sequence of macro cycles."""
-
-    def __init__(self, vddh, trimmed=False):
-        self.vddh = vddh
-        self.time = PERIOD
-        self.edges = []
-        self.inputs = {name: [] for name in ["we", "re", *address_pins(), *data_pins()]}
-        self.memory = {}
-        self.reads = []
-        self.bias_off = []
-        # With trimmed set the schedule drives the trim pins itself, from code.
-        self.trimmed = trimmed
-        self.code = 0
-        if trimmed:
-            self.inputs.update({f"trim{bit}": [] for bit in range(3)})
-
-    def _cycle(self, we, re_, address, word):
-        set_at = self.time - PERIOD / 2
-        levels = {"we": we, "re": re_}
-        for bit in range(4):
-            levels[f"addr{bit}"] = (address >> bit) & 1
-        for bit in range(16):
-            levels[f"din{bit}"] = (word >> bit) & 1
-        for name, level in levels.items():
-            self.inputs[name].append((set_at, level))
-        # A new code is set just after the rising edge, so it never moves during a read's low phase.
-        if self.trimmed:
-            for bit in range(3):
-                self.inputs[f"trim{bit}"].append((self.time + TRIM_SET_S, (self.code >> bit) & 1))
-        self.edges.append(self.time)
-        start = self.time
-        self.time += PERIOD
-        return start
-
-    def write(self, address, word):
-        self._cycle(1, 0, address, word)
-        self.memory[address] = word
-
-    def read(self, address, label=""):
-        if address not in self.memory:
-            raise BenchError(f"read of address {address} before any write")
-        start = self._cycle(0, 1, address, 0)
-        self.reads.append({"edge": start, "address": address, "expect": self.memory[address],
-                           "label": label, "code": self.code})
-
-    def idle(self):
-        self._cycle(0, 0, 0, 0)
-
-    def standby(self, seconds, bias_off=True):
-        """Clock held low after the last cycle, every input low. ibias stops with the clock and
-        returns WAKE_S before the next edge."""
-        if bias_off:
-            if seconds < WAKE_S + PERIOD:
-                raise BenchError("standby too short for ibias to stop and return")
-            self.bias_off.append((self.time - PERIOD / 2 + BIAS_EDGE, self.time + seconds - WAKE_S))
-        self.time += seconds
-
-    def clock_pwl(self, spacing=None):
-        """Clock edges. With spacing, extra corners at that spacing over the start of the low
-        phase of every read force the simulator's time points through the read and strobe."""
-        reads = {read["edge"] for read in self.reads}
-        points = [(0.0, 0.0)]
-        for edge in self.edges:
-            points += [(edge, 0.0), (edge + EDGE, self.vddh),
-                       (edge + PERIOD / 2, self.vddh), (edge + PERIOD / 2 + EDGE, 0.0)]
-            if spacing and edge in reads:
-                count = int(round(READ_WINDOW / spacing))
-                points += [(edge + PERIOD / 2 + EDGE + k * spacing, 0.0) for k in range(1, count + 1)]
-        return pwl(points)
-
-    def input_pwl(self, name):
-        points, level = [(0.0, 0.0)], 0
-        for time, new in sorted(self.inputs[name]):
-            if new != level:
-                points += [(time, level * self.vddh), (time + EDGE, new * self.vddh)]
-                level = new
-        return pwl(points)
-
-    def bias_pwl(self, current):
-        """ibias on from power-up, off over each standby, with real edges."""
-        points = [(0.0, current)]
-        for stop, restart in self.bias_off:
-            points += [(stop, current), (stop + BIAS_EDGE, 0.0),
-                       (restart, 0.0), (restart + BIAS_EDGE, current)]
-        return pwl(points)
-
-    def stop(self):
-        return self.time + PERIOD / 2
-
-
-def address_pins():
-    return [f"addr{bit}" for bit in range(4)]
-
-
-def data_pins():
-    return [f"din{bit}" for bit in range(16)]
-
-
-def pwl(points):
-    body = " ".join(f"{time:.6g} {value:.4g}" for time, value in points)
-    return f"pwl({body})"
-
-
-def macro_deck(env, schedule, code, title, saves, step="1n", data="macro", options=SPEED_OPTIONS,
-               spacing=None):
-    vddh = float(env["SIGNOFF_VDDH"])
-    pins = ["clk", "we", "re", *address_pins(), *data_pins(), "trim0", "trim1", "trim2", "ibias",
-            *[f"dout{bit}" for bit in range(16)], "vdd", "vddh", "0"]
-    deck = [f"* {title}, corner {env['SIGNOFF_CORNER']}",
-            f".include {env['SIGNOFF_HEADER']}",
-            *parameter_lines(),
-            f".include {env['SIGNOFF_NETLIST']}",
-            f".include {kit_cells()}",
-            f".include {os.path.join(ROOT, CONTROL)}",
-            f".include {os.path.join(ROOT, 'netlist', 'kalvault.spice')}",
-            options,
-            "",
-            "vdd vdd 0 pwl(0 0 {power_up} {vdd})",
-            "vddh vddh 0 pwl(0 0 {power_up} {vddh})",
-            "vibias_supply ibias_supply 0 pwl(0 0 {power_up} {vddh})",
-            f"iibias ibias_supply ibias {schedule.bias_pwl(IBIAS_A)}",
-            f"cbias_line ibias 0 {LINE_CAP}",
-            f"vclk clk_source 0 {schedule.clock_pwl(spacing)}",
-            f"rclk clk_source clk {SOURCE_OHMS}"]
-    for name in schedule.inputs:
-        deck += [f"v{name} {name}_source 0 {schedule.input_pwl(name)}",
-                 f"r{name} {name}_source {name} {SOURCE_OHMS}"]
-    if not schedule.trimmed:
-        for bit in range(3):
-            deck += [f"vtrim{bit} trim{bit}_source 0 {((code >> bit) & 1) * vddh}",
-                     f"rtrim{bit} trim{bit}_source trim{bit} {SOURCE_OHMS}"]
-    deck += [f"cload_dout{bit} dout{bit} 0 10f" for bit in range(16)]
-    deck += ["xmacro " + " ".join(pins) + " kalvault",
-             ".control",
-             "save " + " ".join(saves),
-             f"tran {step} {schedule.stop():.6g} uic",
-             f"wrdata {data}.dat " + " ".join(saves),
-             "quit 0",
-             ".endc",
-             ".end"]
-    return deck
-
-
-# waveform reading
-
-class Waves:
-    def __init__(self, path, names):
-        self.time, columns = read_wrdata(path, len(names))
-        self.values = dict(zip(names, columns))
-
-    def at(self, name, time):
-        """Value at a fixed time, linear between points."""
-        return sample_at(self.time, self.values[name], [time])[0]
-
-    def crossing(self, name, level, rising, start, stop):
-        return crossing(self.time, self.values[name], level, rising, start, stop)
-
-
-def read_bits(waves, read, vddh):
-    """dout levels just before the edge that ends the read: 1, 0, or None when undecided."""
-    sample = read["edge"] + PERIOD - 1e-9
-    bits = []
-    for bit in range(16):
-        level = waves.at(f"v(dout{bit})", sample)
-        bits.append(1 if level > 0.8 * vddh else 0 if level < 0.2 * vddh else None)
-    return bits
-
-
-def bit_errors(waves, reads, vddh):
-    errors = 0
-    for read in reads:
-        for bit, value in enumerate(read_bits(waves, read, vddh)):
-            if value != (read["expect"] >> bit) & 1:
-                errors += 1
-    return errors
-
-
-def strobe_timing(waves, reads, vdd):
-    """Per read: strobe delay from the falling clock, its margin to the next rising edge, and
-    the margin from each read-0 sense transition to the strobe."""
-    timing = []
-    for read in reads:
-        fall = read["edge"] + PERIOD / 2
-        window = (fall, read["edge"] + PERIOD + 10e-9)
-        strobe = waves.crossing("v(xmacro.strobe)", vdd / 2, True, *window)
-        rwl = waves.crossing(f"v(xmacro.rwl{read['address']})", vdd / 2, True, *window)
-        entry = {"strobe": strobe, "rwl": rwl, "delay": None, "edge_margin": None,
-                 "read0_margin": None, "read0_ratio": None}
-        if strobe is not None and rwl is not None:
-            entry["delay"] = strobe - rwl
-            entry["edge_margin"] = read["edge"] + PERIOD - strobe
-            for bit in range(16):
-                if (read["expect"] >> bit) & 1:
-                    continue
-                sense = waves.crossing(f"v(xmacro.xsense{bit}.sense)", vdd / 2, True, *window)
-                if sense is None:
-                    entry["read0_margin"] = None
-                    entry["read0_ratio"] = None
-                    break
-                margin = strobe - sense
-                ratio = (strobe - rwl) / max(sense - rwl, 1e-15)
-                if entry["read0_margin"] is None or margin < entry["read0_margin"]:
-                    entry["read0_margin"] = margin
-                if entry["read0_ratio"] is None or ratio < entry["read0_ratio"]:
-                    entry["read0_ratio"] = ratio
-        timing.append(entry)
-    return timing
-
-
-def worst(values, pick):
-    """Smallest or largest of the values, None when any is missing."""
-    if not values or any(value is None for value in values):
-        return None
-    return pick(values)
-
-
-def show(name, value, scale=1.0, missing=FAILED):
-    number = missing if value is None else value * scale
-    print(f"{name} = {number:.6g}")
-
-
-# benches
-
-def checkerboard_word(address, inverse):
-    value = 0x5555 if address % 2 == 0 else 0xAAAA
-    return value ^ 0xFFFF if inverse else value
-
-
-STANDBY_S = 1e-6
-
-
-def checkerboard_schedule(vddh):
-    """The checkerboard written, one read, then 1 us of standby with ibias stopped. Every word
-    read after all 16 are written, the first of them right after the standby, then for each
-    address a write of the inverse and a read back in the next cycle, which flips every cell."""
-    schedule = Schedule(vddh)
-    schedule.idle()
-    for address in range(16):
-        schedule.write(address, checkerboard_word(address, False))
-    schedule.read(15, "before standby")
-    schedule.idle()
-    schedule.standby(STANDBY_S)
-    for address in range(16):
-        schedule.read(address, "first" if address == 0 else "pattern")
-    for address in range(16):
-        schedule.write(address, checkerboard_word(address, True))
-        schedule.read(address, "after write")
-    schedule.reads[-1]["label"] = "last"
-    return schedule
-
-
-def standby_dout_errors(waves, schedule, vddh):
-    """Bits of dout that changed over the standby, from the word read before it."""
-    before = next(read for read in schedule.reads if read["label"] == "before standby")
-    first = next(read for read in schedule.reads if read["label"] == "first")
-    late = first["edge"] - 1e-9
-    errors = 0
-    for bit in range(16):
-        level = waves.at(f"v(dout{bit})", late)
-        value = 1 if level > 0.8 * vddh else 0 if level < 0.2 * vddh else None
-        if value != (before["expect"] >> bit) & 1:
-            errors += 1
-    return errors
-
-
-# The fine setting resolves every read and strobe edge, so that it can judge the CI setting.
-FINE = {"step": "1n", "spacing": 0.1e-9}
-
-
-def checkerboard(env, folder, step="10n", spacing=FORCED_SPACING):
-    vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
-    schedule = checkerboard_schedule(vddh)
-    progress("checkerboard: trim step at 27 C and 0.8 V")
-    code, fail, passed = trim(env, folder)
-    progress(f"checkerboard: trim code {code}, fail {int(fail)}; macro run of {len(schedule.edges)} cycles")
-    waves = run_macro(env, folder, schedule, code, "checkerboard", read_saves(), step=step, spacing=spacing)
-
-    read_errors = bit_errors(waves, schedule.reads, vddh)
-    dout_errors = standby_dout_errors(waves, schedule, vddh)
-    timing = strobe_timing(waves, schedule.reads, vdd)
-    labels = [read["label"] for read in schedule.reads]
-    first = timing[labels.index("first")]["delay"]
-    last = timing[labels.index("last")]["delay"]
-    first_pct = None if first is None or last is None else 100 * abs(first - last) / last
-
-    print(f"trim_code = {code}")
-    print(f"trim_fail = {int(fail)}")
-    print(f"trim_passed = {passed}")
-    print(f"read_errors = {read_errors}")
-    print(f"standby_dout_errors = {dout_errors}")
-    print(f"errors = {read_errors + dout_errors if not fail else FAILED:.6g}")
-    print(f"reads = {len(schedule.reads)}")
-    show("read0_to_strobe_ns", worst([entry["read0_margin"] for entry in timing], min), 1e9, -FAILED)
-    show("read0_ratio", worst([entry["read0_ratio"] for entry in timing], min), 1, -FAILED)
-    show("strobe_to_edge_ns", worst([entry["edge_margin"] for entry in timing], min), 1e9, -FAILED)
-    show("strobe_delay_ns", worst([entry["delay"] for entry in timing], max), 1e9)
-    show("first_strobe_pct", first_pct)
-
-
-def trimmed_run(env, folder, make_schedule, title):
-    """Trim step, then the macro at the code it found, with the read nodes saved."""
-    trimmed = trim(env, folder)
-    schedule = make_schedule(float(env["SIGNOFF_VDDH"]))
-    waves = run_macro(env, folder, schedule, trimmed[0], title, read_saves())
-    return trimmed, schedule, waves
-
-
-def run_macro(env, folder, schedule, code, title, saves, step="10n", options=SPEED_OPTIONS,
-              spacing=FORCED_SPACING):
+def run_macro(env, folder, schedule, code, title, saves, found, step="10n", options=SPEED_OPTIONS,
+              spacing=FORCED_SPACING, netlist=None, name="macro"):
     """Runs the macro through the schedule and returns its waves."""
-    run_spice(macro_deck(env, schedule, code, title, saves, step=step, options=options, spacing=spacing),
-              folder, "macro")
-    return Waves(os.path.join(folder, "macro.dat"), saves)
+    deck = macro_deck(env, schedule, code, title, saves, found, step=step, data=name, options=options,
+                      spacing=spacing, netlist=netlist)
+    run_spice(deck, folder, name)
+    return Waves(os.path.join(folder, name + ".dat"), saves)
 
 
 def read_saves():
@@ -451,6 +126,110 @@ def read_saves():
     saves += [f"v(dout{bit})" for bit in range(16)]
     return saves
 
+
+def unswitched_netlist(folder):
+    """The macro with every switched rail joined to its supply, for the switches' cost."""
+    with open(os.path.join(ROOT, "netlist", "kalvault.spice")) as handle:
+        text = handle.read()
+    text = text.replace(".include array.spice", f".include {os.path.join(ROOT, 'netlist', 'array.spice')}")
+    lines = [line for line in text.splitlines() if not line.startswith("xswitch_")]
+    text = "\n".join(lines) + "\n"
+    for rail, supply in (("vdd_sw", "vdd"), ("vddh_sw", "vddh"), ("vddh_ctrl", "vddh")):
+        text = re.sub(rf"\b{rail}\b", supply, text)
+    path = os.path.join(folder, "kalvault_unswitched.spice")
+    with open(path, "w") as handle:
+        handle.write("* kalvault with its deep-sleep switches shorted, a comparison only\n" + text)
+    return path
+
+
+# checkerboard
+
+def checkerboard_word(address, inverse):
+    value = 0x5555 if address % 2 == 0 else 0xAAAA
+    return value ^ 0xFFFF if inverse else value
+
+
+STANDBY_S = 1e-6
+SLEEP_S = 1e-6
+SLEEP_STANDBY_S = 1.5e-6
+
+
+def checkerboard_schedule(vddh):
+    """The checkerboard written, one read, 1 us of standby with ibias stopped and a read, then a
+    deep sleep of 1 us with ibias stopped. Every word read after it, then for each address a
+    write of the inverse and a read back in the next cycle, which flips every cell."""
+    schedule = Schedule(vddh)
+    schedule.idle()
+    for address in range(16):
+        schedule.write(address, checkerboard_word(address, False))
+    schedule.read(15, "before standby")
+    schedule.idle()
+    schedule.standby(STANDBY_S)
+    schedule.read(0, "first")
+    schedule.idle()
+    schedule.standby(SLEEP_STANDBY_S, sleep_s=SLEEP_S)
+    for address in range(16):
+        schedule.read(address, "after sleep" if address == 0 else "pattern")
+    for address in range(16):
+        schedule.write(address, checkerboard_word(address, True))
+        schedule.read(address, "after write")
+    schedule.reads[-1]["label"] = "last"
+    return schedule
+
+
+def labelled(schedule, label):
+    return next(read for read in schedule.reads if read["label"] == label)
+
+
+def standby_dout_errors(waves, schedule, vddh):
+    """Bits of dout that changed over the standby, from the word read before it."""
+    before, first = labelled(schedule, "before standby"), labelled(schedule, "first")
+    return dout_errors(waves, first["edge"] - 1e-9, before["expect"], vddh)
+
+
+def sleep_dout_errors(waves, schedule, vddh):
+    """Bits of dout not clamped low at the end of each deep sleep."""
+    return sum(dout_errors(waves, fall - 10e-9, 0x0000, vddh) for _, fall in schedule.sleeps)
+
+
+# The fine setting resolves every read and strobe edge, so that it can judge the CI setting.
+FINE = {"step": "1n", "spacing": 0.1e-9}
+
+
+def checkerboard(env, folder, step="10n", spacing=FORCED_SPACING):
+    vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
+    schedule = checkerboard_schedule(vddh)
+    found = bench_loads(env, folder)
+    progress("checkerboard: trim step at 27 C and 0.8 V")
+    code, fail, passed = trim(env, folder, found)
+    progress(f"checkerboard: trim code {code}, fail {int(fail)}; macro run of {len(schedule.edges)} cycles")
+    waves = run_macro(env, folder, schedule, code, "checkerboard", read_saves(), found, step=step,
+                      spacing=spacing)
+
+    read_errors = bit_errors(waves, schedule.reads, vddh)
+    held = standby_dout_errors(waves, schedule, vddh)
+    clamped = sleep_dout_errors(waves, schedule, vddh)
+    timing = strobe_timing(waves, schedule.reads, vdd)
+    labels = [read["label"] for read in schedule.reads]
+    last = timing[labels.index("last")]["delay"]
+
+    print(f"trim_code = {code}")
+    print(f"trim_fail = {int(fail)}")
+    print(f"trim_passed = {passed}")
+    print(f"read_errors = {read_errors}")
+    print(f"standby_dout_errors = {held}")
+    print(f"sleep_dout_errors = {clamped}")
+    print(f"errors = {read_errors + held + clamped if not fail else FAILED:.6g}")
+    print(f"reads = {len(schedule.reads)}")
+    show("read0_to_strobe_ns", worst([entry["read0_margin"] for entry in timing], min), 1e9, -FAILED)
+    show("read0_ratio", worst([entry["read0_ratio"] for entry in timing], min), 1, -FAILED)
+    show("strobe_to_edge_ns", worst([entry["edge_margin"] for entry in timing], min), 1e9, -FAILED)
+    show("strobe_delay_ns", worst([entry["delay"] for entry in timing], max), 1e9)
+    show("first_strobe_pct", relative_change(timing[labels.index("first")]["delay"], last))
+    show("sleep_strobe_pct", relative_change(timing[labels.index("after sleep")]["delay"], last))
+
+
+# read access, and the switches' share of it
 
 def access_schedule(vddh):
     """Reads that flip every bit both ways, the first of each pair in the cycle after its write."""
@@ -468,34 +247,97 @@ def access_schedule(vddh):
     return schedule
 
 
-def read_access(env, folder):
-    (code, fail, _), schedule, waves = trimmed_run(env, folder, access_schedule, "read access")
-    vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
-
-    errors = bit_errors(waves, schedule.reads, vddh)
+def access_time(waves, schedule, vdd, vddh):
+    """Worst access over the reads after the first, None when any read is wrong."""
+    if bit_errors(waves, schedule.reads, vddh):
+        return None
     times = []
     for read in schedule.reads[1:]:
         times += access_times(waves, read, vdd)
-    access = worst(times, max)
+    return worst(times, max)
 
+
+def read_access(env, folder):
+    vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
+    found = bench_loads(env, folder)
+    code, fail, _ = trim(env, folder, found)
+    schedule = access_schedule(vddh)
+    waves = run_macro(env, folder, schedule, code, "read access", read_saves(), found)
     print(f"trim_code = {code}")
     print(f"trim_fail = {int(fail)}")
-    print(f"errors = {errors}")
-    show("t_access_ns", None if fail or errors else access, 1e9)
+    print(f"errors = {bit_errors(waves, schedule.reads, vddh)}")
+    access = None if fail else access_time(waves, schedule, vdd, vddh)
+    show("t_access_ns", access, 1e9)
+
+    # the same reads with every switched rail joined to its supply
+    bare = run_macro(env, folder, schedule, code, "read access, switches shorted", read_saves(), found,
+                     netlist=unswitched_netlist(folder), name="unswitched")
+    unswitched = access_time(bare, schedule, vdd, vddh)
+    show("t_access_unswitched_ns", unswitched, 1e9)
+    growth = None if access is None or unswitched is None else 100 * (access - unswitched) / unswitched
+    show("switch_growth_pct", growth)
 
 
-def access_times(waves, read, vdd):
-    """RWL crossing vdd/2 to each latch output crossing vdd/2 towards the word read, None where
-    either is missing."""
-    window = (read["edge"] + PERIOD / 2, read["edge"] + PERIOD + 10e-9)
-    rwl = waves.crossing(f"v(xmacro.rwl{read['address']})", vdd / 2, True, *window)
-    times = []
-    for bit in range(16):
-        rising = bool((read["expect"] >> bit) & 1)
-        latched = waves.crossing(f"v(xmacro.q{bit})", vdd / 2, rising, *window)
-        times.append(None if rwl is None or latched is None else latched - rwl)
-    return times
+# wake-up from deep sleep
 
+WAKE_WORDS = (0x5555, 0xAAAA, 0x0F0F, 0xF0F0)
+WAKE_READS = 12
+WAKE_FIRST_EDGE_S = 100e-9
+WAKE_AGREE = 0.10
+
+
+def wake_schedule(vddh):
+    """Four words written, then a deep sleep of 1 us with ibias stopped, from which sleep falls
+    WAKE_FIRST_EDGE_S before the first rising edge. Every cycle after it reads a word."""
+    schedule = Schedule(vddh)
+    schedule.idle()
+    for address, word in enumerate(WAKE_WORDS):
+        schedule.write(address, word)
+    schedule.idle()
+    _, sleep_start = schedule.standby(SLEEP_STANDBY_S, sleep_s=SLEEP_S)
+    # sleep falls later than the schedule's usual wake, so that the first edge comes soon after
+    schedule.sleeps[-1] = (sleep_start, schedule.time - WAKE_FIRST_EDGE_S)
+    for index in range(WAKE_READS):
+        schedule.read(index % len(WAKE_WORDS))
+    return schedule
+
+
+def first_good_read(reads, good):
+    """Edge of the first read from which every read is good, None when there is none or when it
+    needs more than half of the reads, since the last ones set the reference."""
+    for index in range(len(good)):
+        if all(good[index:]):
+            return reads[index]["edge"] if index <= len(good) // 2 else None
+    return None
+
+
+def wake_up(env, folder):
+    vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
+    found = bench_loads(env, folder)
+    schedule = wake_schedule(vddh)
+    rails = ["v(xmacro.vdd_sw)", "v(xmacro.vddh_sw)", "v(xmacro.vddh_ctrl)"]
+    waves = run_macro(env, folder, schedule, KEPT_CODE, "wake-up", read_saves() + rails, found)
+    fall = schedule.sleeps[-1][1]
+
+    # rails back within 1% of their supplies
+    for name, supply in zip(rails, (vdd, vddh, vddh)):
+        back = waves.crossing(name, 0.99 * supply, True, fall, schedule.stop())
+        label = name[len("v(xmacro."):-1]
+        show(f"{label}_back_ns", None if back is None else back - fall, 1e9)
+
+    # the first read from which every read is right and strobes within 10% of the last
+    timing = strobe_timing(waves, schedule.reads, vdd)
+    last = timing[-1]["delay"]
+    good = [read_right(waves, read, vddh) and relative_change(entry["delay"], last) is not None
+            and relative_change(entry["delay"], last) <= 100 * WAKE_AGREE
+            for read, entry in zip(schedule.reads, timing)]
+    print(f"reads_right = {sum(good)}")
+    first = first_good_read(schedule.reads, good)
+    show("t_wake_ns", None if first is None else first - fall, 1e9)
+    show("first_wake_strobe_pct", relative_change(timing[0]["delay"], last))
+
+
+# read energy
 
 def energy_schedule(vddh):
     schedule = Schedule(vddh)
@@ -513,36 +355,38 @@ def read_energy(env, folder, code=KEPT_CODE):
     vddh = float(env["SIGNOFF_VDDH"])
     vdd = float(env["SIGNOFF_VDD"])
     schedule = energy_schedule(vddh)
-    saves = ["i(vdd)", "i(vddh)", "i(vibias_supply)", *[f"v(dout{bit})" for bit in range(16)]]
-    waves = run_macro(env, folder, schedule, code, "read energy", saves)
+    supplies = {"vdd": ("i(vdd)", vdd), "vddh": ("i(vddh)", vddh), "bias": ("i(vibias_supply)", vddh)}
+    # Each input pin costs what its source delivers through the source resistance: charging the
+    # pin's capacitance takes C V^2 a cycle from the driver, though only half of it reaches the pin.
+    pins = {pin: (f"v({pin}_source)", f"i(v{pin})") for pin in PIN_INPUTS}
+    saves = [probe for probe, _ in supplies.values()] + [f"v(dout{bit})" for bit in range(16)]
+    saves += [probe for pair in pins.values() for probe in pair]
+    found = bench_loads(env, folder)
+    waves = run_macro(env, folder, schedule, code, "read energy", saves, found)
     errors = bit_errors(waves, schedule.reads, vddh)
 
-    # whole read cycles after the first read, every one toggling all 16 outputs
+    # whole read cycles after the first, every one toggling all 16 outputs
     measured = schedule.reads[1:]
     start, stop = measured[0]["edge"], measured[-1]["edge"] + PERIOD
-    energy = 0.0
-    for name, volts in (("i(vdd)", vdd), ("i(vddh)", vddh), ("i(vibias_supply)", vddh)):
-        energy += -volts * integrate(waves, name, start, stop)
+    parts = {}
+    for name, (probe, volts) in supplies.items():
+        parts[name] = -volts * integrate(waves, probe, start, stop)
+    for pin, (voltage, current) in pins.items():
+        parts[pin] = -integrate_product(waves, voltage, current, start, stop)
+    inputs = sum(value for name, value in parts.items() if name not in supplies and name != "clk")
     print(f"errors = {errors}")
     print(f"reads = {len(measured)}")
-    show("e_access_pj", None if errors else energy / len(measured), 1e12)
+    for name in ("vdd", "vddh", "bias", "clk"):
+        show(f"e_{name}_pj", parts[name] / len(measured), 1e12)
+    show("e_inputs_pj", inputs / len(measured), 1e12)
+    show("e_access_pj", None if errors else sum(parts.values()) / len(measured), 1e12)
 
 
-def integrate(waves, name, start, stop):
-    trace, times = waves.values[name], waves.time
-    total = 0.0
-    for index in range(1, len(times)):
-        left, right = max(times[index - 1], start), min(times[index], stop)
-        if right <= left:
-            continue
-        total += 0.5 * (trace[index - 1] + trace[index]) * (right - left)
-    if times[0] > start or times[-1] < stop:
-        raise MeasureError(f"{name}: the run does not cover {start:.4g} to {stop:.4g} s")
-    return total
+# standby and deep sleep
 
-
-# standby: 3 us to settle, then two windows of 0.5 us that must agree, ended before ibias returns
+# 3 us to settle, then two windows of 0.5 us that must agree, ended before the mode ends
 STANDBY = 4.5e-6
+SLEEP_HOLD = 4.5e-6
 WINDOWS = ((3.0e-6, 3.5e-6), (3.5e-6, 4.0e-6))
 AGREE = 0.05
 
@@ -556,7 +400,8 @@ CELL_WINDOW_S = 0.2e-3
 
 def leakage_schedule(vddh, bias_off=True):
     """All 0s entered after a read, then all 1s entered after a write that follows a read of 1s,
-    so the latches hold each value too. Each standby begins with an idle edge."""
+    so the latches hold each value too. Each standby begins with an idle edge and ends in a deep
+    sleep. Returns the schedule and, per state, the times at which standby and deep sleep began."""
     schedule = Schedule(vddh)
     marks = []
     for word, end_on_read in ((0x0000, True), (0xFFFF, False)):
@@ -567,27 +412,8 @@ def leakage_schedule(vddh, bias_off=True):
         if not end_on_read:
             schedule.write(15, word)
         schedule.idle()
-        marks.append(schedule.time - PERIOD / 2)
-        schedule.standby(STANDBY, bias_off)
+        marks.append(schedule.standby(STANDBY + SLEEP_HOLD + 0.4e-6, bias_off, sleep_s=SLEEP_HOLD))
     return schedule, marks
-
-
-def standby_windows(waves, mark, name="i(vdd)"):
-    """Supply current per bit in nA over each window after standby began at mark."""
-    windows = []
-    for start, stop in WINDOWS:
-        charge = -integrate(waves, name, mark + start, mark + stop)
-        # adding 0.0 turns the -0.0 of a stopped source into 0.0
-        windows.append(charge / (stop - start) / 256 * 1e9 + 0.0)
-    return windows
-
-
-def settled(windows, agree=AGREE):
-    """The later window, or None when the two differ by more than the share agree of it."""
-    first, second = windows
-    if second <= 0 or abs(first - second) > agree * abs(second):
-        return None
-    return second
 
 
 def hold_leakage(env, folder, bias_off=True, code=KEPT_CODE):
@@ -595,42 +421,57 @@ def hold_leakage(env, folder, bias_off=True, code=KEPT_CODE):
     schedule, marks = leakage_schedule(vddh, bias_off)
     supplies = {"vdd": ("i(vdd)", vdd), "vddh": ("i(vddh)", vddh), "bias": ("i(vibias_supply)", vddh)}
     saves = [probe for probe, _ in supplies.values()] + [f"v(dout{bit})" for bit in range(16)]
-    waves = run_macro(env, folder, schedule, code, "hold leakage", saves, options=LEAKAGE_OPTIONS)
+    found = bench_loads(env, folder)
+    waves = run_macro(env, folder, schedule, code, "hold leakage", saves, found, options=LEAKAGE_OPTIONS)
 
-    figures = {name: [] for name in supplies}
-    powers = []
-    for state, mark in zip(("zeros", "ones"), marks):
-        power = 0.0
+    light = {name: [] for name in supplies}
+    sleeping = {name: [] for name in supplies}
+    powers, sleep_totals, sleep_powers = [], [], []
+    for state, (mark, sleep_mark) in zip(("zeros", "ones"), marks):
+        word = 0x0000 if state == "zeros" else 0xFFFF
+        power, total, sleep_power = 0.0, 0.0, 0.0
         for name, (probe, volts) in supplies.items():
-            windows = standby_windows(waves, mark, probe)
             tag = "" if name == "vdd" else f"_{name}"
+            windows = supply_windows(waves, mark, WINDOWS, probe)
             print(f"i{tag}_bit_{state}_window1_na = {windows[0]:.6g}")
             print(f"i{tag}_bit_{state}_window2_na = {windows[1]:.6g}")
             # A stopped ibias reads zero in both windows and needs no agreement.
-            value = windows[1] if name == "bias" and bias_off else settled(windows)
-            figures[name].append(value)
+            value = windows[1] if name == "bias" and bias_off else settled(windows, AGREE)
+            light[name].append(value)
             power = None if value is None or power is None else power + value * volts
+
+            windows = supply_windows(waves, sleep_mark, WINDOWS, probe, scale=1e12)
+            print(f"i_sleep_{name}_bit_{state}_window1_pa = {windows[0]:.6g}")
+            print(f"i_sleep_{name}_bit_{state}_window2_pa = {windows[1]:.6g}")
+            value = windows[1] if name == "bias" and bias_off else settled(windows, AGREE)
+            sleeping[name].append(value)
+            total = None if value is None or total is None else total + value
+            sleep_power = None if value is None or sleep_power is None else sleep_power + value * volts
+        held = dout_errors(waves, mark + WINDOWS[1][1], word, vddh) == 0
+        clamped = dout_errors(waves, sleep_mark + WINDOWS[1][1], 0x0000, vddh) == 0
+        print(f"dout_kept_{state} = {int(held)}")
+        print(f"dout_clamped_{state} = {int(clamped)}")
+        # A deep sleep that leaves dout unclamped is no deep sleep, whatever it draws.
+        if not clamped:
+            total = sleep_power = None
         show(f"p_bit_{state}_nw", power)
+        show(f"i_sleep_bit_{state}_pa", total)
+        show(f"p_sleep_bit_{state}_pw", sleep_power)
         powers.append(power)
-        kept = kept_word(waves, mark + WINDOWS[1][1], 0x0000 if state == "zeros" else 0xFFFF, vddh)
-        print(f"dout_kept_{state} = {int(kept)}")
-    show("i_bit_na", worst(figures["vdd"], max))
-    show("i_vddh_bit_na", worst(figures["vddh"], max))
-    show("i_bias_bit_na", worst(figures["bias"], max))
+        sleep_totals.append(total)
+        sleep_powers.append(sleep_power)
+    show("i_bit_na", worst(light["vdd"], max))
+    show("i_vddh_bit_na", worst(light["vddh"], max))
+    show("i_bias_bit_na", worst(light["bias"], max))
     show("p_bit_nw", worst(powers, max))
+    for name in supplies:
+        show(f"i_sleep_{name}_bit_pa", worst(sleeping[name], max))
+    show("i_sleep_bit_pa", worst(sleep_totals, max))
+    show("p_sleep_bit_pw", worst(sleep_powers, max))
     if not bias_off or code != KEPT_CODE:
         return
     ratio = cell_leakage(env, folder)
     show("ratio_8t", ratio, missing=-FAILED)
-
-
-def kept_word(waves, time, word, vddh):
-    """dout still carries the word read before the standby."""
-    for bit in range(16):
-        level = waves.at(f"v(dout{bit})", time)
-        if (level > 0.8 * vddh) != bool((word >> bit) & 1) or 0.2 * vddh <= level <= 0.8 * vddh:
-            return False
-    return True
 
 
 # cell comparison: one terminal a source, so each path's current is read apart
@@ -697,7 +538,7 @@ def cell_leakage(env, folder):
                     if gmin == CELL_GMIN[0]:
                         print(f"i_cell{state}_{kind}_{path}_pa = {windows[1]:.6g}")
                     if path == "total":
-                        totals[(gmin, cell)] = settled(windows)
+                        totals[(gmin, cell)] = settled(windows, AGREE)
     ratios = []
     for state in (0, 1):
         low, lower = (totals[(gmin, f"qsram{state}")] for gmin in CELL_GMIN)
@@ -711,8 +552,8 @@ def cell_leakage(env, folder):
     return worst(ratios, min)
 
 
-BENCHES = {"checkerboard": checkerboard, "read_access": read_access,
-           "read_energy": read_energy, "hold_leakage": hold_leakage}
+BENCHES = {"checkerboard": checkerboard, "read_access": read_access, "read_energy": read_energy,
+           "hold_leakage": hold_leakage, "wake_up": wake_up}
 
 
 def main():

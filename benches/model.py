@@ -10,9 +10,13 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loads  # noqa: E402
 import macro  # noqa: E402
-from macro import BenchError, PERIOD, cpu_seconds, parameter_lines, progress, run_spice, show  # noqa: E402
-from measure import MeasureError, crossing, read_wrdata  # noqa: E402
+import waves  # noqa: E402
+from measure import MeasureError, crossing, read_wrdata, sample_at  # noqa: E402
+from schedule import PERIOD, Schedule, parameter_lines, pwl  # noqa: E402
+from simulate import BenchError, cpu_seconds, kit_cells, progress, run_spice  # noqa: E402
+from waves import show  # noqa: E402
 
 ROOT = os.getcwd()
 BLOCKS = os.path.join("benches", "model_blocks.spice")
@@ -54,7 +58,7 @@ BLOCK_SAVES = (["v(clk)", "v(rsel)", "v(rwl0)", "v(xsense_a.sense)", "v(q_a)", "
 
 # block benches
 
-def block_deck(env, vdd, temp):
+def block_deck(env, vdd, temp, found):
     with open(os.path.join(ROOT, BLOCKS)) as handle:
         body = handle.read()
     return [f"* model blocks, process of corner {env['SIGNOFF_CORNER']}, {vdd:g} V, {temp:g} C",
@@ -62,7 +66,8 @@ def block_deck(env, vdd, temp):
             f".temp {temp:g}",
             f".param vdd={vdd:g}",
             *parameter_lines(),
-            f".include {macro.kit_cells()}",
+            *loads.parameter_lines(*found),
+            f".include {kit_cells()}",
             f".include {env['SIGNOFF_NETLIST']}",
             ".options klu method=gear",
             body,
@@ -82,11 +87,11 @@ def forcing_pwl():
         count = int(round(length / FORCE_SPACING))
         points += [(start + k * FORCE_SPACING, 1e-3 * (k % 2)) for k in range(count + 1)]
     points.append((STOP, 0.0))
-    return macro.pwl(points)
+    return pwl(points)
 
 
-def run_blocks(env, folder, vdd, temp, name="blocks"):
-    run_spice(block_deck(env, vdd, temp), folder, name)
+def run_blocks(env, folder, vdd, temp, found, name="blocks"):
+    run_spice(block_deck(env, vdd, temp, found), folder, name)
     scale, columns = read_wrdata(os.path.join(folder, "blocks.dat"), len(BLOCK_SAVES))
     return measure_blocks(scale, dict(zip(BLOCK_SAVES, columns)), vdd, float(env["SIGNOFF_VDDH"]))
 
@@ -163,7 +168,7 @@ def line_fit(values):
 
 
 def sample(scale, values, time):
-    return macro.sample_at(scale, values, [time])[0]
+    return sample_at(scale, values, [time])[0]
 
 
 def integral(scale, values, start, stop):
@@ -265,7 +270,7 @@ def parse_model(text):
 def compared_schedule(vddh):
     """Word 0 all 0s and word 1 all 1s written once, then at each compared code a read of each,
     so every latch flips both ways at every code. The trim code moves in an idle cycle."""
-    schedule = macro.Schedule(vddh, trimmed=True)
+    schedule = Schedule(vddh, trimmed=True)
     schedule.code = COMPARED_CODES[0]
     schedule.idle()
     schedule.write(0, 0x0000)
@@ -279,18 +284,18 @@ def compared_schedule(vddh):
     return schedule
 
 
-def transistor_access(env, folder):
+def transistor_access(env, folder, found):
     vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
     schedule = compared_schedule(vddh)
-    waves = macro.run_macro(env, folder, schedule, None, "model comparison", macro.read_saves())
+    run = macro.run_macro(env, folder, schedule, None, "model comparison", macro.read_saves(), found)
     results = {}
     for code in COMPARED_CODES:
         reads = [read for read in schedule.reads if read["label"] == f"code{code}"]
-        errors = macro.bit_errors(waves, reads, vddh)
+        errors = waves.bit_errors(run, reads, vddh)
         times = []
         for read in reads:
-            times += macro.access_times(waves, read, vdd)
-        results[code] = (errors, macro.worst(times, max))
+            times += waves.access_times(run, read, vdd)
+        results[code] = (errors, waves.worst(times, max))
     return results
 
 
@@ -302,6 +307,14 @@ def error_pct(model_ns, transistor_ns):
 
 # benches
 
+def model_loads(env, folder):
+    """The extracted column's loads, and the clock pin's load that the deck's own gates leave."""
+    values, width = macro.bench_loads(env, folder)
+    clock = loads.clock_loads(env, folder, os.path.join(ROOT, macro.CONTROL))
+    loads.report(clock)
+    return dict(values, **clock), width
+
+
 def point_of_corner(env):
     return float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
 
@@ -309,8 +322,9 @@ def point_of_corner(env):
 def compare(env, folder):
     """model.error_pct at the corner: blocks, model and macro all at the corner's conditions."""
     vdd, temp = point_of_corner(env)
+    found = model_loads(env, folder)
     progress(f"model: block benches at {vdd:g} V, {temp:g} C")
-    values, extra = run_blocks(env, folder, vdd, temp)
+    values, extra = run_blocks(env, folder, vdd, temp, found)
     for name in QUANTITIES:
         print(f"block_{name.lower()}_{UNITS[name].lower()} = {values[name]:.6g}")
     for code, value in enumerate(extra["strobe_ns"]):
@@ -327,7 +341,7 @@ def compare(env, folder):
         print(f"{name} = {model[name]:.6g}")
 
     progress("model: the macro at codes " + ", ".join(str(code) for code in COMPARED_CODES))
-    transistors = transistor_access(env, folder)
+    transistors = transistor_access(env, folder, found)
     errors_pct = []
     for code in COMPARED_CODES:
         errors, access = transistors[code]
@@ -339,17 +353,18 @@ def compare(env, folder):
         show(f"code{code}_transistor_ns", measured)
         show(f"code{code}_error_pct", error)
         errors_pct.append(error)
-    show("error_pct", macro.worst(errors_pct, max))
+    show("error_pct", waves.worst(errors_pct, max))
 
 
 def sweep(env, folder):
     """The block benches over the model's supply and temperature points at the corner's process,
     written to points.json for the model's data package."""
     points = {}
+    found = model_loads(env, folder)
     for s_index, vdd in enumerate(SUPPLIES):
         for t_index, temp in enumerate(TEMPERATURES):
             progress(f"model sweep: {vdd:g} V, {temp:g} C")
-            values, extra = run_blocks(env, folder, vdd, temp, name=f"blocks_{s_index}_{t_index}")
+            values, extra = run_blocks(env, folder, vdd, temp, found, name=f"blocks_{s_index}_{t_index}")
             points[f"{s_index},{t_index}"] = values
             for name in QUANTITIES:
                 print(f"{name.lower()}_{s_index}_{t_index} = {values[name]:.6g}")

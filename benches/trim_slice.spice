@@ -93,44 +93,43 @@ xstrobe rd_start trim0 trim1 trim2 ibias strobe vdd vddh 0 strobe_delay
 xsense rbl strobe q vdd 0 sense_latch
 xshift q dout 0 vdd vddh 0 level_shifter
 
-* the other 15 columns as load: two access gates and one 0.84 um read gate a row, and the
-* 1.4 fF of word-line wire that the extracted column carries for each
-cload_wwl0 wwl0 0 46f
-cload_wwl1 wwl1 0 46f
-cload_wwl2 wwl2 0 46f
-cload_wwl3 wwl3 0 46f
-cload_wwl4 wwl4 0 46f
-cload_wwl5 wwl5 0 46f
-cload_wwl6 wwl6 0 46f
-cload_wwl7 wwl7 0 46f
-cload_wwl8 wwl8 0 46f
-cload_wwl9 wwl9 0 46f
-cload_wwl10 wwl10 0 46f
-cload_wwl11 wwl11 0 46f
-cload_wwl12 wwl12 0 46f
-cload_wwl13 wwl13 0 46f
-cload_wwl14 wwl14 0 46f
-cload_wwl15 wwl15 0 46f
-cload_rwl0 rwl0 0 43f
-cload_rwl1 rwl1 0 43f
-cload_rwl2 rwl2 0 43f
-cload_rwl3 rwl3 0 43f
-cload_rwl4 rwl4 0 43f
-cload_rwl5 rwl5 0 43f
-cload_rwl6 rwl6 0 43f
-cload_rwl7 rwl7 0 43f
-cload_rwl8 rwl8 0 43f
-cload_rwl9 rwl9 0 43f
-cload_rwl10 rwl10 0 43f
-cload_rwl11 rwl11 0 43f
-cload_rwl12 rwl12 0 43f
-cload_rwl13 rwl13 0 43f
-cload_rwl14 rwl14 0 43f
-cload_rwl15 rwl15 0 43f
-* The strobe still drives 16 latches across the array.
-cload_strobe strobe 0 {strobe_load}
+* the other 15 columns as load, each as its extracted netlist loads the lines
+cload_wwl0 wwl0 0 {15*load_wwl}
+cload_wwl1 wwl1 0 {15*load_wwl}
+cload_wwl2 wwl2 0 {15*load_wwl}
+cload_wwl3 wwl3 0 {15*load_wwl}
+cload_wwl4 wwl4 0 {15*load_wwl}
+cload_wwl5 wwl5 0 {15*load_wwl}
+cload_wwl6 wwl6 0 {15*load_wwl}
+cload_wwl7 wwl7 0 {15*load_wwl}
+cload_wwl8 wwl8 0 {15*load_wwl}
+cload_wwl9 wwl9 0 {15*load_wwl}
+cload_wwl10 wwl10 0 {15*load_wwl}
+cload_wwl11 wwl11 0 {15*load_wwl}
+cload_wwl12 wwl12 0 {15*load_wwl}
+cload_wwl13 wwl13 0 {15*load_wwl}
+cload_wwl14 wwl14 0 {15*load_wwl}
+cload_wwl15 wwl15 0 {15*load_wwl}
+cload_rwl0 rwl0 0 {15*load_rwl}
+cload_rwl1 rwl1 0 {15*load_rwl}
+cload_rwl2 rwl2 0 {15*load_rwl}
+cload_rwl3 rwl3 0 {15*load_rwl}
+cload_rwl4 rwl4 0 {15*load_rwl}
+cload_rwl5 rwl5 0 {15*load_rwl}
+cload_rwl6 rwl6 0 {15*load_rwl}
+cload_rwl7 rwl7 0 {15*load_rwl}
+cload_rwl8 rwl8 0 {15*load_rwl}
+cload_rwl9 rwl9 0 {15*load_rwl}
+cload_rwl10 rwl10 0 {15*load_rwl}
+cload_rwl11 rwl11 0 {15*load_rwl}
+cload_rwl12 rwl12 0 {15*load_rwl}
+cload_rwl13 rwl13 0 {15*load_rwl}
+cload_rwl14 rwl14 0 {15*load_rwl}
+cload_rwl15 rwl15 0 {15*load_rwl}
+* The strobe drives 16 latches and the start reaches the delay line, each across the array.
+cload_strobe strobe 0 {15*load_strobe_latch + load_array_wire}
+cwire_start rd_start 0 {load_array_wire}
 cwire_q q 0 1f
 cload_dout dout 0 10f
-* pre and park across the other 15 columns
-cload_pre pre 0 27f
-cload_park park 0 28f
+cload_pre pre 0 {15*load_pre}
+cload_park park 0 {15*load_park}

@@ -19,8 +19,8 @@ xdrv w0 w1 vddh bl blb vdd vddh 0 write_driver
 xcol wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl blb rbl 0 vss_park vdd vdd 0 column
 vpark vss_park 0 {vddh}
-* the other 15 columns' gates and extracted wire
-cload_wwl wwl0 0 46f
+* the other 15 columns, each as its extracted netlist loads the line
+cload_wwl wwl0 0 {15*load_wwl}
 
 .meas tran t_bl_fall trig v(w1) val={0.5*vddh} rise=1 targ v(bl) val={0.1*vdd} fall=1
 .meas tran t_blb_fall trig v(w0) val={0.5*vddh} rise=1 targ v(blb) val={0.1*vdd} fall=1
