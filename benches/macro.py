@@ -9,8 +9,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loads  # noqa: E402
 from measure import MeasureError, crossing, read_wrdata  # noqa: E402
-from schedule import (FORCED_SPACING, PERIOD, PIN_INPUTS, ROOT, SPEED_OPTIONS, Schedule,  # noqa: E402
-                      macro_deck, parameter_lines)
+from schedule import (FORCED_SPACING, PERIOD, PIN_INPUTS, ROOT, SLEEP_WAKE_S, SPEED_OPTIONS,  # noqa: E402
+                      Schedule, macro_deck, parameter_lines)
 from simulate import BenchError, cpu_seconds, kit_cells, progress, run_spice  # noqa: E402
 from waves import (FAILED, Waves, access_times, bit_errors, dout_errors, integrate,  # noqa: E402
                    integrate_product, read_right, relative_change, settled, show, strobe_timing,
@@ -19,7 +19,6 @@ from waves import (FAILED, Waves, access_times, bit_errors, dout_errors, integra
 COSIM = "build/kalvault_trim_cosim.vvp"
 CONTROL = "build/kalvault_ctrl.spice"
 TRIM_STOP = 15.2e-6
-TRIM_MAX_STEP = 5e-9
 
 # the code that the trim search keeps at every corner, for benches that skip the trim step
 KEPT_CODE = 3
@@ -65,7 +64,7 @@ def trim(env, folder, found):
             slice_text,
             ".control",
             "save v(done) v(fail) v(dout) v(trim0) v(trim1) v(trim2)",
-            f"tran 1n {TRIM_STOP:.4g} 0 {TRIM_MAX_STEP:.4g}",
+            f"tran 1n {TRIM_STOP:.4g}",
             "wrdata trim.dat v(done) v(fail) v(trim0) v(trim1) v(trim2)",
             "quit 0",
             ".endc",
@@ -155,21 +154,19 @@ SLEEP_STANDBY_S = 1.5e-6
 
 
 def checkerboard_schedule(vddh):
-    """The checkerboard written, one read, 1 us of standby with ibias stopped and a read, then a
-    deep sleep of 1 us with ibias stopped. Every word read after it, then for each address a
-    write of the inverse and a read back in the next cycle, which flips every cell."""
+    """The checkerboard written and one word read, then 1 us of standby and a deep sleep of 1 us,
+    with ibias stopped through both. Every word read after it, the first compared with the last,
+    then for each address a write of the inverse and a read back in the next cycle, which flips
+    every cell."""
     schedule = Schedule(vddh)
     schedule.idle()
     for address in range(16):
         schedule.write(address, checkerboard_word(address, False))
     schedule.read(15, "before standby")
     schedule.idle()
-    schedule.standby(STANDBY_S)
-    schedule.read(0, "first")
-    schedule.idle()
-    schedule.standby(SLEEP_STANDBY_S, sleep_s=SLEEP_S)
+    schedule.standby(STANDBY_S + SLEEP_STANDBY_S, sleep_s=SLEEP_S)
     for address in range(16):
-        schedule.read(address, "after sleep" if address == 0 else "pattern")
+        schedule.read(address, "first" if address == 0 else "pattern")
     for address in range(16):
         schedule.write(address, checkerboard_word(address, True))
         schedule.read(address, "after write")
@@ -182,9 +179,11 @@ def labelled(schedule, label):
 
 
 def standby_dout_errors(waves, schedule, vddh):
-    """Bits of dout that changed over the standby, from the word read before it."""
-    before, first = labelled(schedule, "before standby"), labelled(schedule, "first")
-    return dout_errors(waves, first["edge"] - 1e-9, before["expect"], vddh)
+    """Bits of dout that changed over the standby before the deep sleep, from the word read
+    before it."""
+    before = labelled(schedule, "before standby")
+    rise, _ = schedule.sleeps[0]
+    return dout_errors(waves, rise - 10e-9, before["expect"], vddh)
 
 
 def sleep_dout_errors(waves, schedule, vddh):
@@ -226,7 +225,6 @@ def checkerboard(env, folder, step="10n", spacing=FORCED_SPACING):
     show("strobe_to_edge_ns", worst([entry["edge_margin"] for entry in timing], min), 1e9, -FAILED)
     show("strobe_delay_ns", worst([entry["delay"] for entry in timing], max), 1e9)
     show("first_strobe_pct", relative_change(timing[labels.index("first")]["delay"], last))
-    show("sleep_strobe_pct", relative_change(timing[labels.index("after sleep")]["delay"], last))
 
 
 # read access, and the switches' share of it
@@ -384,10 +382,13 @@ def read_energy(env, folder, code=KEPT_CODE):
 
 # standby and deep sleep
 
-# 3 us to settle, then two windows of 0.5 us that must agree, ended before the mode ends
+# 3 us to settle, then two windows of 0.5 us that must agree, ended before the mode ends. Deep
+# sleep follows the standby, by when the cells have settled, and its switched rails are held at
+# vss within a few ns, so its windows start sooner.
 STANDBY = 4.5e-6
-SLEEP_HOLD = 4.5e-6
 WINDOWS = ((3.0e-6, 3.5e-6), (3.5e-6, 4.0e-6))
+SLEEP_HOLD = 3.0e-6
+SLEEP_WINDOWS = ((1.5e-6, 2.0e-6), (2.0e-6, 2.5e-6))
 AGREE = 0.05
 
 # gmin and abstol far below the femtoamps that hold a cell, so that they do not set the figure
@@ -412,7 +413,7 @@ def leakage_schedule(vddh, bias_off=True):
         if not end_on_read:
             schedule.write(15, word)
         schedule.idle()
-        marks.append(schedule.standby(STANDBY + SLEEP_HOLD + 0.4e-6, bias_off, sleep_s=SLEEP_HOLD))
+        marks.append(schedule.standby(STANDBY + SLEEP_HOLD + SLEEP_WAKE_S, bias_off, sleep_s=SLEEP_HOLD))
     return schedule, marks
 
 
@@ -440,7 +441,7 @@ def hold_leakage(env, folder, bias_off=True, code=KEPT_CODE):
             light[name].append(value)
             power = None if value is None or power is None else power + value * volts
 
-            windows = supply_windows(waves, sleep_mark, WINDOWS, probe, scale=1e12)
+            windows = supply_windows(waves, sleep_mark, SLEEP_WINDOWS, probe, scale=1e12)
             print(f"i_sleep_{name}_bit_{state}_window1_pa = {windows[0]:.6g}")
             print(f"i_sleep_{name}_bit_{state}_window2_pa = {windows[1]:.6g}")
             value = windows[1] if name == "bias" and bias_off else settled(windows, AGREE)
@@ -448,7 +449,7 @@ def hold_leakage(env, folder, bias_off=True, code=KEPT_CODE):
             total = None if value is None or total is None else total + value
             sleep_power = None if value is None or sleep_power is None else sleep_power + value * volts
         held = dout_errors(waves, mark + WINDOWS[1][1], word, vddh) == 0
-        clamped = dout_errors(waves, sleep_mark + WINDOWS[1][1], 0x0000, vddh) == 0
+        clamped = dout_errors(waves, sleep_mark + SLEEP_WINDOWS[1][1], 0x0000, vddh) == 0
         print(f"dout_kept_{state} = {int(held)}")
         print(f"dout_clamped_{state} = {int(clamped)}")
         # A deep sleep that leaves dout unclamped is no deep sleep, whatever it draws.

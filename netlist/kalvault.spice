@@ -14,15 +14,15 @@
 * delay line and the precharge), vddh_sw (the shifters' outputs and the delay line's level shift)
 * and vddh_ctrl (the control).
 xsleep sleep clk ctrl_pre ctrl_park power_on power_off isolate_b pre park vddh vss sleep_control
-xswitch_vdd power_on vdd vdd_sw vss vdd_switch
+xswitch_vdd power_on power_off vdd vdd_sw vss vdd_switch
 * 16 shifters switching together at vddh, about 0.5 mA, and the delay line's level shift
-xswitch_read0 power_off vddh vddh_sw vddh_switch
-xswitch_read1 power_off vddh vddh_sw vddh_switch
+xswitch_read0 power_off vddh vddh_sw vss vddh_switch
+xswitch_read1 power_off vddh vddh_sw vss vddh_switch
 * the control's clock edges, a few mA for a fraction of a ns
-xswitch_ctrl0 power_off vddh vddh_ctrl vddh_switch
-xswitch_ctrl1 power_off vddh vddh_ctrl vddh_switch
-xswitch_ctrl2 power_off vddh vddh_ctrl vddh_switch
-xswitch_ctrl3 power_off vddh vddh_ctrl vddh_switch
+xswitch_ctrl0 power_off vddh vddh_ctrl vss vddh_switch
+xswitch_ctrl1 power_off vddh vddh_ctrl vss vddh_switch
+xswitch_ctrl2 power_off vddh vddh_ctrl vss vddh_switch
+xswitch_ctrl3 power_off vddh vddh_ctrl vss vddh_switch
 
 * control, sky130_fd_sc_hd cells on the switched vddh
 xctrl clk we re addr0 addr1 addr2 addr3

@@ -160,33 +160,30 @@ def test_checkerboard_covers_every_case():
     labels = [read["label"] for read in schedule.reads]
     before = schedule.reads[labels.index("before standby")]
     first = schedule.reads[labels.index("first")]
-    woken = schedule.reads[labels.index("after sleep")]
-    # a standby of at least 1 us with ibias stopped, then a deep sleep of at least 1 us, each
-    # with ibias stopped and restored before the next edge
-    assert first["edge"] - before["edge"] > 1e-6
-    (stop, restart), (sleep_stop, sleep_restart) = schedule.bias_off
+    # 1 us of standby, then a deep sleep of at least 1 us, with ibias stopped through both and
+    # restored before the next edge
+    (stop, restart), = schedule.bias_off
     assert before["edge"] < stop < restart < first["edge"] - stimulus.WAKE_S + 1e-12
-    assert first["edge"] < sleep_stop < sleep_restart < woken["edge"] - stimulus.WAKE_S + 1e-12
     (rise, fall), = schedule.sleeps
+    assert rise - stop > 1e-6 - 1e-12
     assert fall - rise >= 1e-6 - 1e-12
-    assert first["edge"] + stimulus.PERIOD < rise and fall < woken["edge"]
     assert not any(rise <= edge <= fall for edge in schedule.edges)
-    assert sleep_stop < rise and fall < sleep_restart + stimulus.WAKE_S
+    assert fall < first["edge"] and fall < restart + stimulus.WAKE_S
     # both patterns at every address after the deep sleep, each inverse read in the cycle after
     # its write
-    pattern = [read for read in schedule.reads if read["label"] in ("after sleep", "pattern")]
+    pattern = [read for read in schedule.reads if read["label"] in ("first", "pattern")]
     after = [read for read in schedule.reads if read["label"] in ("after write", "last")]
     assert [read["address"] for read in pattern] == list(range(16))
     assert [read["address"] for read in after] == list(range(16))
     writes = [edge for edge in schedule.edges if edge < before["edge"]]
     assert len(writes) >= 17
-    for read in pattern + [first]:
+    for read in pattern:
         assert read["expect"] == macro.checkerboard_word(read["address"], False)
     for read in after:
         assert read["expect"] == macro.checkerboard_word(read["address"], True)
         assert has_edge(schedule, read["edge"] - stimulus.PERIOD)
         assert not any(other["edge"] == read["edge"] - stimulus.PERIOD for other in schedule.reads)
-    assert len(schedule.edges) <= 70
+    assert len(schedule.edges) <= 68
     assert macro.checkerboard_word(0, False) == 0x5555
     assert macro.checkerboard_word(1, False) == 0xAAAA
     assert macro.checkerboard_word(1, True) == 0x5555
@@ -271,14 +268,14 @@ def test_standby_dout_change_is_counted():
     schedule.write(0, 0x00FF)
     schedule.read(0, "before standby")
     schedule.idle()
-    schedule.standby(1e-6)
+    schedule.standby(2.5e-6, sleep_s=1e-6)
     schedule.read(0, "first")
     waves = read_waves(schedule)
     assert macro.standby_dout_errors(waves, schedule, VDDH) == 0
-    late = schedule.reads[1]["edge"] - 2e-9
+    rise, _ = schedule.sleeps[0]
     for bit in (0, 9):
         trace = waves.values[f"v(dout{bit})"]
-        waves.values[f"v(dout{bit})"] = [VDDH - v if t >= late else v for t, v in zip(waves.time, trace)]
+        waves.values[f"v(dout{bit})"] = [VDDH - v if t >= rise - 20e-9 else v for t, v in zip(waves.time, trace)]
     assert macro.standby_dout_errors(waves, schedule, VDDH) == 2
 
 
@@ -293,7 +290,7 @@ def test_leakage_states_hold_each_latch_value():
     for (mark, sleep_mark), (rise, fall) in zip(marks, schedule.sleeps):
         assert has_edge(schedule, mark - stimulus.PERIOD / 2)
         assert sleep_mark == rise and mark + macro.WINDOWS[1][1] < rise
-        assert fall > sleep_mark + macro.WINDOWS[1][1]
+        assert fall > sleep_mark + macro.SLEEP_WINDOWS[1][1]
         later = [edge for edge in schedule.edges if edge > mark]
         assert not later or later[0] > fall
 

@@ -11,8 +11,8 @@ rclk clk_source clk 500
 xsleep sleep clk 0 0 power_on power_off isolate_b pre park vddh 0 sleep_control
 
 * the vdd switch and one vddh group
-xswitch_vdd power_on vdd vdd_sw 0 vdd_switch
-xswitch_vddh power_off vddh vddh_sw vddh_switch
+xswitch_vdd power_on power_off vdd vdd_sw 0 vdd_switch
+xswitch_vddh power_off vddh vddh_sw 0 vddh_switch
 
 * Each rail is held 10 mV below its supply while awake, for the on-resistance, and at 0 while
 * asleep, the most voltage the off switch can see.

@@ -46,13 +46,13 @@ rdin15 low_src din15 500
 
 * switches and their drive, as in the macro
 xsleep sleep clk ctrl_pre ctrl_park power_on power_off isolate_b pre park vddh_sleep 0 sleep_control
-xswitch_vdd power_on vdd_switch vdd_sw 0 vdd_switch
-xswitch_read0 power_off vddh_read vddh_sw vddh_switch
-xswitch_read1 power_off vddh_read vddh_sw vddh_switch
-xswitch_ctrl0 power_off vddh_ctrl vddh_ctrl_sw vddh_switch
-xswitch_ctrl1 power_off vddh_ctrl vddh_ctrl_sw vddh_switch
-xswitch_ctrl2 power_off vddh_ctrl vddh_ctrl_sw vddh_switch
-xswitch_ctrl3 power_off vddh_ctrl vddh_ctrl_sw vddh_switch
+xswitch_vdd power_on power_off vdd_switch vdd_sw 0 vdd_switch
+xswitch_read0 power_off vddh_read vddh_sw 0 vddh_switch
+xswitch_read1 power_off vddh_read vddh_sw 0 vddh_switch
+xswitch_ctrl0 power_off vddh_ctrl vddh_ctrl_sw 0 vddh_switch
+xswitch_ctrl1 power_off vddh_ctrl vddh_ctrl_sw 0 vddh_switch
+xswitch_ctrl2 power_off vddh_ctrl vddh_ctrl_sw 0 vddh_switch
+xswitch_ctrl3 power_off vddh_ctrl vddh_ctrl_sw 0 vddh_switch
 
 * control on its switched rail
 * Its other outputs drive nothing here: in deep sleep every receiver is isolated, and a leakage
