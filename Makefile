@@ -115,3 +115,27 @@ ci:
 
 clean:
 	rm -rf build
+
+# the end of a write under mismatch, 20 samples at every corner, outside CI, recorded
+.PHONY: end-of-write retention
+END_OF_WRITE_RUNS := build/signoff/end_of_write
+
+end-of-write: all
+	-signoff sim -j 2 --out $(END_OF_WRITE_RUNS) signoff/kalvault.toml end_of_write --corner tt,ss,ff,fs,sf --samples 20
+	$(PYTHON) benches/samples.py end-of-write $(END_OF_WRITE_RUNS)
+
+# retention voltage of the schematic cell at every corner, and its hold current at ff there,
+# outside CI, for the datasheet
+retention:
+	$(PYTHON) benches/retention.py --out build/signoff/retention
+
+# read-0 to strobe margin at ss in the tail, outside CI: 200 mismatch samples on seeds apart from
+# sign-off's, then the slowest of 256 read-0 times against a strobe drawn 4.5 sigma early. The
+# estimate is printed even when a sample fails its row, and either failure fails the target.
+READ_WINDOW_TAIL := build/signoff/read_window_tail
+
+.PHONY: read-window-tail
+read-window-tail: all
+	signoff sim -j 2 --out $(READ_WINDOW_TAIL) signoff/kalvault.toml read_window --corner ss --samples 200 --seed 3; \
+	status=$$?; \
+	$(PYTHON) benches/read_window_stats.py $(READ_WINDOW_TAIL) --samples 200 --tail && exit $$status

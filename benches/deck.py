@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loads  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from simulate import BenchError, cpu_seconds, run_spice  # noqa: E402
+from simulate import BenchError, cpu_seconds, kit_cells, run_spice  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -30,8 +30,15 @@ def deck_body(path):
         lines = handle.read().splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError(f"{path}: no title line")
-    body = [line for line in lines[1:]
-            if not re.match(r"\s*\.include\s+\S*netlist/\S+\.spice\s*$", line, re.IGNORECASE)]
+    body = []
+    for line in lines[1:]:
+        if re.match(r"\s*\.include\s+\S*netlist/\S+\.spice\s*$", line, re.IGNORECASE):
+            continue
+        # other includes are taken from where the deck lies, not from the run's folder
+        match = re.match(r"(\s*\.include\s+)(\S+)\s*$", line, re.IGNORECASE)
+        if match and not os.path.isabs(match.group(2)):
+            line = match.group(1) + os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(path)), match.group(2)))
+        body.append(line)
     return lines[0], body
 
 
@@ -77,6 +84,10 @@ def main():
     parser.add_argument("--measure", choices=sorted(measure.BENCHES),
                         help="figures from the deck's data by benches/measure.py")
     parser.add_argument("--may-fail", default="", help="measures, comma-separated, that may find nothing")
+    parser.add_argument("--cell-loads", action="store_true",
+                        help="only the write word line and bitline loads, for benches of the cell")
+    parser.add_argument("--kit-cells", action="store_true",
+                        help="include the kit's standard cells, for decks that place the control's gates")
     args = parser.parse_args()
     try:
         env = environment()
@@ -84,12 +95,15 @@ def main():
         title, body = deck_body(args.deck)
         with open(env["SIGNOFF_NETLIST"]) as handle:
             body = extracted_names(body, handle.read())
-        values, width = loads.column_loads(env, folder)
+        values, width = loads.column_loads(env, folder, cell_only=args.cell_loads)
         deck = [title,
                 f".include {env['SIGNOFF_HEADER']}",
-                f".include {env['SIGNOFF_NETLIST']}",
-                *loads.parameter_lines(values, width),
-                *body]
+                f".include {env['SIGNOFF_NETLIST']}"]
+        if args.kit_cells:
+            if not os.path.isfile(kit_cells()):
+                raise BenchError(f"{kit_cells()}: missing")
+            deck.append(f".include {kit_cells()}")
+        deck += [*loads.parameter_lines(values, width), *body]
         log = run_spice(deck, folder, "run")
         loads.report(values)
         for name, value in measured(log, measure_names(body), args.may_fail.split(",")).items():

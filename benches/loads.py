@@ -18,24 +18,27 @@ COLUMNS = 16
 ROWS = 16
 
 # probe schedule, each line ramped over RAMP_S and its charge taken over the window after it,
-# which ends before anything else moves
+# which ends before anything else moves. The write lines come first, so that a bench of the cell
+# alone can stop the probe at CELL_STOP_S.
 RAMP_S = 1e-9
 WINDOW_S = 4e-9
-STOP_S = 90e-9
+STOP_S = 80e-9
+CELL_STOP_S = 33e-9
 WRITES = ((2e-9, 6e-9), (7e-9, 11e-9))
 MEASURED = {
     # name: (source, ramp start, swing)
-    "rbl": ("vrbl", 13e-9, "vdd"),
-    "rwl": ("vrwl0", 20e-9, "vddh"),
-    "rwl_one": ("vrwl1", 30e-9, "vddh"),
-    "wwl": ("vwwl0", 40e-9, "vddh"),
-    "wwl_one": ("vwwl1", 50e-9, "vddh"),
+    "wwl": ("vwwl0", 13e-9, "vddh"),
+    "wwl_one": ("vwwl1", 20e-9, "vddh"),
+    "bl": ("vbl", 27e-9, "vdd"),
+    "rbl": ("vrbl", 34e-9, "vdd"),
+    "rwl": ("vrwl0", 41e-9, "vddh"),
+    "rwl_one": ("vrwl1", 48e-9, "vddh"),
+    "strobe": ("vstrobe_low", 41e-9, "vdd"),
+    "strobe_high": ("vstrobe_high", 48e-9, "vdd"),
     "pre": ("vpre", 60e-9, "vddh"),
     "park": ("vpark", 70e-9, "vddh"),
-    "bl": ("vbl", 80e-9, "vdd"),
-    "strobe": ("vstrobe_low", 20e-9, "vdd"),
-    "strobe_high": ("vstrobe_high", 30e-9, "vdd"),
 }
+CELL_LINES = ("wwl", "wwl_one", "bl")
 
 
 def column_width_um(path=None):
@@ -104,7 +107,7 @@ def pulse(start, stop, low, high):
     return [(start, low), (start + RAMP_S, high), (stop, high), (stop + RAMP_S, low)]
 
 
-def probe_deck(env):
+def probe_deck(env, cell_only=False):
     vdd, vddh = "{vdd}", "{vddh}"
     (write0, end0), (write1, end1) = WRITES
     measured = {name: start for name, (_, start, _) in MEASURED.items()}
@@ -128,22 +131,24 @@ def probe_deck(env):
             f"vrbl rbl 0 {pwl([(0, 0), *pulse(measured['rbl'], 55e-9, 0, vdd)])}",
             f"vpre pre 0 {pwl([(0, 0), *pulse(measured['pre'], measured['pre'] + 5e-9, 0, vddh)])}",
             f"vpark park 0 {pwl([(0, 0), *pulse(measured['park'], measured['park'] + 5e-9, 0, vddh)])}",
-            f"xcolumn wwl0 wwl1 {rest} rwl0 rwl1 {rest} bl blb rbl pre park vdd vdd 0 column",
-            "",
-            "* one sense latch with its read bitline parked, one with it at vdd",
-            f"vstrobe_low strobe_low 0 {pwl([(0, 0), *pulse(measured['strobe'], measured['strobe'] + 5e-9, 0, vdd)])}",
-            f"vstrobe_high strobe_high 0 {pwl([(0, 0), *pulse(measured['strobe_high'], measured['strobe_high'] + 5e-9, 0, vdd)])}",
-            "xlatch_low 0 strobe_low q_low vdd 0 sense_latch",
-            "xlatch_high vdd strobe_high q_high vdd 0 sense_latch"]
-    sources = sorted({source for source, *_ in MEASURED.values()})
+            f"xcolumn wwl0 wwl1 {rest} rwl0 rwl1 {rest} bl blb rbl pre park vdd vdd 0 column"]
+    names = CELL_LINES if cell_only else tuple(MEASURED)
+    if not cell_only:
+        deck += ["",
+                 "* one sense latch with its read bitline parked, one with it at vdd",
+                 f"vstrobe_low strobe_low 0 {pwl([(0, 0), *pulse(measured['strobe'], measured['strobe'] + 5e-9, 0, vdd)])}",
+                 f"vstrobe_high strobe_high 0 {pwl([(0, 0), *pulse(measured['strobe_high'], measured['strobe_high'] + 5e-9, 0, vdd)])}",
+                 "xlatch_low 0 strobe_low q_low vdd 0 sense_latch",
+                 "xlatch_high vdd strobe_high q_high vdd 0 sense_latch"]
+    sources = sorted({MEASURED[name][0] for name in names})
     deck += [".control",
              "save " + " ".join(f"i({source})" for source in sources),
-             f"tran 20p {STOP_S:.4g} 0 0.2n",
+             f"tran 20p {CELL_STOP_S if cell_only else STOP_S:.4g} 0 0.2n",
              "wrdata loads.dat " + " ".join(f"i({source})" for source in sources),
              "quit 0",
              ".endc",
              ".end"]
-    return deck, sources
+    return deck, names, sources
 
 
 def charge(time, current, start, stop):
@@ -159,18 +164,20 @@ def charge(time, current, start, stop):
     return total
 
 
-def column_loads(env, folder):
+def column_loads(env, folder, cell_only=False):
     """Loads in F: one column on each of its lines (the larger state where the cell's state
-    matters), one sense latch on the strobe, and the wire of a line across the array."""
+    matters), one sense latch on the strobe, and the wire of a line across the array. With
+    cell_only, the write word line and bitline alone, for benches of the cell."""
     vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
-    deck, sources = probe_deck(env)
+    deck, names, sources = probe_deck(env, cell_only)
     run_spice(deck, folder, "loads")
     time, columns = read_wrdata(os.path.join(folder, "loads.dat"), len(sources))
     currents = dict(zip(sources, columns))
     measured = {}
-    for name, (source, start, swing) in MEASURED.items():
+    for name in names:
+        source, start, swing = MEASURED[name]
         volts = vdd if swing == "vdd" else vddh
-        value = abs(charge(time, currents[f"{source}"], start - 0.2e-9, start + WINDOW_S)) / volts
+        value = abs(charge(time, currents[source], start - 0.2e-9, start + WINDOW_S)) / volts
         if not value > 0:
             raise MeasureError(f"loads: no charge on {name}")
         measured[name] = value
@@ -179,12 +186,12 @@ def column_loads(env, folder):
         netlist = handle.read()
     width = column_width_um()
     wire_per_um = wire_capacitance(netlist, "wwl0") / width
-    loads = {"wwl": max(measured["wwl"], measured["wwl_one"]),
-             "rwl": max(measured["rwl"], measured["rwl_one"]),
-             "pre": measured["pre"], "park": measured["park"],
-             "rbl": measured["rbl"], "bl": measured["bl"],
-             "strobe_latch": max(measured["strobe"], measured["strobe_high"]),
-             "array_wire": wire_per_um * width * COLUMNS}
+    loads = {"wwl": max(measured["wwl"], measured["wwl_one"]), "bl": measured["bl"]}
+    if not cell_only:
+        loads.update({"rwl": max(measured["rwl"], measured["rwl_one"]),
+                      "pre": measured["pre"], "park": measured["park"], "rbl": measured["rbl"],
+                      "strobe_latch": max(measured["strobe"], measured["strobe_high"])})
+    loads["array_wire"] = wire_per_um * width * COLUMNS
     return loads, width
 
 
@@ -222,7 +229,7 @@ def clock_loads(env, folder, control):
             "xgate clk_gate vddh 0 0 vddh vddh gate_out sky130_fd_sc_hd__nor2_1",
             ".control",
             "save i(vclk) i(vclk_gate)",
-            f"tran 20p {start + WINDOW_S:.4g} 0 0.1n",
+            f"tran 20p {start + WINDOW_S + RAMP_S:.4g} 0 0.1n",
             "wrdata clock.dat i(vclk) i(vclk_gate)",
             "quit 0",
             ".endc",

@@ -19,6 +19,9 @@ from waves import (FAILED, Waves, access_times, bit_errors, dout_errors, integra
 COSIM = "build/kalvault_trim_cosim.vvp"
 CONTROL = "build/kalvault_ctrl.spice"
 TRIM_STOP = 15.2e-6
+# The slice is quiet between its edges, where a 1 ns largest step spent a quarter of its time
+# points; 10 ns, as in the macro runs, kept every code's result at ss.
+TRIM_MAX_STEP = 10e-9
 
 # the code that the trim search keeps at every corner, for benches that skip the trim step
 KEPT_CODE = 3
@@ -64,7 +67,7 @@ def trim(env, folder, found):
             slice_text,
             ".control",
             "save v(done) v(fail) v(dout) v(trim0) v(trim1) v(trim2)",
-            f"tran 1n {TRIM_STOP:.4g}",
+            f"tran 1n {TRIM_STOP:.4g} 0 {TRIM_MAX_STEP:.4g}",
             "wrdata trim.dat v(done) v(fail) v(trim0) v(trim1) v(trim2)",
             "quit 0",
             ".endc",
@@ -430,7 +433,7 @@ def hold_leakage(env, folder, bias_off=True, code=KEPT_CODE):
     powers, sleep_totals, sleep_powers = [], [], []
     for state, (mark, sleep_mark) in zip(("zeros", "ones"), marks):
         word = 0x0000 if state == "zeros" else 0xFFFF
-        power, total, sleep_power = 0.0, 0.0, 0.0
+        power, sleep_power, sleep_windows = 0.0, 0.0, [0.0, 0.0]
         for name, (probe, volts) in supplies.items():
             tag = "" if name == "vdd" else f"_{name}"
             windows = supply_windows(waves, mark, WINDOWS, probe)
@@ -441,13 +444,17 @@ def hold_leakage(env, folder, bias_off=True, code=KEPT_CODE):
             light[name].append(value)
             power = None if value is None or power is None else power + value * volts
 
+            # In deep sleep what remains of vddh and ibias is a small part of the total, so the
+            # settling test is on the total, every supply and ibias together.
             windows = supply_windows(waves, sleep_mark, SLEEP_WINDOWS, probe, scale=1e12)
             print(f"i_sleep_{name}_bit_{state}_window1_pa = {windows[0]:.6g}")
             print(f"i_sleep_{name}_bit_{state}_window2_pa = {windows[1]:.6g}")
-            value = windows[1] if name == "bias" and bias_off else settled(windows, AGREE)
-            sleeping[name].append(value)
-            total = None if value is None or total is None else total + value
-            sleep_power = None if value is None or sleep_power is None else sleep_power + value * volts
+            sleeping[name].append(windows[1])
+            sleep_windows = [part + window for part, window in zip(sleep_windows, windows)]
+            sleep_power += windows[1] * volts
+        total = settled(sleep_windows, AGREE)
+        if total is None:
+            sleep_power = None
         held = dout_errors(waves, mark + WINDOWS[1][1], word, vddh) == 0
         clamped = dout_errors(waves, sleep_mark + SLEEP_WINDOWS[1][1], 0x0000, vddh) == 0
         print(f"dout_kept_{state} = {int(held)}")

@@ -112,20 +112,155 @@ def hold_snm(folder):
     return {"snm_mv": in_mv(worst(margins))}
 
 
-# write_margin: write 0 from a stored 1, write 1 from a stored 0, noise swept downwards
+# write_margin: write 0 over a stored 1 and write 1 over a stored 0, each a bisection of the noise
+# judged after the write, first with the word line at vddh and then at vdd, and the DC criterion
 WRITE_CASES = [("write0", False), ("write1", True)]
+WRITE_SEARCHES = [("", "wm_mv"), ("wl_vdd_", "wm_wl_vdd_mv")]
+WRITE_TRIAL_HEADER = "search case vn supply q_before qb_before q_mid qb_mid q_end qb_end"
+
+
+def write_trials(path):
+    """Rows of the bisections' record: search, case, noise, supply and the cell's q and qb before
+    the write, midway through the settle and at its end."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or " ".join(lines[0]) != WRITE_TRIAL_HEADER:
+        raise MeasureError(f"{path}: no header line")
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(lines[0]):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(lines[0])}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise MeasureError(f"{path}:{number}: nan or inf")
+        if values[0] not in (0, 1) or values[1] not in (0, 1):
+            raise MeasureError(f"{path}:{number}: no such search or case")
+        rows.append((int(values[0]), int(values[1]), *values[2:]))
+    return rows
+
+
+def write_outcome(case, supply, levels):
+    """True when the write left the new bit, False when the old one stayed, None when the cell
+    did not hold the old bit before the write or the state is unclear or moved after the write."""
+    # the stored bit is the level of qb, so a write of 1 starts from q high
+    new = int(WRITE_CASES[case][1])
+    before, mid, end = (stored_bit(levels[k], levels[k + 1], supply) for k in (0, 2, 4))
+    if before != 1 - new or end is None or mid != end:
+        return None
+    return end == new
+
+
+def bisection_margin(trials):
+    """Largest noise that was written, below every noise that was not. None when a trial is
+    undecided, when either side is missing or when they overlap."""
+    if not trials or any(written is None for _, written in trials):
+        return None
+    passed = [noise for noise, written in trials if written]
+    failed = [noise for noise, written in trials if not written]
+    if not passed or not failed or max(passed) >= min(failed):
+        return None
+    return max(passed)
 
 
 def write_margin(folder):
-    sweep, nodes = read_wrdata(os.path.join(folder, "write_margin.dat"), 2 * len(WRITE_CASES))
+    rows = write_trials(os.path.join(folder, "write_margin.trials"))
+    if not rows or len({row[3] for row in rows}) != 1:
+        raise MeasureError("write_margin.trials: no trials, or trials at different supplies")
+    outcomes = [(search, case, noise, write_outcome(case, supply, levels))
+                for search, case, noise, supply, *levels in rows]
+    undecided = sum(1 for *_, written in outcomes if written is None)
+    figures = {}
+    for search, (prefix, figure) in enumerate(WRITE_SEARCHES):
+        margins = []
+        for case, (name, _) in enumerate(WRITE_CASES):
+            trials = [(noise, written) for s, c, noise, written in outcomes if (s, c) == (search, case)]
+            # A search cut short by an undecided trial fails below; any other gap is a broken run.
+            if not trials and not undecided:
+                raise MeasureError(f"write_margin.trials: no trials of {prefix}{name}")
+            margin = bisection_margin(trials)
+            figures[f"{prefix}{name}_mv"] = in_mv(margin)
+            margins.append(margin)
+        figures[figure] = in_mv(worst(margins))
+    figures["undecided_trials"] = undecided
+    if undecided:
+        figures["wm_mv"] = FAIL
+
+    # the DC criterion, word line on, swept downwards from reversed drive
+    sweep, nodes = read_wrdata(os.path.join(folder, "write_margin_dc.dat"), 2 * len(WRITE_CASES))
     if sweep[0] < sweep[-1]:
-        raise MeasureError("write_margin.dat: the noise must be swept downwards")
+        raise MeasureError("write_margin_dc.dat: the noise must be swept downwards")
     margins = []
-    for index, (name, q_high_before) in enumerate(WRITE_CASES):
-        margin = first_loss(sweep, nodes[2 * index], nodes[2 * index + 1], q_high_before)
-        print(f"{name}_mv = {in_mv(margin)}")
+    for case, (name, q_high_before) in enumerate(WRITE_CASES):
+        margin = first_loss(sweep, nodes[2 * case], nodes[2 * case + 1], q_high_before)
+        figures[f"dc_{name}_mv"] = in_mv(margin)
         margins.append(margin)
-    return {"wm_mv": in_mv(worst(margins))}
+    figures["wm_dc_mv"] = in_mv(worst(margins))
+    return figures
+
+
+# end_of_write: row 0 written 0 over a held 1 in the first cycle, row 1 written 1 over a held 0 in
+# the second, each read again in the next cycle and at the end of the run
+END_OF_WRITE_CASES = (
+    # name, row, rising clock edge that ends the write, reading in the next cycle, bit written
+    ("write0", 0, 100e-9, 190e-9, 0),
+    ("write1", 1, 200e-9, 290e-9, 1),
+)
+END_OF_WRITE_VECTORS = 10
+END_OF_WRITE_BEFORE_S = 60e-9
+END_OF_WRITE_WINDOW_S = 20e-9
+
+
+def in_ps(value):
+    return FAIL if value is None else round(value * 1e12, 1)
+
+
+def end_of_write(folder):
+    """Whether each write kept its new bit, and how close the end of the write came to losing it:
+    the smallest difference between the cell's nodes, taken the way of the new bit, from the clock
+    edge that ends the write through the window after it."""
+    time, nodes = read_wrdata(os.path.join(folder, "end_of_write.dat"), END_OF_WRITE_VECTORS)
+    vdd, clock, word_lines, bitlines = nodes[0], nodes[1], nodes[2:4], nodes[4:6]
+    cells = ((nodes[6], nodes[7]), (nodes[8], nodes[9]))
+    supply, logic = vdd[-1], max(clock)
+    figures, kept_all, margins = {}, [], []
+    for name, row, edge, reading, bit in END_OF_WRITE_CASES:
+        q, qb = cells[row]
+        held = stored_bit(*sample_at(time, q, [edge - END_OF_WRITE_BEFORE_S]),
+                          *sample_at(time, qb, [edge - END_OF_WRITE_BEFORE_S]), supply)
+        if held != 1 - bit:
+            raise MeasureError(f"end_of_write.dat: row {row} did not hold {1 - bit} before its write")
+        after = [stored_bit(q_level, qb_level, supply) for q_level, qb_level
+                 in zip(sample_at(time, q, [reading, time[-1]]), sample_at(time, qb, [reading, time[-1]]))]
+        kept = int(after == [bit, bit])
+
+        window = [k for k, t in enumerate(time) if edge <= t <= edge + END_OF_WRITE_WINDOW_S]
+        if len(window) < 10:
+            raise MeasureError(f"end_of_write.dat: too few time points after the edge at {edge:.3g} s")
+        way = 1 if bit else -1
+        margin = min(way * (qb[k] - q[k]) for k in window)
+        # the node just written low, which the restored bitline pulls back up
+        written_low = qb if bit == 0 else q
+        pulled = max(written_low[k] for k in window)
+
+        # bitline restored (blb after a 0, bl after a 1) against the word line's fall
+        restored = crossing(time, bitlines[1 - bit], supply / 2, True, edge - 1e-9, edge + 5e-9)
+        fallen = crossing(time, word_lines[row], logic / 2, False, edge - 1e-9, edge + 5e-9)
+        lead = None if restored is None or fallen is None else fallen - restored
+
+        figures[f"{name}_kept"] = kept
+        figures[f"{name}_margin_mv"] = in_mv(margin)
+        figures[f"{name}_pulled_mv"] = in_mv(pulled)
+        figures[f"{name}_lead_ps"] = in_ps(lead)
+        kept_all.append(kept)
+        margins.append(margin)
+    figures["kept"] = min(kept_all)
+    figures["margin_mv"] = in_mv(worst(margins))
+    return figures
 
 
 def crossing(scale, values, level, rising, start, stop=math.inf):
@@ -215,6 +350,11 @@ def read_window(folder):
         margin = None if sensed is None or strobed is None else strobed - sensed
         figures[f"margin_code{code}_ns"] = in_ns(margin)
         figures[f"latched_code{code}"] = int(right)
+
+        # Both from the word line, so that the margin's spread splits into the delay line's own
+        # and the read's.
+        figures[f"strobe_code{code}_ns"] = in_ns(None if strobed is None else strobed - start)
+        figures[f"read0_code{code}_ns"] = in_ns(None if sensed is None else sensed - start)
         margins.append(margin)
         latched.append(int(right))
     figures["margin_worst_ns"] = in_ns(worst(margins))
@@ -239,7 +379,8 @@ def read_window(folder):
     return figures
 
 
-BENCHES = {"hold_snm": hold_snm, "write_margin": write_margin, "read_window": read_window}
+BENCHES = {"hold_snm": hold_snm, "write_margin": write_margin, "read_window": read_window,
+           "end_of_write": end_of_write}
 
 
 def main(argv):

@@ -25,8 +25,15 @@ SLEEP_WAKE_S = 400e-9
 # a schedule's trim code moves this long after a rising edge
 TRIM_SET_S = 5e-9
 
-# start of a read's low phase that holds the word line, read-0 and strobe edges
+# start of a read's low phase that holds the word line, read-0, strobe and latch edges: they end
+# by about 13 ns at 0.72 V and 0 C, and by 5 ns from 0.8 V up
 READ_WINDOW = 15e-9
+FAST_READ_WINDOW = 8e-9
+FAST_SUPPLY = 0.8
+
+
+def read_window(vdd):
+    return FAST_READ_WINDOW if vdd >= FAST_SUPPLY - 1e-9 else READ_WINDOW
 
 # KLU and device bypass for speed, gear because trapezoidal integration rings on the latch nodes.
 # Time points are forced every 2 ns through each read and left free elsewhere, which the fine
@@ -130,16 +137,16 @@ class Schedule:
         self.time += seconds
         return start, sleep_start
 
-    def clock_pwl(self, spacing=None):
-        """Clock edges. With spacing, extra corners at that spacing over the start of the low
-        phase of every read force the simulator's time points through the read and strobe."""
+    def clock_pwl(self, spacing=None, window=READ_WINDOW):
+        """Clock edges. With spacing, extra corners at that spacing over the first window of the
+        low phase of every read force the simulator's time points through the read and strobe."""
         reads = {read["edge"] for read in self.reads}
         points = [(0.0, 0.0)]
         for edge in self.edges:
             points += [(edge, 0.0), (edge + EDGE, self.vddh),
                        (edge + PERIOD / 2, self.vddh), (edge + PERIOD / 2 + EDGE, 0.0)]
             if spacing and edge in reads:
-                count = int(round(READ_WINDOW / spacing))
+                count = int(round(window / spacing))
                 points += [(edge + PERIOD / 2 + EDGE + k * spacing, 0.0) for k in range(1, count + 1)]
         return pwl(points)
 
@@ -192,7 +199,7 @@ def macro_deck(env, schedule, code, title, saves, bench_loads, step="1n", data="
             "vibias_supply ibias_supply 0 pwl(0 0 {power_up} {vddh})",
             f"iibias ibias_supply ibias {schedule.bias_pwl(IBIAS_A)}",
             f"cbias_line ibias 0 {LINE_CAP}",
-            f"vclk clk_source 0 {schedule.clock_pwl(spacing)}",
+            f"vclk clk_source 0 {schedule.clock_pwl(spacing, read_window(float(env['SIGNOFF_VDD'])))}",
             f"rclk clk_source clk {SOURCE_OHMS}",
             f"vsleep sleep_source 0 {schedule.sleep_pwl()}",
             f"rsleep sleep_source sleep {SOURCE_OHMS}"]

@@ -206,3 +206,77 @@ the repairs for faults at mode changes added rows 20 to 23.
      - The CPU times of the clean-clone runs: 13.0 to 14.4 minutes a corner, trim step
        included, and 133 CPU-minutes for the whole of CI in the first, 13.8 to 15.6 and 143
        in the second, and 10.5 to 12.0 and 132 in the third, with the model and the flow.
+
+Findings on the landed specification
+------------------------------------
+
+The landed macro was read again as a whole, against a clean-clone sign-off run and one-off runs
+of its benches at other corners, seeds and settings, and six findings were taken into the next
+round of work. Each is listed with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - write_margin held the word line at vddh and counted a flip where q passed qb with the
+       line on. The boosted access devices pin both nodes to the bitlines, so the figure was
+       where the bitlines cross, vdd/2 less a step, whatever the latch.
+     - the row is not shown
+     - The bitline sweep is judged after the write: a write pulse of the macro's width from the
+       word-line driver, the line down and the bitlines back at vdd, 1 ms of settling, and the
+       state read from node levels, by bisection in each sample. The DC figure and the margin
+       with the word line at vdd are printed beside it.
+     - write_margin, 30 samples at every corner. The settle was shown long enough by runs at
+       100 us, 1 ms and 5 ms, and every trial compares its state at 250 us and 1 ms. The
+       known-answer test with stronger pull-ups is a listed miss, because the pinned nodes
+       decide on the bitlines.
+   * - 25
+     - read_energy counted vdd, vddh and ibias, and not what the clock and the input sources
+       deliver.
+     - the row's figure is low
+     - Every input source's energy, through its 500 Ohm, is counted and printed apart.
+     - read_energy at tt, which prints each supply, the clock and the other inputs.
+   * - 26
+     - Loads typed into trim_slice, read_window, model_blocks and the block benches could go
+       stale with the cell, and the strobe and rd_start wires assumed a 60 um array.
+     - misleads the model and the thinnest margin
+     - benches/loads.py finds one column's load on every line by charge over swing on the
+       extracted column at the bench's corner, and one latch's strobe load, and takes the wire
+       across the array from the column's extracted word-line wire and its drawn width. Each
+       bench multiplies them by the blocks it leaves out.
+     - Every macro bench, the model bench, read_window and the block benches. At tt the typed
+       read word-line load (43 fF for 15 columns) matched the computed one (42.9 fF); the write
+       word line was typed heavier (46 against 33 fF) and the strobe lighter (92 to 110 fF
+       against 115 fF with the new latch's own load higher still).
+   * - 27
+     - The end of a write and the level shifter were run only without mismatch.
+     - risks a write or dout in silicon
+     - None needed: both hold.
+     - end_of_write, 20 samples at every corner (``make end-of-write``): every write kept,
+       the closest a just-written 0 pulled back to 456 mV at sf. level_shifter_mismatch, 30
+       samples at fs, 0 C and sf, 70 C: every sample switched, the slowest fall 2.47 ns.
+   * - 28
+     - Retention was the periphery's: the cells took 1.4% of the macro's vdd standby current.
+     - the macro's purpose
+     - A deep-sleep mode: the periphery on switched rails (an nfet switch on vdd, pfet switches
+       on vddh), held at vss while asleep, word lines held low and bitlines held at vdd from
+       always-on drivers, read bitlines parked, dout clamped, and the control cut off with its
+       outputs isolated until the first clock edge after waking.
+     - hold_leakage (deep_sleep_current at ff, printed at tt), wake_up at ss, the checkerboard
+       through a deep sleep at every corner, read_access's switch_growth_pct at ss,
+       dout_clamp at every corner with its planted fault, and sleep_split by block.
+   * - 29
+     - The delay line's single replica read stack was as mismatched as a cell, and one a macro
+       sets the strobe for all 256 cells.
+     - yield at ss
+     - Sixteen separate replica stacks in parallel, with the ramp load, precharge and trim
+       switches scaled with them.
+     - read_window prints each sample's margin and strobe, ``read_window_stats`` the mean and
+       sigma per corner and code in CI, and ``make read-window-margin`` the estimate at the
+       worst of 256 cells against a strobe drawn 4.5 sigma early.

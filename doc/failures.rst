@@ -343,3 +343,129 @@ The first collect step of ``make standby-temperature`` read its currents from th
 table of values, which holds only each row's figure, and found no current for each supply. It
 now reads every run folder's own log, and writes down whether the bench found the two standby
 windows in agreement, so that the two unsettled points at tt stay in the record.
+
+No pfet switch for vdd at 0.72 V
+--------------------------------
+
+The deep-sleep switch of the periphery's vdd was first planned as a pfet from vdd whose gate goes
+to vddh when off, for a super cut-off. With 10 mV across it, a single pfet_01v8_lvt (L = 0.35 um)
+conducts only enough for 34 kOhm um at ss, 0 C, 0.72 V, and a pfet_01v8 525 kOhm um, against
+3.6 kOhm um for an nfet_01v8 whose gate is at vddh (one-off DC runs of single kit devices, W =
+1 um). Read access at ss would have needed a millimetre of lvt pfet. The switch is an nfet with
+its gate at vddh when on, as the design's other vdd pull-ups are. Off, with its gate and the rail
+at vss, it leaks about 12 pA/um at ff, 70 C, so it is made only as wide as read access needs: 24
+um grows read access at ss by about 2% over the macro with its rails joined (read_access at ss,
+schematic with the extracted column; 120 um gave 0.46% and 48 um 0.97%).
+
+Switched rails left to float in deep sleep
+------------------------------------------
+
+In the first deep-sleep split at ff, 70 C (sleep_split, schematic) the control's switched vddh
+still sat at 1.757 V 20 us after sleep rose and vdd_sw at 0.12 V, still falling, so the vdd
+switch's current moved from 3.8 to 29 pA between two windows and no figure settled. Nothing but
+the blocks' own leakage discharged the rails, and the control's few pF take milliseconds that
+way. Each switch now has a small nfet that holds its rail at vss while power_off is high, and
+the split settles within 0.01% in its two windows.
+
+Deep-sleep split over its run-time limit
+----------------------------------------
+
+The first sleep_split deck had not finished after 30 minutes at ff. ngspice limits the largest
+step to the print step when none is given, 1 ns over 21 us, and abstol was 1e-18 with the hd
+control in the deck. The deck now gives a 20 ns largest step and an abstol of 1e-16, with gmin
+still at 1e-18.
+
+Deep-sleep vddh current never settled
+-------------------------------------
+
+hold_leakage first held every supply's deep-sleep current to the relative settling test. At ff
+the vddh current, 0.04 to 0.19 pA a bit and decaying, moved by a third between the windows, so
+the deep-sleep figure failed although the total moved by 3%. The test is now on the total of
+every supply and ibias, which is the figure, and each supply's later window is printed.
+
+Checkerboard over its CPU budget with the deep-sleep periphery
+--------------------------------------------------------------
+
+The first checkerboard through a deep sleep took 22.6 CPU-minutes at tt, 25.1 at ss and 22.0 at
+ff, with the machine's load average at 6 to 8 (macro run 18.5 minutes and trim step 4 at tt). In
+a read_energy run of the landed and the new macro side by side, the new one took 19% more CPU a
+time point and 7% more points, and in read_access at ss the macro with its switches took 10%
+more a point than with its rails joined. The switches became one multi-finger device each, the
+read after the light standby was dropped (the deep sleep that follows it is read back in full),
+and the forced time points stop 8 ns into each read at 0.8 V and above, where every read edge
+has passed by 5 ns. A largest step of 5 ns in the trim step changed neither its result nor its
+cost (259 against 244 CPU-seconds), so it was not kept.
+
+Clock load probe ended before its window
+----------------------------------------
+
+The first clock_loads probe stopped its run at the end of its charge window, and the window's
+end, computed as 2e-9 + 4e-9, came out a rounding step past the last time point, so every call
+failed with "the run does not cover". The run now lasts a ramp longer than the window.
+
+Write margin moved with the time step
+-------------------------------------
+
+The first write_margin judged after the write moved by up to 40 mV with the largest time step
+(fs, write 1: 321.5 against 354.5 mV). The cell's nodes hold under 1 fC, below the default
+chgtol of 10 fC, and the decision sits near the latch's balance point for microseconds after the
+word line falls. The deck now runs chgtol 1e-18 and reltol 1e-4, and lands within its search step
+of runs at reltol 1e-5 and chgtol 1e-19 at all five corners.
+
+Write margin trials stalled
+---------------------------
+
+With abstol at 1e-18 and a 1e12 Ohm resistor for the side of the word line that is off, 36 of
+150 samples stopped with "timestep too small" at the bitline edge of the search with the word
+line at vdd. abstol is now 1e-16 and the off side 1 GOhm.
+
+Word line at vdd measured the driver
+------------------------------------
+
+The first margin with the word line at vdd ran the word-line driver from vdd, whose pfet_01v8
+pull-up lifts the line to only 0.46 V in 50 ns at tt, so the figure was the driver's. The line is
+now switched to a source at vdd with the selects' edges.
+
+Write margin's known answer missed
+----------------------------------
+
+The measurement's known-answer test, a copy of the cell with ten times the pull-up and header
+width giving a smaller margin, reads 387.5 against 390.6 mV at tt, within the search's step (4
+times the width gives 395.3 mV). With 1.8 V on their gates the access devices pin both nodes to
+the bitlines, and the cell decides on their difference once the word line falls, whatever its
+pull-ups. The test stays in as a listed miss in ``signoff/pending``. The margin with the word
+line at vdd does show it: 168.75 mV, 131.25 mV at ten times and 68.75 mV at fifty times.
+
+Output path attempts before the budgets were met
+------------------------------------------------
+
+The output path met both budgets only once the shifter lost its input inverter, whose 3 um pfet
+was most of the load on the latch output. Attempts on the way, in the sense_latch bench with a
+real shifter on q (schematic; the first four with the typed loads of that bench):
+
+- A pass nfet and an inverter-driven assist on the shifter, old latch: q could not rise, because
+  the assist sank q's pull-up through the pass nfet while its gate was still high (strobe to q
+  3.98 ns at tt, never reaching vdd/2 at ss or sf).
+- Pass nfet 2/0.35 with no inverter and lim_p2 gated at vdd, old latch: 2.98 ns at ss and 4.70 ns
+  at sf, 0 C, because the pass channel added about 7 fF to q.
+- Pass 0.6/0.35 and lim_p2 0.42/0.8: 2.34 ns at ss and 3.49 ns at sf, 0 C.
+- A faster latch (5/0.55 outer slave pfet): 1.60 ns at sf, 0 C, but a held 0 rose to 0.27 V at
+  fs, 70 C, because the off inner slave pfet leaks into q during precharge against standard-Vt
+  keeper nfets. The keepers became lvt, which holds it at 42 mV.
+- With the extracted column's loads, dout fell 3.25 ns after q at fs, because the pass nfet has
+  little gate drive at slow nfet and cold, and the master took 48.5 ns to reset after park at
+  sf, 0 C, because the strobe-gated pfet above the sense-gated one robbed it of gate drive. The
+  pass nfet is now 1.2 um, lim_p2 1.6 um long and the slave nfets 0.35 um long, and the two
+  master pfets change places, which brings the reset to 34 ns.
+
+The light-standby price is the latch holding 0, 11.9 nA at ff, 70 C against 5.3 nA, about
+0.75 nA a bit for the macro (output_standby, schematic), within the 1.0 nA that deep sleep pays
+for.
+
+Sense latch bench read its standby too early
+--------------------------------------------
+
+The sense_latch bench read the parked current 70 ns after park, before it had settled, and gave
+its first read only 30 ns of precharge. The parked current moved to the output_standby bench,
+which waits 15 us and compares two windows, and the latch bench starts q low from an initial
+condition.

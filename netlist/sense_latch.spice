@@ -9,23 +9,23 @@ xsense_p sense rbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.2
 xsense_n sense rbl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * strobe complement
-* nfet_01v8_lvt gives only about 2.4 uA/um at ss, 0 C, 0.72 V, half the lvt pfet's, so the
-* nfets on the strobe path are the wide ones.
+* strobe_b falling opens the slave pull-up, so the nfet is the wide one.
 xstrobe_p strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xstrobe_n strobe_b strobe vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xstrobe_n strobe_b strobe vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * master, open while strobe is low
-* A minimum-length lvt pfet leaks over 100 nA at ff, 70 C. Every pfet that is off in standby
-* (rbl parked, strobe low) is therefore long, or stacked under a second off pfet.
-xmin_p1 min_p sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.059 ps=1.42 pd=0.70
-xmin_p2 master_b strobe min_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.059 ad=0.122 ps=0.70 pd=1.42
-xmin_n2 master_b strobe_b min_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.435 ad=0.21 ps=3.58 pd=1.78
-xmin_n1 min_n sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.21 ad=0.435 ps=1.78 pd=3.58
+* The precharge must raise master_b through these two pfets before the next strobe, 35 ns at sf,
+* 0 C. The sense-gated one is off in standby with vdd across it, so it is long, but not so long
+* that the reset misses the strobe. It sits below the strobe-gated one to get its full gate drive.
+xmin_p2 min_p strobe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.059 ps=1.42 pd=0.70
+xmin_p1 master_b sense min_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 as=0.059 ad=0.122 ps=0.70 pd=1.42
+xmin_n2 master_b strobe_b min_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29
+xmin_n1 min_n sense vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.29 ad=0.58 ps=2.29 pd=4.58
 
 * master keeper, closed while strobe is high
-* The true node drives the slave's wide, long pfet, and must settle in the nanosecond or so
-* between a read-0 sense transition and the strobe.
-xmaster_p master master_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* master drives the slave's wide outer pfet and must rise within the latch's setup time after a
+* read-0 sense edge. master_p is on in standby, so its width costs no leakage.
+xmaster_p master master_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmaster_n master master_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmkeep_p1 mkeep_p master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.059 ps=1.42 pd=0.70
 xmkeep_p2 master_b strobe_b mkeep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.059 ad=0.122 ps=0.70 pd=1.42
@@ -33,19 +33,25 @@ xmkeep_n2 master_b strobe mkeep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.
 xmkeep_n1 mkeep_n master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.059 ad=0.122 ps=0.70 pd=1.42
 
 * slave, open while strobe is high, its node is q
-* Fed from master so that both pfets of the stack are off in standby, the outer one long.
-xsin_p1 sin_p master vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.7 as=0.725 ad=0.35 ps=5.58 pd=2.78
-xsin_p2 q strobe_b sin_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 as=0.35 ad=0.725 ps=2.78 pd=5.58
-xsin_n2 q strobe sin_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.28 ps=4.58 pd=2.28
-xsin_n1 sin_n master vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.28 ad=0.58 ps=2.28 pd=4.58
+* The pull-up stack sets strobe to q at sf, 0 C, and is the latch's standby current when it holds
+* 0 (both pfets off, master high with rbl parked). Its leakage is set by the 0.55 um outer pfet
+* and barely grows with width in the kit's model, so the width buys speed for little current.
+xsin_p1 sin_p master vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.55 as=2.03 ad=1.02 ps=14.58 pd=7.29
+xsin_p2 q strobe_b sin_p vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.44 ad=0.87 ps=3.29 pd=6.58
+* 0.35 um long, where nfet_01v8_lvt carries most at ss and fs. A low q also sinks the shifter's
+* pull-up through its pass nfet.
+xsin_n2 q strobe sin_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.29 ps=4.58 pd=2.29
+xsin_n1 sin_n master vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.29 ad=0.58 ps=2.29 pd=4.58
 
 * slave keeper, closed while strobe is low
-* Slow is fine here: q_b only has to settle before the strobe falls, tens of ns later.
-xqb_p q_b q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* q_b only has to settle before the strobe falls, tens of ns later. Its pfet is kept short enough
+* to do that at sf, 0 C, and long enough to leak little when q is high.
+xqb_p q_b q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xqb_n q_b q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xskeep_p1 skeep_p q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.059 ps=1.42 pd=0.70
 xskeep_p2 q strobe skeep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.059 ad=0.122 ps=0.70 pd=1.42
-xskeep_n2 q strobe_b skeep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.122 ad=0.059 ps=1.42 pd=0.70
-xskeep_n1 skeep_n q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.059 ad=0.122 ps=0.70 pd=1.42
+* lvt, because during a precharge the off inner slave pfet leaks into a held 0 at fs, 70 C
+xskeep_n2 q strobe_b skeep_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.059 ps=1.42 pd=0.70
+xskeep_n1 skeep_n q_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.059 ad=0.122 ps=0.70 pd=1.42
 
 .ends sense_latch

@@ -39,4 +39,4 @@ def test_deck_without_title_fails(tmp_path):
     with pytest.raises(deck.BenchError):
         deck.deck_body(str(path))
     path.write_text("* title\n.include ../../netlist/column.spice\n.include data.spice\nvdd vdd 0 1\n")
-    assert deck.deck_body(str(path)) == ("* title", [".include data.spice", "vdd vdd 0 1"])
+    assert deck.deck_body(str(path)) == ("* title", [f".include {tmp_path / 'data.spice'}", "vdd vdd 0 1"])

@@ -347,3 +347,20 @@ def test_kept_word_reads_levels():
     assert not reading.kept_word(waves, 0.5e-6, 0x0F00, VDDH)
     values["v(dout4)"] = [0.5 * VDDH] * 2
     assert not reading.kept_word(waves, 0.5e-6, 0x00F0, VDDH)
+
+
+def test_forced_points_cover_each_read_only():
+    schedule = stimulus.Schedule(VDDH)
+    schedule.idle()
+    schedule.write(0, 0x1234)
+    schedule.read(0)
+    plain = schedule.clock_pwl()[4:-1].split()
+    forced = schedule.clock_pwl(2e-9, 8e-9)[4:-1].split()
+    # four extra corners, all in the read's low phase
+    assert len(forced) - len(plain) == 2 * 4
+    extra = sorted(set(float(t) for t in forced[0::2]) - set(float(t) for t in plain[0::2]))
+    fall = schedule.reads[0]["edge"] + stimulus.PERIOD / 2
+    assert all(fall < time <= fall + 8.3e-9 for time in extra)
+    assert stimulus.read_window(0.72) == stimulus.READ_WINDOW
+    assert stimulus.read_window(0.8) == stimulus.FAST_READ_WINDOW
+    assert stimulus.read_window(0.88) == stimulus.FAST_READ_WINDOW

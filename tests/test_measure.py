@@ -106,19 +106,168 @@ def test_hold_snm_stuck_cell_fails(tmp_path):
     assert measure.hold_snm(str(tmp_path))["snm_mv"] == measure.FAIL
 
 
+# write margin: bisections judged after the write, and the DC criterion beside them
+
+WRITE_SUPPLY = 0.72
+
+
+def cell_levels(bit, supply=WRITE_SUPPLY):
+    """q and qb of a cell holding bit (the level of qb), or of one stuck midway for None."""
+    if bit is None:
+        return (supply / 2, supply / 2)
+    return (0.0, supply) if bit else (supply, 0.0)
+
+
+def write_trial(search, case, noise, boundary, moved_after=None, before=None):
+    """One trial row: the write takes below the boundary. moved_after flips the state between the
+    mid and the end reading, and before sets the bit held before the write."""
+    old = 1 - case
+    after = case if noise < boundary else old
+    end = (1 - after) if moved_after else after
+    held = old if before is None else before
+    return (search, case, noise, WRITE_SUPPLY, *cell_levels(held), *cell_levels(after), *cell_levels(end))
+
+
+def bisection_rows(search, case, boundary, steps=9):
+    rows = [write_trial(search, case, 0.0, boundary)]
+    if boundary <= 0:
+        return rows
+    low, high = 0.0, WRITE_SUPPLY
+    for _ in range(steps):
+        noise = (low + high) / 2
+        rows.append(write_trial(search, case, noise, boundary))
+        if noise < boundary:
+            low = noise
+        else:
+            high = noise
+    return rows
+
+
+def write_margin_case(folder, boundaries, rows=None, dc=(0.3575, 0.36), dc_sweep=None, header=None):
+    """Trials of both searches with write0 and write1 written below the given noise, and a DC
+    sweep losing the old state at the given noise."""
+    if rows is None:
+        rows = [row for search in (0, 1) for case in (0, 1)
+                for row in bisection_rows(search, case, boundaries[search][case], steps=(9, 6)[search])]
+    lines = [header or measure.WRITE_TRIAL_HEADER]
+    lines += [" ".join(f"{value:.6g}" for value in row) for row in rows]
+    (folder / "write_margin.trials").write_text("\n".join(lines) + "\n")
+    sweep = dc_sweep or [WRITE_SUPPLY - 0.0025 * k for k in range(289)]
+    columns = []
+    for case, flip in enumerate(dc):
+        old, new = cell_levels(1 - case), cell_levels(case)
+        levels = [old if noise > flip + 1e-9 else new for noise in sweep]
+        columns += [[level[0] for level in levels], [level[1] for level in levels]]
+    write_columns(folder / "write_margin_dc.dat", sweep, columns)
+
+
+def bisected(boundary, steps=9):
+    """The largest written noise that the bench's bisection reaches for a boundary, in mV."""
+    low, high = 0.0, WRITE_SUPPLY
+    for _ in range(steps):
+        noise = (low + high) / 2
+        low, high = (noise, high) if noise < boundary else (low, noise)
+    return pytest.approx(1000 * low, abs=0.01)
+
+
 def test_write_margin_known_answer(tmp_path):
-    sweep = [0.5 - 0.01 * k for k in range(51)]
-    q0 = [0.0 if v > 0.21 else 0.7 for v in sweep]
-    qb0 = [0.7 - v for v in q0]
-    q1 = [0.7 if v > 0.31 else 0.0 for v in sweep]
-    qb1 = [0.7 - v for v in q1]
-    write_columns(tmp_path / "write_margin.dat", sweep, [q0, qb0, q1, qb1])
-    assert abs(measure.write_margin(str(tmp_path))["wm_mv"] - 200.0) < 1e-6
+    write_margin_case(tmp_path, ((0.365, 0.349), (0.175, 0.169)))
+    figures = measure.write_margin(str(tmp_path))
+    assert figures["write0_mv"] == bisected(0.365)
+    assert figures["write1_mv"] == bisected(0.349)
+    assert figures["wm_mv"] == bisected(0.349)
+    assert 347.0 < figures["wm_mv"] < 349.0
+    assert figures["wl_vdd_write0_mv"] == bisected(0.175, steps=6)
+    assert figures["wm_wl_vdd_mv"] == bisected(0.169, steps=6)
+    assert figures["undecided_trials"] == 0
+    assert figures["dc_write0_mv"] == 357.5
+    assert figures["wm_dc_mv"] == 357.5
 
 
-def test_write_margin_upward_sweep_fails(tmp_path):
-    sweep = [0.01 * k for k in range(10)]
-    write_columns(tmp_path / "write_margin.dat", sweep, [[0.0] * 10, [0.7] * 10, [0.7] * 10, [0.0] * 10])
+def test_write_margin_worst_in_both_orders(tmp_path):
+    write_margin_case(tmp_path, ((0.30, 0.349), (0.12, 0.175)), dc=(0.36, 0.3575))
+    figures = measure.write_margin(str(tmp_path))
+    assert figures["wm_mv"] == figures["write0_mv"] == bisected(0.30)
+    assert figures["wm_wl_vdd_mv"] == figures["wl_vdd_write0_mv"] == bisected(0.12, steps=6)
+    assert figures["wm_dc_mv"] == figures["dc_write1_mv"] == 357.5
+
+
+def test_write_margin_lost_at_zero_noise_fails_that_search(tmp_path):
+    write_margin_case(tmp_path, ((0.365, 0.349), (0.0, 0.169)))
+    figures = measure.write_margin(str(tmp_path))
+    assert figures["wl_vdd_write0_mv"] == measure.FAIL
+    assert figures["wm_wl_vdd_mv"] == measure.FAIL
+    assert figures["wm_mv"] == bisected(0.349)
+
+
+def test_write_margin_undecided_trial_fails_the_sample(tmp_path):
+    rows = bisection_rows(0, 0, 0.365) + bisection_rows(0, 1, 0.349)
+    rows += bisection_rows(1, 0, 0.175) + bisection_rows(1, 1, 0.169)
+    rows[3] = rows[3][:8] + cell_levels(None)
+    write_margin_case(tmp_path, None, rows=rows)
+    figures = measure.write_margin(str(tmp_path))
+    assert figures["undecided_trials"] == 1
+    assert figures["wm_mv"] == measure.FAIL
+
+
+def test_write_margin_state_moving_after_the_mid_reading_fails(tmp_path):
+    rows = bisection_rows(0, 0, 0.365) + bisection_rows(1, 0, 0.175) + bisection_rows(1, 1, 0.169)
+    rows += [write_trial(0, 1, 0.0, 0.349), write_trial(0, 1, 0.36, 0.349),
+             write_trial(0, 1, 0.18, 0.349, moved_after=True)]
+    write_margin_case(tmp_path, None, rows=rows)
+    assert measure.write_margin(str(tmp_path))["wm_mv"] == measure.FAIL
+
+
+def test_write_margin_cell_not_holding_the_old_bit_fails(tmp_path):
+    rows = bisection_rows(0, 1, 0.349) + bisection_rows(1, 0, 0.175) + bisection_rows(1, 1, 0.169)
+    rows += [write_trial(0, 0, noise, 0.365, before=0) for noise in (0.0, 0.36, 0.54)]
+    write_margin_case(tmp_path, None, rows=rows)
+    assert measure.write_margin(str(tmp_path))["wm_mv"] == measure.FAIL
+
+
+def test_write_margin_stuck_cell_fails(tmp_path):
+    # a cell stuck in the new state is written at every noise, one stuck in the old at none
+    stuck_new = [write_trial(0, 0, noise, 1.0) for noise in (0.0, 0.36, 0.54, 0.63)]
+    rows = stuck_new + bisection_rows(0, 1, 0.349) + bisection_rows(1, 0, 0.175) + bisection_rows(1, 1, 0.169)
+    write_margin_case(tmp_path, None, rows=rows)
+    figures = measure.write_margin(str(tmp_path))
+    assert figures["write0_mv"] == measure.FAIL
+    assert figures["wm_mv"] == measure.FAIL
+    write_margin_case(tmp_path, ((0.365, 0.0), (0.175, 0.169)))
+    assert measure.write_margin(str(tmp_path))["wm_mv"] == measure.FAIL
+
+
+def test_write_margin_overlapping_trials_fail():
+    assert measure.bisection_margin([(0.1, True), (0.3, False), (0.2, True)]) == 0.2
+    assert measure.bisection_margin([(0.1, True), (0.2, False), (0.3, True)]) is None
+    assert measure.bisection_margin([(0.1, True), (0.2, None), (0.3, False)]) is None
+    assert measure.bisection_margin([]) is None
+
+
+def test_write_margin_missing_or_garbled_data_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.write_margin(str(tmp_path))
+    boundaries = ((0.365, 0.349), (0.175, 0.169))
+    write_margin_case(tmp_path, boundaries, header="search case vn")
+    with pytest.raises(measure.MeasureError):
+        measure.write_margin(str(tmp_path))
+    write_margin_case(tmp_path, boundaries)
+    path = tmp_path / "write_margin.trials"
+    lines = path.read_text().splitlines()
+    for garbled in (lines[3].rsplit(" ", 1)[0], lines[3].replace(" 0.72 ", " x "), "2" + lines[3][1:]):
+        path.write_text("\n".join(lines[:3] + [garbled] + lines[4:]) + "\n")
+        with pytest.raises(measure.MeasureError):
+            measure.write_margin(str(tmp_path))
+    # a search that left no trials, with nothing undecided
+    rows = bisection_rows(0, 0, 0.365) + bisection_rows(0, 1, 0.349)
+    write_margin_case(tmp_path, None, rows=rows)
+    with pytest.raises(measure.MeasureError):
+        measure.write_margin(str(tmp_path))
+    write_margin_case(tmp_path, boundaries, dc_sweep=[0.0025 * k for k in range(289)])
+    with pytest.raises(measure.MeasureError):
+        measure.write_margin(str(tmp_path))
+    write_margin_case(tmp_path, boundaries)
+    (tmp_path / "write_margin_dc.dat").unlink()
     with pytest.raises(measure.MeasureError):
         measure.write_margin(str(tmp_path))
 
@@ -248,12 +397,24 @@ def test_read_window_strobe_ahead_of_read_is_negative(tmp_path):
     assert figures["latched_code3"] == 0
 
 
+def test_read_window_strobe_and_read_zero_from_word_line(tmp_path):
+    write_window_case(tmp_path / "read_window.dat", STROBES, read_at=2.5e-9)
+    figures = measure.read_window(str(tmp_path))
+    lead = WORD_LINE_LEAD * 1e9
+    for (_, code, _, _), strobe in zip(measure.WINDOW_READS, STROBES):
+        assert figures[f"strobe_code{code}_ns"] == pytest.approx(strobe * 1e9 + lead, abs=0.01)
+        assert figures[f"read0_code{code}_ns"] == pytest.approx(2.5 + lead, abs=0.01)
+        assert figures[f"strobe_code{code}_ns"] - figures[f"read0_code{code}_ns"] == pytest.approx(
+            figures[f"margin_code{code}_ns"], abs=0.002)
+
+
 def test_read_window_strobe_held_low_fails(tmp_path):
     write_window_case(tmp_path / "read_window.dat", STROBES, strobe_low=True)
     figures = measure.read_window(str(tmp_path))
     assert figures["latched_worst"] == 0
     assert figures["margin_worst_ns"] == measure.FAIL
     assert all(figures[f"latched_code{code}"] == 0 for _, code, _, _ in measure.WINDOW_READS)
+    assert all(figures[f"strobe_code{code}_ns"] == measure.FAIL for _, code, _, _ in measure.WINDOW_READS)
 
 
 def test_read_window_never_tripped_leak_is_capped(tmp_path):

@@ -119,9 +119,9 @@ cw1_12 w1_12 0 4f
 cw1_13 w1_13 0 4f
 cw1_14 w1_14 0 4f
 cw1_15 w1_15 0 4f
-* 16 columns' precharge and park gates and wire
-cpre pre 0 40f
-cpark park 0 30f
+* the other 15 columns' precharge and park gates
+cpre pre 0 {15*load_pre}
+cpark park 0 {15*load_park}
 
 * row 0 and column 0, driven by the control
 xrow wsel0 rsel0 vddh_row wwl0 rwl0 vddh_row 0 wordline_driver
@@ -130,12 +130,12 @@ xcol wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl blb rbl pre park vdd vdd 0 column
 cwire_wsel wsel0 0 2f
 cwire_rsel rsel0 0 2f
-cwl wwl0 0 46f
-crwl rwl0 0 43f
+cwl wwl0 0 {15*load_wwl}
+crwl rwl0 0 {15*load_rwl}
 
 * delay line at code 3, ibias stopped after the idle cycle
 * The bias line carries 200 fF, as a real one would.
-cstart rd_start 0 5f
+cstart rd_start 0 {load_array_wire}
 rtrim0 vddh_pins trim0 10k
 rtrim1 vddh_pins trim1 10k
 rtrim2 0 trim2 10k
@@ -145,8 +145,7 @@ cbias_line ibias 0 200f
 xdelay rd_start trim0 trim1 trim2 ibias strobe vdd_delay vddh_delay 0 strobe_delay
 xsense rbl strobe q vdd 0 sense_latch
 * the other 15 latches' strobe inputs and wire
-cstrobe strobe 0 104f
-cq q 0 3f
+cstrobe strobe 0 {15*load_strobe_latch + load_array_wire}
 
 * level shifters holding 0 and 1, fed as from a latch output
 vin1 in1_src 0 pwl(0 0 20n {vdd})

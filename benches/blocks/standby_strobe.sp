@@ -13,7 +13,7 @@ vddh vddh 0 {vddh}
 * start falls at 60 ns, ibias stops over the next 10 ns and rbl is parked at 65 ns.
 vstart start_src 0 pwl(0 0 10n 0 10.2n {vddh} 60n {vddh} 60.2n 0)
 rstart start_src start 1k
-cstart start 0 5f
+cstart start 0 {load_array_wire}
 rtrim0 vddh trim0 10k
 rtrim1 vddh trim1 10k
 rtrim2 0 trim2 10k
@@ -21,14 +21,14 @@ ibias vddh ibias pwl(0 {ibias} 60n {ibias} 70n 0)
 cbias_line ibias 0 200f
 vrbl rbl_src 0 pwl(0 {vdd} 65n {vdd} 65.5n 0)
 rrbl rbl_src rbl 2k
-crbl rbl 0 25f
+crbl rbl 0 {load_rbl}
 
 xdelay start trim0 trim1 trim2 ibias strobe vdd_delay vddh 0 strobe_delay
 xlatch rbl strobe q vdd 0 sense_latch
-* the other 15 latches' strobe inputs and wire
-cstrobe strobe 0 104f
-* level shifter input and wire
-cq q 0 3f
+* the other 15 latches' strobe inputs and the wire across the array
+cstrobe strobe 0 {15*load_strobe_latch + load_array_wire}
+xshift q dout 0 vdd vddh 0 level_shifter
+cdout dout 0 10f
 
 * Picoampere leakage decides this state, so gmin and abstol sit far below it.
 .options method=gear gmin=1e-18 abstol=1e-17
