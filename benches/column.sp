@@ -43,24 +43,22 @@ rrwl13 rwl13 0 2k
 rrwl14 rwl14 0 2k
 rrwl15 rwl15 0 2k
 
-* bitlines held at vdd by the write driver's pull-ups
-xwrite 0 0 vddh bl blb vdd vddh 0 write_driver
-
-* the sense latch on the read bitline, its strobe low
-xsense rbl 0 q vdd 0 sense_latch
+* The write bitlines are held at vdd, as the write driver's pull-ups hold them in a read; the rows
+* here judge the read bitline alone.
+* One sense latch's input on the read bitline, its strobe low: the latch is not drawn, so its load
+* is found by charge over swing on its schematic (benches/loads.py, sense_input_load).
+crbl_sense rbl 0 {load_sense_input}
 
 * the column under test
 xcol wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ bl blb rbl pre park vdd vdd 0 column
++ vdd vdd rbl pre park vdd vdd 0 column
 
 * a second column for the capacitance, its rbl stepped from 0 to vdd through 100 ohms, pre and park off
 vstep step_source 0 pwl(0 0 2n 0 2.2n {vdd})
 rstep step_source frbl 100
 rfpre fpre 0 1k
 rfpark fpark 0 1k
-rfbl_hold vdd fbl 3k
-rfblb_hold vdd fblb 3k
 rfwwl0 fwwl0 0 2k
 rfwwl1 fwwl1 0 2k
 rfwwl2 fwwl2 0 2k
@@ -95,7 +93,7 @@ rfrwl14 frwl14 0 2k
 rfrwl15 frwl15 0 2k
 xfix fwwl0 fwwl1 fwwl2 fwwl3 fwwl4 fwwl5 fwwl6 fwwl7 fwwl8 fwwl9 fwwl10 fwwl11 fwwl12 fwwl13 fwwl14 fwwl15
 + frwl0 frwl1 frwl2 frwl3 frwl4 frwl5 frwl6 frwl7 frwl8 frwl9 frwl10 frwl11 frwl12 frwl13 frwl14 frwl15
-+ fbl fblb frbl fpre fpark vdd vdd 0 column
++ vdd vdd frbl fpre fpark vdd vdd 0 column
 
 * measures
 .meas tran q_rbl integ i(vstep) from=1n to=9n

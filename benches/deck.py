@@ -86,6 +86,8 @@ def main():
     parser.add_argument("--may-fail", default="", help="measures, comma-separated, that may find nothing")
     parser.add_argument("--cell-loads", action="store_true",
                         help="only the write word line and bitline loads, for benches of the cell")
+    parser.add_argument("--sense-input", action="store_true",
+                        help="for the drawn column alone: one sense latch's input load, from its schematic")
     parser.add_argument("--kit-cells", action="store_true",
                         help="include the kit's standard cells, for decks that place the control's gates")
     args = parser.parse_args()
@@ -95,7 +97,10 @@ def main():
         title, body = deck_body(args.deck)
         with open(env["SIGNOFF_NETLIST"]) as handle:
             body = extracted_names(body, handle.read())
-        values, width = loads.column_loads(env, folder, cell_only=args.cell_loads)
+        if args.sense_input:
+            values, width = {"sense_input": loads.sense_input_load(env, folder)}, loads.column_width_um()
+        else:
+            values, width = loads.column_loads(env, folder, cell_only=args.cell_loads)
         deck = [title,
                 f".include {env['SIGNOFF_HEADER']}",
                 f".include {env['SIGNOFF_NETLIST']}"]

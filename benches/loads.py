@@ -195,6 +195,38 @@ def column_loads(env, folder, cell_only=False):
     return loads, width
 
 
+SENSE_LATCH = os.path.join(ROOT, "netlist", "sense_latch.spice")
+SENSE_START_S = 2e-9
+
+
+def sense_input_load(env, folder):
+    """One sense latch's load on the read bitline, its strobe low, in F: charge over swing of a
+    step on its input. The latch is not drawn, so this comes from its schematic, for the bench of
+    the drawn column, which holds no latch."""
+    if not os.path.isfile(SENSE_LATCH):
+        raise BenchError(f"{SENSE_LATCH}: missing")
+    deck = ["* bench loads: charge over swing of a sense latch's read-bitline input",
+            f".include {env['SIGNOFF_HEADER']}",
+            f".include {SENSE_LATCH}",
+            ".options klu method=gear",
+            "vdd vdd 0 {vdd}",
+            f"vrbl rbl 0 {pwl([(0, 0), (SENSE_START_S, 0), (SENSE_START_S + RAMP_S, '{vdd}')])}",
+            "xlatch rbl 0 q vdd 0 sense_latch",
+            ".control",
+            "save i(vrbl)",
+            f"tran 20p {SENSE_START_S + WINDOW_S + RAMP_S:.4g} 0 0.1n",
+            "wrdata sense_input.dat i(vrbl)",
+            "quit 0",
+            ".endc",
+            ".end"]
+    run_spice(deck, folder, "sense_input")
+    time, (current,) = read_wrdata(os.path.join(folder, "sense_input.dat"), 1)
+    value = abs(charge(time, current, SENSE_START_S - 0.2e-9, SENSE_START_S + WINDOW_S)) / float(env["SIGNOFF_VDD"])
+    if not value > 0:
+        raise MeasureError("loads: no charge on the sense latch's input")
+    return value
+
+
 def parameter_lines(loads, width):
     """The loads as deck parameters, in F, and the drawn sizes in um."""
     lines = [f".param load_{name}={value:.4e}" for name, value in loads.items()]

@@ -26,9 +26,24 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+# The start-up that signoff gives the decks it runs, for the runs of the command benches too: one
+# thread a run (ngspice's BSIM4 load takes two OpenMP threads unless told), and the HSPICE
+# compatibility mode, without which expanding the whole macro's SKY130 subcircuits took 477 s
+# against 18 s.
+START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+            "set ngbehavior=hsa"]
+
+
+def start_up(folder):
+    """The start-up file that ngspice reads from the run's folder."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(START_UP) + "\n")
+
+
 def run_spice(deck, folder, name):
     """Runs one ngspice deck and returns its log. Any error line voids the run."""
     before = cpu_seconds()
+    start_up(folder)
     path = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
     with open(path, "w") as handle:

@@ -469,3 +469,39 @@ The sense_latch bench read the parked current 70 ns after park, before it had se
 its first read only 30 ns of precharge. The parked current moved to the output_standby bench,
 which waits 15 us and compares two windows, and the latch bench starts q low from an initial
 condition.
+
+Command benches on two threads
+------------------------------
+
+ngspice runs the BSIM4 load on two OpenMP threads unless ``num_threads`` is set. signoff's own
+start-up file sets it for the decks that signoff runs, but the command benches ran ngspice in
+their own folders without it, so each of those runs used two threads, and with seven sign-off
+jobs at once the machine's eight cores carried fourteen. One read_window sample at tt alone took
+33.9 CPU-seconds on two threads and 28.1 on one (21.2 and 28.5 s of wall time). The project's
+runner, ``benches/simulate.py``, now writes a start-up file with ``set num_threads=1`` into every
+run's folder.
+
+Column bench on undrawn neighbours
+----------------------------------
+
+Once the column's bench placed the schematic write driver and sense latch on its bitlines, the
+column's own configuration failed both of its rows ("write_driver, sense_latch has no layout yet;
+met on the schematic"), because a row of a drawn block may not rest on an undrawn one. The write
+bitlines are now held at vdd, as the write driver's pull-ups hold them in a read, and the sense
+latch's input is a capacitor found by charge over swing on the latch's schematic in the same run
+(``benches/loads.py``, 3.4 to 4.5 fF over the five corners).
+
+Whole-macro runs spent most of their time expanding the netlist
+---------------------------------------------------------------
+
+In the first CI run of the deep-sleep macro every checkerboard ran past its 30 minutes and the
+whole of ``.ci/run`` took 286.5 CPU-minutes. A copy of the read_access deck at ss with ngspice's
+own accounting took 14.6 minutes for 1094 time points: 139 s of transient analysis, 738 s of
+subcircuit and parameter expansion and 194 s of netlist parsing, with seven other runs on the
+machine. The same deck stopped after 2 ns spent 477 s expanding and 143 s parsing with one other
+run on the machine, and as much with the kit's standard-cell library cut to the 15 cells used.
+The read_window deck, about a seventh of the macro's devices, expanded in 7.3 s, so the expansion
+grew much faster than the device count. The cause was the start-up of the command benches' runs:
+signoff starts its own decks in ngspice's HSPICE compatibility mode (``set ngbehavior=hsa``), and
+the command benches ran without it. With that one setting the same 2 ns deck expands in 24.8 s
+and parses in 9.8 s. ``benches/simulate.py`` now starts every run with signoff's start-up lines.
