@@ -161,6 +161,39 @@ own reset while its start input is low, so nothing in the macro waits on ibias b
 in standby. ibias must be back at least 400 ns before the first rising edge, which lets its
 diode node recharge through the 200 fF of bias line that every bench assumes.
 
+Deep sleep
+~~~~~~~~~~
+
+Deep sleep is entered from standby by raising ``sleep`` (a vddh-level input) and left by
+lowering it. The cells keep vdd and their data. ``sleep_control``, on the always-on vddh, turns
+off three power switches: an nfet in series with the periphery's vdd (its gate at vddh when on),
+feeding the sense latches, the vdd side of the level shifters, the delay line and the read-bitline
+precharge, and pfets in series with the vddh of the level shifters and delay line and of the hd
+control. Each switched rail is then pulled to vss by a small discharge nfet, so that no rail
+floats. Rising ``sleep`` also sets an isolation latch whose output holds every word line low
+through a gate in each word-line driver, holds every write driver's bitlines at vdd from the
+array's own supply, keeps pre low and park high, so every read bitline stays parked, and clamps
+dout low. The first rising edge of clk after ``sleep`` falls clears the isolation latch.
+
+.. code-block:: text
+
+               standby          deep sleep                        wake-up
+   clk      _/""\_______________________________________________________________/""""\____
+   we, re   ==X____________________________________________________________________X= read
+   sleep    ____________________/"""""""""""""""""""""""""""""""""\__________________________
+   ibias    =======\________________________________________________/=========================
+   vdd_sw   """"""""""""""""""""""\__________________________________/""""""""""""""""""""""
+   dout     ===== last word ========X_________ clamped low __________X== not valid ==X= word =
+                   |<-- >= 1 cycle, clk low -->|                     |<- >= t_wake ->|
+                                                           ibias back >= 400 ns before the edge
+
+The sequence: one idle cycle (we and re low), clk stopped low, then ``sleep`` raised at any
+time; ibias may stop before or after. To leave, lower ``sleep``, restore ibias at least 400 ns
+before the first rising edge, and give the first edge at least the wake-up time after ``sleep``
+fell. dout is clamped low in deep sleep and is not valid between ``sleep`` falling and the
+strobe of the first read. Writes and reads in the first cycle after the wake-up are served as
+any other.
+
 Trim
 ~~~~
 

@@ -505,3 +505,20 @@ grew much faster than the device count. The cause was the start-up of the comman
 signoff starts its own decks in ngspice's HSPICE compatibility mode (``set ngbehavior=hsa``), and
 the command benches ran without it. With that one setting the same 2 ns deck expands in 24.8 s
 and parses in 9.8 s. ``benches/simulate.py`` now starts every run with signoff's start-up lines.
+
+Checkerboard over its CPU budget after the start-up repair
+----------------------------------------------------------
+
+With ngspice started as signoff starts it, the clean-clone CI run of commit 4f65ff1 took the
+read_access bench at ss from 701 to 293 CPU-seconds a macro run (10 cycles, 1094 time points, seven
+sign-off jobs at once), with the same figures to the last digit printed (11.3131 ns, 1.657% over the
+unswitched macro). The checkerboard did not gain as much: its trim step took 369 to 394 CPU-seconds
+at the five corners (233 to 242 in the run before the repair, on the same load), and no macro run of
+the 67 cycles had finished 30 minutes after its bench started. At read_access's 0.27 CPU-seconds a
+time point (293 s over 1094 points, parsing included), the 6697 points of the checkerboard at tt in
+an earlier clean-clone run would take about 30 CPU-minutes, and 36 with the trim step, a corner,
+against the 15 that the project allows, where the macro before deep sleep took 10.5 to 11.4
+CPU-minutes a corner with its trim step (clean-clone run of a4cbaf3). What made each time point
+dearer (the deep-sleep periphery, the eight-stack replica or the new output path) is not yet found.
+The bench's time-out is 60 minutes until the run is cut, and the whole of ``.ci/run`` is over its
+150 CPU-minutes until then.

@@ -6,7 +6,9 @@ domain. Its 9T cell feeds the pull-ups of its latch through a pfet header gated 
 node QB, so a cell holding 1 cuts off its own supply. Reads are single-ended on a read bitline,
 and the strobe that latches them comes from a delay line whose pull-down is a replica of the
 cell's read stack, set by a 3-bit trim code. The array and its periphery run from vdd (0.72 to
-0.88 V), the control logic and the data outputs from vddh (1.8 V).
+0.88 V), the control logic and the data outputs from vddh (1.8 V). In deep sleep, raised on the
+`sleep` pin from standby, power switches cut the periphery off both supplies while the cells keep
+vdd; the datasheet, `doc/datasheet.rst`, gives the entry and exit sequence.
 
 ```
  clk we re addr[3:0] din[15:0]                trim[2:0]   ibias
@@ -288,7 +290,9 @@ make setup test
 make checkerboard
 ```
 
-`make checkerboard` takes about 12 CPU-minutes and prints its figures at the end. Its progress
+`make checkerboard` takes over 30 CPU-minutes with the deep-sleep periphery, against 12 before it
+(see "Checkerboard over its CPU budget after the start-up repair" in `doc/failures.rst`), and
+prints its figures at the end. Its progress
 (the trim step, the macro run, each with its CPU time) goes to
 `build/signoff/kalvault.sim.checkerboard/spec/checkerboard/tt/command.log` as it runs.
 
@@ -306,7 +310,8 @@ than its free memory holds at about 3 GB a whole-macro run, 7 at most.
 | addr[3:0], din[15:0] | in | vddh | Sampled on the rising edge of clk. |
 | trim[2:0] | in | vddh | Strobe delay code, held while reads are issued. |
 | ibias | in | current | Strobe bias, 0.5 uA nominal and 1 uA at most, sunk to vss through nfets. May stop in standby and must be back 400 ns before the first clock edge. |
-| dout[15:0] | out | vddh | Read data, valid from the strobe until the next read's strobe, held through standby. |
+| sleep | in | vddh | Deep sleep while high, raised only in standby (clk stopped low after an idle cycle). The first rising clk edge must come at least the wake-up time after it falls. |
+| dout[15:0] | out | vddh | Read data, valid from the strobe until the next read's strobe, held through standby, clamped low in deep sleep and not valid from sleep falling to the first read's strobe. |
 | vdd, vddh, vss | supply | | 0.72 to 0.88 V, 1.8 V, ground. |
 
 ### Trim
