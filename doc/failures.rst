@@ -523,7 +523,7 @@ dearer (the deep-sleep periphery, the eight-stack replica or the new output path
 The bench's time-out is 60 minutes until the run is cut, and the whole of ``.ci/run`` is over its
 150 CPU-minutes until then.
 
-A copy of the trim step at tt, run twice side by side with five other runs on the machine, took the
+A copy of the trim step at tt, run twice side by side beside the sign-off jobs of a CI run, took the
 same 29388 time points and 138874 iterations with either start-up, but 374 s of transient
 analysis in the HSPICE compatibility mode against 282 s without it. The mode makes the expansion
 of the whole macro fast and each iteration of a run dearer; why is not yet found.
