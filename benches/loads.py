@@ -221,7 +221,8 @@ def sense_input_load(env, folder):
             ".end"]
     run_spice(deck, folder, "sense_input")
     time, (current,) = read_wrdata(os.path.join(folder, "sense_input.dat"), 1)
-    value = abs(charge(time, current, SENSE_START_S - 0.2e-9, SENSE_START_S + WINDOW_S)) / float(env["SIGNOFF_VDD"])
+    step = charge(time, current, SENSE_START_S - 0.2e-9, SENSE_START_S + WINDOW_S)
+    value = abs(step) / float(env["SIGNOFF_VDD"])
     if not value > 0:
         raise MeasureError("loads: no charge on the sense latch's input")
     return value

@@ -9,9 +9,9 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import deck  # noqa: E402
 import measure  # noqa: E402
+from simulate import start_up  # noqa: E402
 
 KIT_LIBRARY = os.path.join("sky130A", "libs.tech", "combined", "sky130.lib.spice")
-START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 TT_VDD = 0.8
 
 
@@ -57,7 +57,7 @@ def widened(text, devices, factor):
 def run_bench(folder, cell_text):
     """The write_margin deck at tt, without mismatch, on a row of just its two cells."""
     (folder / "cell.spice").write_text(cell_text)
-    (folder / ".spiceinit").write_text("\n".join(START_UP) + "\n")
+    start_up(str(folder))
     title, body = deck.deck_body(os.path.join(ROOT, "benches", "write_margin.sp"))
     lines = [title, *kit_corner("tt"), ".temp 27", f".param vdd={TT_VDD} vddh=1.8",
              f".include {folder / 'cell.spice'}",
