@@ -260,7 +260,8 @@ round of work. Each is listed with the run that now covers it.
      - None needed: both hold.
      - end_of_write, 20 samples at every corner (``make end-of-write``): every write kept,
        the closest a just-written 0 pulled back to 456 mV at sf. level_shifter_mismatch, 30
-       samples at fs, 0 C and sf, 70 C: every sample switched, the slowest fall 2.47 ns.
+       samples at fs, 0 C and sf, 70 C: every sample switched, the slowest fall 2.47 ns. Both
+       were rerun on the circuits of cab68ff with the same figures.
    * - 28
      - Retention was the periphery's: the cells took 1.4% of the macro's vdd standby current.
      - the macro's purpose
@@ -273,10 +274,13 @@ round of work. Each is listed with the run that now covers it.
        dout_clamp at every corner with its planted fault, and sleep_split by block.
    * - 29
      - The delay line's single replica read stack was as mismatched as a cell, and one a macro
-       sets the strobe for all 256 cells.
+       sets the strobe for all 256 cells. In 220 samples at ss the strobe spread with a sigma
+       of 1.31 ns of its 8.5 ns, uncorrelated with the read-0 time.
      - yield at ss
-     - Sixteen separate replica stacks in parallel, with the ramp load, precharge and trim
+     - Eight separate replica stacks in parallel, with the ramp load, precharge and trim
        switches scaled with them.
      - read_window prints each sample's margin and strobe, ``read_window_stats`` the mean and
-       sigma per corner and code in CI, and ``make read-window-margin`` the estimate at the
-       worst of 256 cells against a strobe drawn 4.5 sigma early.
+       sigma per corner and code in CI (strobe sigma 0.42 ns at ss and code 3 in the clean-clone
+       run of cab68ff), and ``make read-window-tail`` the estimate at the worst of 256 cells
+       against a strobe drawn 4.5 sigma early: 1.883 ns at code 3 over 200 samples at ss, before
+       the latch's setup of 1.70 ns.

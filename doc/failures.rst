@@ -527,3 +527,22 @@ A copy of the trim step at tt, run twice side by side beside the sign-off jobs o
 same 29388 time points and 138874 iterations with either start-up, but 374 s of transient
 analysis in the HSPICE compatibility mode against 282 s without it. The mode makes the expansion
 of the whole macro fast and each iteration of a run dearer; why is not yet found.
+
+The clean-clone CI run of commit cab68ff, on the same circuits and settings with seven sign-off
+jobs at once, took 103 to 116 CPU-seconds for the trim step and 714 to 826 for the macro run, 13.8
+to 15.6 CPU-minutes a corner, so the 369 to 394 seconds of the trim step above came from a machine
+about three times slower a time point rather than from the circuits. The checkerboard at ss is
+still over the 15 minutes a corner, by 0.6, and the whole of ``.ci/run`` took 174.2 CPU-minutes
+against 150. The time-out stays at 60 minutes, since a machine 2.5 times slower would take about
+39 minutes a corner.
+
+Strobe spread set by one replica stack
+--------------------------------------
+
+With a single replica read stack in the delay line, the strobe at ss, 0 C, 0.72 V spread with a
+sigma of 1.31 ns of its 8.5 ns over 220 mismatch samples, as much as one cell's read stack and
+uncorrelated with the read-0 time, so the slowest of 256 cells against a strobe drawn 3 sigma
+early left no margin. The delay line now has eight separate replica stacks in parallel, each its
+own instance so that each draws its own mismatch, with the ramp load, precharge and trim
+switches scaled with them. In read_window at ss (20 samples, clean-clone run of cab68ff,
+extracted column) the strobe's sigma at code 3 is 0.42 ns of its 8.8 ns.

@@ -4,32 +4,32 @@ Kalvault
 Kalvault is a 16-word by 16-bit quasi-static SRAM macro on SKY130 for an always-on retention
 domain. Its 9T cell feeds the pull-ups of its latch through a pfet header gated from the stored
 node QB, so a cell holding 1 cuts off its own supply. Reads are single-ended on a read bitline,
-and the strobe that latches them comes from a delay line whose pull-down is a replica of the
+and the strobe that latches them comes from a delay line whose pull-down is eight replicas of the
 cell's read stack, set by a 3-bit trim code. The array and its periphery run from vdd (0.72 to
 0.88 V), the control logic and the data outputs from vddh (1.8 V). In deep sleep, raised on the
 `sleep` pin from standby, power switches cut the periphery off both supplies while the cells keep
-vdd; the datasheet, `doc/datasheet.rst`, gives the entry and exit sequence.
+vdd. The datasheet, `doc/datasheet.rst`, gives every figure, the modes and their sequences.
 
 ```
  clk we re addr[3:0] din[15:0]                trim[2:0]   ibias
    |                                              |          |
  +-v--------------------------+  rd_start  +------v----------v----+
  | kalvault_ctrl (hd cells,   |----------->| strobe_delay         |--strobe--+
- | 1.8 V): registers, decoder,|            | replica read stack,  |          |
- | clock-phase gating         |            | trimmed load         |          |
+ | 1.8 V): registers, decoder,|            | 8 replica read       |          |
+ | clock-phase gating         |            | stacks, trimmed load |          |
  +--+------------+---------+--+            +----------------------+          |
     | wsel/rsel  | w0/w1   | pre, park                                       |
  +--v-------+ +--v-------+ |   +----------------------------------------+    |
  | 16 word- | | 16 write | +-->| array: 16 drawn columns of 16          |    |
  | line     |-| drivers  |---->| qsram_cell, read-bitline precharge and |    |
  | drivers  | +----------+     | park                                   |    |
- +----------+                  +-------------------+--------------------+    |
-                                                   | rbl[15:0]               |
-                                          +--------v--------+                |
-                                          | 16 sense_latch  |<---------------+
-                                          +--------+--------+
-                                          +--------v--------+
-                                          | 16 level_shifter|--> dout[15:0] (1.8 V)
+ +----^-----+      ^           +-------------------+--------------------+    |
+      | isolate    |                               | rbl[15:0]               |
+ +----+------------+----+                 +--------v--------+                |
+ | sleep_control, power |  sleep          | 16 sense_latch  |<---------------+
+ | switches: vdd_sw,    |<------          +--------+--------+
+ | vddh_sw, vddh_ctrl   |                 +--------v--------+
+ +----------------------+                 | 16 level_shifter|--> dout[15:0] (1.8 V)
                                           +-----------------+
 ```
 
@@ -38,189 +38,219 @@ Results
 
 The column (16 cells, the precharge and the park device) is drawn, and every macro bench, the
 model bench and the read_window bench simulate Magic's extraction of it in all 16 places.
-Everything else is schematic, simulated in ngspice on the kit's models. Unless a table says
-otherwise, the figures come from `.ci/run` on a clean clone of commit a4cbaf3. Its sign-off
-ended SIGNOFF PASS for the macro and for the column. "Extracted" below means the array with its
-extracted column. The datasheet, `doc/datasheet.rst`, gives every figure before and after trim.
+Everything else is schematic, simulated in ngspice on the kit's models. "Extracted" below means
+the macro with its extracted column. Unless a table says otherwise, the figures come from
+`.ci/run` on a clean clone of commit cab68ff, which ended SIGNOFF PASS for the macro and for the
+column in 34 minutes and 174.2 CPU-minutes on 8 cores. The same figures came out of the
+clean-clone run of the final commit (see "Run time").
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Checkerboard and inverse, bit errors after trim | 0 | 0 at every corner | tt, ss, ff, fs, sf | extracted |
-| Read access time after trim | at most 25 ns | 12.09 ns | ss | extracted |
-| Read-window ratio, 20 mismatch samples a corner | at least 10 | 220 (leakage never tripped in 1 us) | ss, sample 18 | extracted |
-| Write margin, mean minus 3 sigma of 30 samples | at least 60 mV | 355 mV | ss | schematic cell |
-| Hold margin at 0.72 V, mean minus 3 sigma of 30 samples | at least 15 mV | 203 mV | sf | schematic cell |
-| Hold leakage per bit, vdd, larger state | at most 2 nA | 0.343 nA | ff | extracted |
-| Read energy per 16-bit access, every supply | at most 3.5 pJ | 2.26 pJ | tt | extracted |
-| Hold margin at least 40 mV (stretch) | at least 40 mV | 203 mV | sf | schematic cell |
+| Checkerboard and inverse through a deep sleep, bit errors after trim | 0 | 0 at every corner | tt, ss, ff, fs, sf | extracted |
+| Read access time after trim | at most 25 ns | 11.31 ns | ss | extracted |
+| Read-window ratio, 20 mismatch samples a corner | at least 10 | 240 (leakage never tripped in 1 us) | ss, sample 3 | extracted |
+| Write margin judged after the write, mean minus 3 sigma of 30 samples | at least 60 mV | 312.2 mV | sf | schematic cell |
+| Hold margin at 0.72 V, mean minus 3 sigma of 30 samples | at least 15 mV | 202.8 mV | sf | schematic cell |
+| Hold leakage per bit, vdd, larger state | at most 2 nA | 0.758 nA | ff | extracted |
+| Read energy per 16-bit access, supplies, ibias, clock and inputs | at most 3.5 pJ | 3.06 pJ | tt | extracted |
+| Hold margin at least 40 mV (stretch) | at least 40 mV | 202.8 mV | sf | schematic cell |
 | Leakage against a same-sized 8T cell (stretch) | at least 2 | 1.00, missed | tt | schematic cells |
-| Model against transistor read access, worst of codes 0, 3 and 7 | at most 15% | 11.5% | ff | model against extracted |
+| Model against transistor read access, worst of codes 0, 3 and 7 | at most 15% | 9.26% | fs | model against extracted |
 | Trim search bench around the model, failed checks | 0 | 0 of 21 cases | Icarus | model |
 | Reset test, outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | Stock OpenROAD flow on the logic, routing violations | 0 | 0 | sky130_fd_sc_hd | routed logic |
 | Flow, worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 27.68 ns | slow | routed logic, extracted wires |
 | Flow, worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.102 ns | fast | routed logic, extracted wires |
-| Column alone: RBL capacitance with its wire | at most 25 fF | 24.06 fF | fs | extracted column |
-| Column alone: precharge restore to 0.95 vdd | at most 20 ns | 0.32 ns | ff | extracted column |
+
+The project's own rows, in `signoff/kalvault.toml`:
+
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| Light-standby vdd current a bit, larger state | at most 1.0 nA | 0.758 nA | ff | extracted |
+| Deep-sleep current a bit, vdd, vddh and ibias together, larger state | at most 20 pA | 7.99 pA | ff | extracted |
+| Wake-up, sleep falling to the first good read | at most 1 us | 100 ns, the first edge the bench gives | ss | extracted |
+| Read access growth from the deep-sleep switches | at most 5% | 1.66% | ss | extracted |
+| Sense latch, strobe to q, driving a level shifter | at most 2 ns | 1.58 ns | ss, worst of five corners | schematic |
+| Level shifter, falling dout | at most 3 ns | 1.20 ns | ss, worst of five corners | schematic |
+| Output path, 16 latches and shifters, vdd current in light standby | at most 230 nA | 190.4 nA | ff | schematic |
+| dout in deep sleep, a shifter that held 1 | at most 50 mV | 0.013 mV | ff, worst of five corners | schematic |
+| Column alone: RBL capacitance with its wire | at most 25 fF | 24.14 fF | fs | extracted column |
+| Column alone: precharge restore to 0.95 vdd | at most 20 ns | 0.29 ns | ff | extracted column |
 
 The last two rows are the column's own configuration, `signoff/column.toml`, with its DRC in
 KLayout and Magic and its LVS in netgen.
 
-The stretch row against the 8T cell cannot be met, and the reason is in the cell's current by
-path below. Two block budgets of the read output path, missed at the corners and at the
-crossings of the ranges, are in `signoff/pending`. Every planted fault was caught in the same
-run: the short shifter pfet (hold leakage 22.2 nA a bit at ff), the replica read stack at
-minimum width (80 bit errors, read access failed at ss) and the trim centre rounded up (11
-failed checks of 21 cases).
+Every planted fault was caught in the same run: the latch's slave pfet at minimum length (output
+path standby 1383 nA at ff), the dout clamp left out (303 mV on dout in deep sleep at ss), the
+replica read stacks at minimum width (32 bit errors, read access failed at ss) and the trim
+centre rounded up (11 failed checks of 21 cases). The stretch row against the 8T cell cannot be
+met, and the reason is in the datasheet's cell current by path. `signoff/pending` lists one
+test case that misses, the write margin's known answer (see "Write margin" below).
 
-The checkerboard's own figures, from the same run:
+### Modes
 
-| Corner | Trim code | Errors | Strobe after RWL | Strobe over read-0 time | Read-0 to strobe | Strobe to next edge | First read after standby | CPU time |
+Current a bit is the macro's supply current over 256 bits (hold_leakage at ff and tt,
+read_energy at tt and ff, extracted). Active is a read every 100 ns cycle, its energy over the
+cycle time and supply. Light standby is read 3.5 to 4 us into standby, deep sleep 2 to 2.5 us
+into deep sleep, both with ibias stopped.
+
+| Mode | Corner | State | vdd | vddh | ibias | Clock and inputs |
+|---|---|---|---|---|---|---|
+| Active, a read every cycle | ff, 70 C, 0.88 V | every dout toggling | 87.2 nA | 39.9 nA | 1.95 nA | 0.299 pJ a read |
+| Active, a read every cycle | tt, 27 C, 0.8 V | every dout toggling | 48.7 nA | 36.9 nA | 1.95 nA | 0.275 pJ a read |
+| Light standby | ff, 70 C, 0.88 V | all 0s | 0.758 nA | 0.024 nA | 0 | 0 |
+| Light standby | ff, 70 C, 0.88 V | all 1s | 0.337 nA | 0.124 nA | 0 | 0 |
+| Light standby | tt, 27 C, 0.8 V | all 0s | 1.37 pA | 2.44 pA | 0 | 0 |
+| Light standby | tt, 27 C, 0.8 V | all 1s | 6.05 pA | 2.92 pA | 0 | 0 |
+| Deep sleep | ff, 70 C, 0.88 V | all 0s | 7.60 pA | 0.050 pA | 0 | 0 |
+| Deep sleep | ff, 70 C, 0.88 V | all 1s | 7.74 pA | 0.253 pA | 0 | 0 |
+| Deep sleep | tt, 27 C, 0.8 V | all 0s | 0.199 pA | 0.150 pA | 0 | 0 |
+| Deep sleep | tt, 27 C, 0.8 V | all 1s | 3.62 pA | 0.049 pA | 0 | 0 |
+
+The cells alone draw 4.64 pA at ff and 0.106 pA at tt (hold_leakage's cell comparison, schematic
+cells), so in deep sleep at ff the periphery adds 3.35 pA a bit, mostly the vdd switch's off
+current. At tt neither standby figure has settled in the run's window: a held 1 settles over
+about 0.5 ms there, and the deep-sleep total failed the bench's settling test for all 0s (the
+later window is given). The deep-sleep row is judged at ff, where both windows agree. Left on,
+ibias adds its 0.5 uA in any mode, 1.95 nA a bit.
+
+Entering and leaving each mode:
+
+| Mode | Enter | Leave | Kept |
+|---|---|---|---|
+| Light standby | one cycle with we and re low, then clk stopped low; ibias may stop | restore ibias 400 ns before the first rising edge | every word, dout |
+| Deep sleep | from light standby, raise `sleep`; ibias may stop | lower `sleep` at least the wake-up time, and restore ibias 400 ns, before the first rising edge | every word; dout clamped low |
+
+wake_up (ss, 0 C, extracted) found the switched rails back within 1% of their supplies 5.9 ns
+(vdd_sw), 3.3 ns (vddh_sw) and 3.7 ns (vddh_ctrl) after `sleep` fell, and all 12 reads right,
+the first strobing 0.36% from the last. Its first edge comes 100 ns after `sleep` falls, and no
+earlier edge was tried, so 100 ns is the wake-up time that the macro is shown to meet, not the
+shortest it allows.
+
+### Checkerboard
+
+The checkerboard writes the pattern, reads one word, then holds 1 us of light standby and a deep
+sleep of 1 us with ibias stopped through both. It reads every word back, the first compared with
+the last, and then writes each word's inverse and reads it in the next cycle. Errors count every
+bit read wrong over 33 reads, every dout bit that changed over the standby, and every dout bit
+not clamped low in deep sleep.
+
+| Corner | Trim code | Errors | Strobe after RWL | Strobe over read-0 time | Read-0 to strobe | Strobe to next edge | First read after deep sleep | CPU time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0 | 1.52 ns | 2.94 | 0.99 ns | 47.9 ns | 1.2% | 10.7 min |
-| ss | 3 | 0 | 8.40 ns | 2.81 | 5.39 ns | 41.0 ns | 0.08% | 11.4 min |
-| ff | 3 | 0 | 0.79 ns | 2.39 | 0.45 ns | 48.7 ns | 1.0% | 10.5 min |
-| fs | 3 | 0 | 5.76 ns | 5.09 | 4.62 ns | 43.7 ns | 0.39% | 11.0 min |
-| sf | 3 | 0 | 1.98 ns | 2.92 | 1.30 ns | 47.5 ns | 0.04% | 10.9 min |
+| tt | 3 | 0 | 2.09 ns | 3.99 | 1.55 ns | 47.4 ns | 0.27% | 14.0 min |
+| ss | 3 | 0 | 9.75 ns | 3.24 | 6.74 ns | 39.6 ns | 0.26% | 15.6 min |
+| ff | 3 | 0 | 1.26 ns | 3.68 | 0.91 ns | 48.2 ns | 0.78% | 13.8 min |
+| fs | 3 | 0 | 6.29 ns | 6.22 | 5.27 ns | 43.2 ns | 0.35% | 14.7 min |
+| sf | 3 | 0 | 2.42 ns | 3.61 | 1.74 ns | 47.0 ns | 0.15% | 14.6 min |
 
 The trim search passed every code at every corner's process, so it kept code 3, the centre of
-0 to 7. Errors count every bit read wrong over 33 reads, and every dout bit that changed over
-the standby. The strobe's ratio to the read-0 time is the smallest over all reads, and "First
-read after standby" compares the strobe delay of the first read after 1 us of standby, with
-ibias stopped and restored 400 ns before the clock, with that of the last read.
+0 to 7. The strobe's ratio to the read-0 time is the smallest over all reads.
 
 ### Read-0 against the strobe under mismatch
 
 read_window reads a fresh 0 and a 1 on two extracted columns at each code the trim search can
 return (3 to 7), with its own delay line and latches, in 20 fixed-seed mismatch samples at each
-corner. From the same run, the worst over samples:
+corner. Every sample latched right at every code. At code 3, from `benches/read_window_stats.py`
+in the same run:
 
-| Corner | Latched right | Read-0 to strobe, code 3 | code 7 | Read-0 time | Ratio |
-|---|---|---|---|---|---|
-| tt | 20 of 20 at every code | 0.72 ns | 1.02 ns | 0.47 to 0.54 ns | 1858 |
-| ss | 20 of 20 at every code | 3.03 ns | 5.58 ns | 2.19 to 4.55 ns | 220 |
-| ff | 20 of 20 at every code | 0.23 ns | 0.33 ns | 0.30 to 0.33 ns | 3070 |
-| fs | 20 of 20 at every code | 2.94 ns | 4.33 ns | 0.81 to 1.73 ns | 578 |
-| sf | 20 of 20 at every code | 0.92 ns | 1.26 ns | 0.60 to 0.74 ns | 1357 |
-
-The read-0 to strobe margin is taken from the sense stage's output at vdd/2, and at ff its
-0.23 ns is the smallest in the design. The latch still resolved every sample there, because at
-ff the sense edge is fast.
-
-The ratio is printed as a failure when any code latches a read wrong in that sample. The
-leakage case never tripped within its 1 us wait, so each ratio is a lower bound. The first
-version of this bench, with read stacks of 0.84 um, latched read-0s as 1 in up to 13 of 20
-samples at ss. The read stack and its replica are now 1.68 um wide (see `doc/failures.rst`).
-
-### Integration setting
-
-The macro benches run gear integration with KLU and device bypass, a 10 ns largest step, and
-time points forced every 2 ns through the first 15 ns of each read. The checkerboard_fine bench
-(`make checkerboard-fine`, outside CI) forces them every 0.1 ns with a 1 ns largest step.
-Against it, the same checkerboard at the CI setting (`signoff sim signoff/kalvault.toml
-checkerboard --corner ss,ff`, schematic with the extracted column):
-
-| Figure | ss, 0.1 ns | ss, CI setting | ff, 0.1 ns | ff, CI setting |
-|---|---|---|---|---|
-| Errors | 0 | 0 | 0 | 0 |
-| Read-0 to strobe, smallest | 5.381 ns | 5.389 ns | 0.453 ns | 0.452 ns |
-| Strobe after RWL, largest | 8.357 ns | 8.396 ns | 0.773 ns | 0.791 ns |
-| Strobe to next edge, smallest | 41.056 ns | 41.002 ns | 48.742 ns | 48.722 ns |
-| Strobe over read-0 time, smallest | 2.810 | 2.812 | 2.440 | 2.386 |
-| First read after standby | 0.02% | 0.08% | 0.32% | 1.00% |
-| CPU time | 33.7 min | 12.2 min | 31.1 min | 10.9 min |
-
-Every verdict agrees and every timing figure is within 0.04 ns. These two pairs ran before the
-level shifter's input pfet was widened, which does not touch the strobe or the sense stage.
-
-Standby
--------
-
-Standby must be entered by one clock cycle with we and re both low, after which clk is stopped
-low. After that cycle every word line is low, both write bitlines sit at vdd and every read
-bitline is parked at ground. ibias may then be stopped too. The delay line's detector node is
-held at ground by a reset of its own while start is low, so nothing in the macro waits on ibias
-in standby or between reads. ibias must be back at least 400 ns before the first rising clock
-edge. With the 200 fF that every bench hangs on the bias line, the diode node charges to
-its 0.74 V at ss in C·V/I = 300 ns (250 ns at sf), and the strobe_delay bench, restoring ibias
-400 ns ahead from a fully drained line, strobes the first read within 1.1% of later reads at
-every corner (`signoff sim signoff/kalvault.toml strobe_delay`, schematic with the extracted
-column). dout keeps the last word read through standby.
-
-The macro's standby current a bit, from every supply, in hold_leakage (same run, extracted,
-3 us after entering standby, ibias stopped):
-
-| Corner | State | vdd | vddh | ibias | Power a bit |
-|---|---|---|---|---|---|
-| ff, 70 C, 0.88 V | all 0s | 0.343 nA | 0.159 nA | 0 | 0.588 nW |
-| ff, 70 C, 0.88 V | all 1s | 0.330 nA | 0.261 nA | 0 | 0.759 nW |
-| tt, 27 C, 0.8 V | all 0s | 0.79 pA | 3.31 pA | 0 | 6.6 pW |
-| tt, 27 C, 0.8 V | all 1s | 7.88 pA | 3.91 pA | 0 | 13.3 pW |
-
-Left on in standby, ibias would add its 0.5 uA, 1.95 nA a bit or 3.5 nW a bit at 1.8 V, more
-than everything else at ff together. dout kept its word through both standby periods at both
-corners.
-
-The row's figure is the vdd column. The vddh column is outside it and is mostly the level
-shifters. Split block by block in the standby_split bench (`signoff sim signoff/kalvault.toml
-standby_split --corner ff,tt`, schematic), vddh draws:
-
-| Block | ff, 70 C, 0.88 V | tt, 27 C, 0.8 V |
-|---|---|---|
-| 16 level shifters holding 1 | 61.0 nA | 0.52 nA |
-| 16 level shifters holding 0 | 34.9 nA | 0.35 nA |
-| control, 171 hd cells | 3.4 nA | 0.36 nA |
-| delay line | 2.2 nA | 0.026 nA |
-| 16 word-line drivers | 0.05 nA | 0.0003 nA |
-| 16 write drivers | 0.02 nA | 0.0001 nA |
-| Total, worse data | 66.7 nA | 0.91 nA |
-
-Before this split the word-line drivers alone drew 1.19 uA at ff, because their minimum-length
-output pfets sit off with vddh across them. Those, and the off devices of the write-driver
-selects, level shifters and delay line, are now long or stacked, which took the vddh standby
-current at ff from 1.61 uA to 67 nA. A shifter holding 1 keeps about 4 nA, since a longer
-load_p1 slows its falling output at fs past 3 ns.
-
-With ibias stopped, the standby_strobe bench (3 ms of the delay line and one latch at 0 A and
-gmin 1e-18, schematic) saw the detector and strobe stay below 0.1 uV and q hold at ff, 70 C
-and at ss, 0 C.
-
-### The cell's own current
-
-hold_leakage also runs two QSRAM cells and two same-sized 8T cells (the cell without its header)
-in standby bias for 2 ms with gmin at 1e-18, each terminal on its own source:
-
-| Corner | Cell | State | Header (vdd) | Access (bl, blb) | Read stack (rbl) | Total (vss) |
+| Corner | Ratio, worst sample | Margin mean | Margin sigma | Least margin | Strobe sigma | Read-0 time mean and sigma |
 |---|---|---|---|---|---|---|
-| ff | QSRAM | 0 | 2.430 pA | 2.213 pA | 0.000 pA | 4.643 pA |
-| ff | QSRAM | 1 | 2.430 pA | 2.213 pA | 0.000 pA | 4.643 pA |
-| ff | 8T | 0 and 1 | 2.430 pA | 2.213 pA | 0.000 pA | 4.643 pA |
-| tt | QSRAM | 0 | 0.0930 pA | 0.0129 pA | 0.000 pA | 0.1059 pA |
-| tt | QSRAM | 1 | 0.0929 pA | 0.0129 pA | 0.000 pA | 0.1058 pA |
-| tt | 8T | 0 and 1 | 0.0929 pA | 0.0129 pA | 0.000 pA | 0.1059 pA |
+| tt | 1935 | 0.995 ns | 0.025 ns | 0.952 ns | 0.023 ns | 0.492, 0.014 ns |
+| ss | 240 | 6.011 ns | 0.697 ns | 4.822 ns | 0.421 ns | 2.832, 0.577 ns |
+| ff | 3149 | 0.414 ns | 0.009 ns | 0.400 ns | 0.008 ns | 0.309, 0.005 ns |
+| fs | 682 | 4.535 ns | 0.265 ns | 3.966 ns | 0.230 ns | 1.006, 0.201 ns |
+| sf | 1468 | 1.214 ns | 0.045 ns | 1.153 ns | 0.043 ns | 0.644, 0.024 ns |
 
-(hold_leakage at ff and tt, from `signoff sim signoff/kalvault.toml hold_leakage`, schematic
-cells. The "header" column is all the current the cell's vdd terminal delivers.)
+The margin is taken from the sense stage's output at vdd/2, and the strobe's own spread is the
+delay line's. The leakage case never tripped within its 1 us wait, so each ratio is a lower
+bound. With one replica read stack the strobe spread 1.31 ns at ss, as much as a cell (design
+review, row 29), and the eight separate stacks now in the delay line bring it to 0.42 ns.
 
-The header saves nothing measurable. QB of a held 1 sits a fraction of a millivolt below vdd,
-so the header is off with no voltage across it, and the current is set by the loads, the off
-pull-down on QB and the off pull-up on Q, exactly as in the 8T cell. The header is kept at
-minimum length on purpose, since its off current must beat the pull-down's to hold the 1. The
-same figures at gmin 1e-19 moved by less than 0.01%. For the macro's vdd figure, a one-off run
-of hold_leakage's macro deck at gmin and abstol of 1e-17 instead of 1e-16 (outside signoff, on
-the same netlists and corner models, without mismatch) gave:
+`make read-window-tail` (outside CI) runs read_window at ss in 200 samples on seed 3, apart from
+sign-off's, and estimates the margin between the slowest of 256 read-0 times and a strobe drawn
+4.5 sigma early. The read-0 time is fitted as log-normal to the first read of both columns in
+every sample and taken at the quantile 1 - 1/256, and the strobe delay as normal. All 200
+samples latched right at every code, the worst ratio was 213 (extracted column), and the fit
+gave:
 
-| Corner | State | vdd, gmin 1e-16 | vdd, gmin 1e-17 | vddh, gmin 1e-16 | vddh, gmin 1e-17 |
-|---|---|---|---|---|---|
-| ff | all 0s | 0.342776 nA | 0.342775 nA | 0.159119 nA | 0.159119 nA |
-| ff | all 1s | 0.288012 nA | 0.288012 nA | 0.260489 nA | 0.260489 nA |
-| tt | all 0s | 0.793 pA | 0.793 pA | 3.310 pA | 3.310 pA |
-| tt | all 1s | 6.729 pA | 6.728 pA | 3.910 pA | 3.909 pA |
+| Code | Strobe 4.5 sigma early | Slowest of 256 read-0 times | Margin |
+|---|---|---|---|
+| 3 | 6.446 ns | 4.563 ns | 1.883 ns |
+| 4 | 6.852 ns | 4.563 ns | 2.289 ns |
+| 5 | 7.506 ns | 4.563 ns | 2.943 ns |
+| 6 | 8.028 ns | 4.563 ns | 3.465 ns |
+| 7 | 8.663 ns | 4.563 ns | 4.100 ns |
 
-At tt a held 1 takes about 0.5 ms to settle, far longer than the macro run, so the tt figures
-are those 3.5 to 4 us into standby, where the two windows agreed within 5%. These one-off runs
-were made before the level shifter's input pfet was widened to 3 um, which adds about 0.7 nA a
-shifter from vdd at ff.
+The read-0 median was 2.881 ns with a log-sigma of 0.173, and the strobe at code 3 had a mean of
+8.935 ns and a sigma of 0.553 ns. The margin is positive at every code the search can return. It
+is taken from the sense stage's output, before the latch's setup, which the model's block deck
+puts at 1.70 ns at ss, so at code 3 about 0.19 ns is left in that tail.
+
+### Write margin
+
+write_margin sweeps both bitlines (the low one at Vn, the high one at vdd - Vn) and judges the
+cell after the write: a write pulse of the macro's width with the word-line driver's edges, the
+word line down and both bitlines back at vdd, 1 ms of settling, then the state read from the
+node levels, by bisection in each of 30 samples. The DC figure and the margin with the word line
+at vdd are printed beside it and judged by nothing.
+
+| Corner | After the write, mean minus 3 sigma | mean |
+|---|---|---|
+| tt | 364.3 mV | 411.5 mV |
+| ss | 321.1 mV | 369.3 mV |
+| ff | 402.6 mV | 452.7 mV |
+| fs | 324.5 mV | 372.6 mV |
+| sf | 312.2 mV | 377.4 mV |
+
+With the word line at vddh the access devices pin both nodes to the bitlines, so the cell
+decides on their difference once the line falls. The measurement's known-answer test, a copy of
+the cell with ten times the pull-up and header width, must give a smaller margin, and reads
+387.5 against 390.6 mV at tt, within the search's step. It stays in as a listed miss. With the
+word line at vdd the margin falls from 168.75 to 131.25 mV at tt as it should, and at ss the
+cell cannot be written at all that way, which is why its write word line is boosted.
+
+### Retention voltage
+
+`make retention` (outside CI, schematic cell) finds, at each corner's process and temperature,
+the lowest vdd on a 10 mV grid at which hold_snm's mean minus 3 sigma of 30 samples is at least
+15 mV in both states.
+
+| Corner | Retention voltage | Held 1, mean minus 3 sigma | Held 0, mean minus 3 sigma |
+|---|---|---|---|
+| tt, 27 C | 230 mV | 16.4 mV | 23.1 mV |
+| ss, 0 C | 250 mV | 17.0 mV | 24.5 mV |
+| ff, 70 C | 200 mV | 15.6 mV | 21.7 mV |
+| fs, 0 C | 140 mV | 16.3 mV | 23.6 mV |
+| sf, 70 C | 350 mV | 19.7 mV | 24.5 mV |
+
+The worst is 350 mV, at sf. At ff, 70 C one cell then draws 3.17 pA in either state, against
+4.64 pA at 0.88 V, and 2.82 pA at ff's own 200 mV (cell_hold, schematic cell, gmin 1e-18).
+No macro bench was run with vdd lowered in deep sleep, so the periphery's share at that supply
+is not shown.
+
+Crossing runs
+-------------
+
+Each block's shortest bench, run once outside CI at the crossings of the ranges (`make
+crossings`, schematic, without mismatch), on the circuits of cab68ff. The crossings are ss at
+70 C, ff at 0 C and 0.88 V, ff at 70 C and 0.72 V, sf at 0 C, fs at 70 C, ss devices with low
+resistors and capacitors, and ff devices with high ones, all with vddh at 1.8 V.
+
+| Block | Figure | Budget | Worst crossing | Met |
+|---|---|---|---|---|
+| wordline_driver | RWL rise 10 to 90% | 1 ns | 0.55 ns, sf at 0 C | yes |
+| write_driver | bitline fall, cell written | 2 ns | 0.15 ns, ss at 70 C | yes |
+| sense_latch | strobe to q, driving a level shifter | 2 ns | 1.68 ns, sf at 0 C | yes |
+| level_shifter | falling output | 3 ns | 1.20 ns, ss with low RC | yes |
+| level_shifter | energy a toggle | 60 fJ | 34.2 fJ, fs at 70 C | yes |
+| strobe_delay | first read against later reads | 10% | 0.46%, ss with low RC | yes |
+| qsram_cell | write margin judged after the write | 60 mV | 343.1 mV, sf at 0 C | yes |
+| qsram_cell | hold margin | 15 mV | 210 mV, sf at 0 C | yes |
+| column, read path | read-0 latched at codes 3 to 7, smallest margin at code 3 | latched | 0.44 ns, ff at 0 C | yes |
+| column, read path | read-window ratio | 10 | 348, ss with low RC | yes |
+
+Every block kept working at every crossing, and the output path meets both of its budgets there
+as at the corners. The sense latch held q within 42 mV of its rails at every crossing.
 
 Layout
 ------
@@ -230,49 +260,19 @@ mirrored in pairs so that neighbours share the bitline and supply contacts, the 
 are identical, and the precharge and park devices sit at the foot with two tap rows in between.
 Word lines, pre and park run the full width on metal 1, and bl, blb, rbl, vdd and vss run on
 metal 2. `signoff run signoff/column.toml` holds it to zero DRC errors in KLayout's deck and
-Magic's full rules, an LVS match in netgen, and two rows on the column alone (RBL capacitance at
-most 25 fF, precharge restore at most 20 ns).
+Magic's full rules, an LVS match in netgen, and its two rows.
 
 | Figure | Value |
 |---|---|
 | Column | 6.755 um by 41.225 um, 278.5 um2 |
 | Area a bit, column | 17.4 um2 |
 | Cell pitch | 6.755 um by 2.24 um, 15.1 um2 for 9 transistors |
-| RBL capacitance, extracted | 20.7 fF (sf) to 24.06 fF (fs) |
-| Precharge restore, extracted | 0.21 ns (sf) to 0.32 ns (ff) |
+| RBL capacitance, extracted | 20.8 fF (sf) to 24.14 fF (fs) |
+| Precharge restore, extracted | 0.19 ns (sf) to 0.29 ns (ff) |
 
 ![Foot and lower rows of the column](doc/column_layout.png)
 
 The picture is made by `make layout-picture` (`layout/column_png.py`).
-
-Crossing runs
--------------
-
-Each block's shortest bench, run once outside CI at the crossings of the ranges (`make
-crossings`, schematic, without mismatch). The crossings are ss at 70 C, ff at 0 C and 0.88 V,
-ff at 70 C and 0.72 V, sf at 0 C, fs at 70 C, ss devices with low resistors and capacitors,
-and ff devices with high ones, all with vddh at 1.8 V.
-
-| Block | Figure | Budget | Worst crossing | Met |
-|---|---|---|---|---|
-| wordline_driver | RWL rise 10 to 90% | 1 ns | 0.55 ns, sf at 0 C | yes |
-| write_driver | bitline fall, cell written | 2 ns | 0.13 ns, ss at 70 C | yes |
-| sense_latch | strobe to q | 2 ns | 5.24 ns, sf at 0 C, rerun with a level shifter as its load | no, listed |
-| level_shifter | falling output | 3 ns | 4.9 ns, sf at 0 C (3.8 ns at ss) | no, listed |
-| level_shifter | energy a toggle | 60 fJ | 54 fJ, fs at 70 C | yes |
-| strobe_delay | first read against later reads | 10% | 1.5%, ff at 0 C | yes |
-| qsram_cell | write margin | 60 mV | 357.5 mV | yes |
-| qsram_cell | hold margin | 15 mV | 210 mV, sf at 0 C | yes |
-| column, read path | read-0 latched at codes 3 to 7, smallest margin | latched | 0.28 ns, ff at 0 C | yes |
-| column, read path | read-window ratio | 10 | 1136, ss at 70 C | yes |
-
-Every block kept working at every crossing. The two budget misses are in `signoff/pending`:
-read access is taken at the latch output, and at ss the shifter's 3.8 ns still leaves dout
-settled about 35 ns before the next edge. The level shifter's rows were rerun after its input
-inverter pfet was widened to 3 um. The sense latch's row was rerun once its bench drove a real
-level shifter in place of 3 fF, which had read 2.56 ns. Latches and shifters that met both
-budgets were tried and not kept, because they more than doubled the macro's standby current
-(see `doc/failures.rst`).
 
 Usage
 -----
@@ -290,16 +290,15 @@ make setup test
 make checkerboard
 ```
 
-`make checkerboard` takes over 30 CPU-minutes with the deep-sleep periphery, against 12 before it
-(see "Checkerboard over its CPU budget after the start-up repair" in `doc/failures.rst`), and
-prints its figures at the end. Its progress
+`make checkerboard` takes about 14 CPU-minutes and prints its figures at the end. Its progress
 (the trim step, the macro run, each with its CPU time) goes to
 `build/signoff/kalvault.sim.checkerboard/spec/checkerboard/tt/command.log` as it runs.
 
 `.ci/run` installs what CI needs, runs the same test command and then the whole sign-off of
-`signoff/kalvault.toml` and `signoff/column.toml`, and prints `signoff/pending` and its own time
-and CPU time. It runs as many sign-off jobs at once as the machine's cores allow, and no more
-than its free memory holds at about 3 GB a whole-macro run, 7 at most.
+`signoff/kalvault.toml` and `signoff/column.toml`, and prints `signoff/pending`, the read-0
+margin statistics and its own time and CPU time. It runs as many sign-off jobs at once as the
+machine's cores allow, and no more than its free memory holds at about 3 GB a whole-macro run, 7
+at most.
 
 ### Pins
 
@@ -310,7 +309,7 @@ than its free memory holds at about 3 GB a whole-macro run, 7 at most.
 | addr[3:0], din[15:0] | in | vddh | Sampled on the rising edge of clk. |
 | trim[2:0] | in | vddh | Strobe delay code, held while reads are issued. |
 | ibias | in | current | Strobe bias, 0.5 uA nominal and 1 uA at most, sunk to vss through nfets. May stop in standby and must be back 400 ns before the first clock edge. |
-| sleep | in | vddh | Deep sleep while high, raised only in standby (clk stopped low after an idle cycle). The first rising clk edge must come at least the wake-up time after it falls. |
+| sleep | in | vddh | Deep sleep while high, raised only in standby (clk stopped low after an idle cycle). The first rising clk edge must come at least 100 ns after it falls, the wake-up time shown at ss. |
 | dout[15:0] | out | vddh | Read data, valid from the strobe until the next read's strobe, held through standby, clamped low in deep sleep and not valid from sleep falling to the first read's strobe. |
 | vdd, vddh, vss | supply | | 0.72 to 0.88 V, 1.8 V, ground. |
 
@@ -340,16 +339,18 @@ bench.
 
 | Target | What it does | Where the result goes |
 |---|---|---|
-| `make model-data` | The block deck at 0.72, 0.8 and 0.88 V and 0, 27 and 70 C at each process, about 7 CPU-minutes a process | `model/kalvault_model_data.sv`, generated |
+| `make model-data` | The block deck at 0.72, 0.8 and 0.88 V and 0, 27 and 70 C at each process | `model/kalvault_model_data.sv`, generated |
 | `make model-sweeps` | The model over every process, 0.72 to 0.88 V in 0.04 V steps, 0, 27, 50 and 70 C and eight codes | `doc/model_sweep.csv`, generated |
 | `make plots` | The datasheet's plots | `doc/*.png` |
 | `make standby-temperature`, `make standby-bias`, `make before-trim` | Whole-macro standby and energy runs outside CI, for the datasheet | the datasheet |
+| `make retention`, `make end-of-write`, `make read-window-tail`, `make crossings` | The cell's retention voltage, the end of a write under mismatch, the read-0 margin's tail at ss, and the block benches at the crossings | this README and the datasheet |
 
-In the model's sweep of `doc/model_sweep.csv` (model, with data from the schematic block deck
-and the extracted column) every code passed at every point. The smallest read-0 margin was 0.021
-ns, at ff, 0.72 V, 0 C and code 0, and the longest read access 15.1 ns, at ss, 0.72 V, 0 C and
-code 7. The datasheet, `doc/datasheet.rst`, has the figures before and after trim at every
-corner and the model's curves.
+The committed data package was regenerated by `make model-data` from the block decks of the
+circuits of cab68ff (model, with data from the schematic block deck and the extracted column). At
+the five sign-off corners it gives the model bench's read access times to the last digit printed,
+so its worst error against the transistors is the row's 9.26%, at fs and code 3. In its sweep,
+`doc/model_sweep.csv`, every code passed at every point, the smallest read-0 margin was 0.57 ns
+(ff, 0.72 V, 0 C, code 0) and the longest read access 14.25 ns (ss, 0.72 V, 0 C, code 7).
 
 Repository
 ----------
@@ -370,28 +371,28 @@ Repository
 Run time
 --------
 
-CPU times of the same clean-clone run. Every bench prints its own as `cpu_s`.
+CPU times of the clean-clone run of cab68ff, with seven sign-off jobs at once on 8 cores. Every
+command bench prints its own as `cpu_s`, and the decks' times are ngspice's elapsed time.
 
 | Bench | CPU time | Runs |
 |---|---|---|
-| checkerboard (trim step and one macro run) | 10.5 to 11.4 min a corner, 54.6 min in all | tt, ss, ff, fs, sf |
-| read_window | 13 to 23 s a sample, 26.3 min in all | 20 samples at each corner |
-| model (block deck, model, macro at codes 0, 3 and 7) | 2.3 to 2.7 min a corner, 12.3 min in all | tt, ss, ff, fs, sf |
-| hold_leakage | 4.8 min at ff, 4.5 min at tt | ff, tt |
-| hold_leakage with the planted shifter fault | 4.4 min (i_bit_na 22.2 nA, caught) | ff |
-| flow (synthesis to routing, two timing sessions) | 3.2 min | one run |
-| read_access | 3.4 min | ss |
-| read_access with the planted replica fault | 2.9 min (80 bit errors, caught) | ss |
-| read_energy | 1.9 min | tt |
-| hold_snm | 0.4 to 1.3 s a sample, 1.8 min in all | 30 samples at each corner |
-| write_margin | 0.3 to 0.7 s a sample, 1.1 min in all | 30 samples at each corner |
-| logic, and with the planted logic fault | 2.0 s, and 1.9 s (11 failed checks, caught) | one run each |
+| checkerboard (trim step of 103 to 116 s, then one macro run) | 13.8 to 15.6 min a corner, 72.8 min in all | tt, ss, ff, fs, sf |
+| read_window | 15 to 24 s a sample, 32.1 min in all | 20 samples at each corner |
+| model (block deck, model, macro at codes 0, 3 and 7) | 3.1 to 3.4 min a corner, 16.1 min in all | tt, ss, ff, fs, sf |
+| hold_leakage | 7.0 min at ff, 6.9 min at tt | ff, tt |
+| write_margin | 3.4 s a sample, 8.4 min in all | 30 samples at each corner |
+| read_access (trim step, switched and unswitched macro) | 6.6 min | ss |
+| read_access with the planted replica fault | 5.7 min (32 bit errors, caught) | ss |
+| wake_up | 4.2 min | ss |
+| flow (synthesis to routing, two timing sessions) | 3.8 min | one run |
+| read_energy | 2.4 min | tt |
+| sense_latch, level_shifter, dout_clamp, output_standby, hold_snm, logic | under 1.5 min each | their corners |
 | column (DRC, LVS, extraction, two rows, the layout fault) | under 1 min | tt, ss, ff, fs, sf |
 
-The whole of `.ci/run` took 24 minutes and 124.9 CPU-minutes with seven sign-off jobs at once on
-8 cores. On a 2-core machine the same work is about 63 minutes of the 120 that CI may take. Two
-earlier clean-clone runs of the same circuits (3a572ce and 01a2091) took 132.4 and 131.4
-CPU-minutes, with the checkerboard at 10.5 to 12.5 minutes a corner. The checkerboard read 13.8 to
-15.6 minutes a corner in the run of be652f8, with six jobs and no model or flow beside it, so its
-CPU time moves with the load on the machine by up to a third. Its largest figure here, 11.4
-minutes at ss, leaves more than 3 minutes against the 15 that one bench run may take.
+The whole of `.ci/run` took 34 minutes and 174.2 CPU-minutes. That is over the 150 CPU-minutes
+that the project keeps for it, and the checkerboard at ss, 15.6 minutes, is over the 15 that one
+bench run may take. On a 2-core machine of this speed the run would take about 90 of the 120
+minutes that CI may take, and on one 2.5 times slower it would not finish. The cost of a time
+point of the whole macro is the open item: the checkerboard's 67 cycles through a deep sleep cost
+714 to 826 CPU-seconds a macro run, against 10.5 to 11.4 minutes a corner, trim step included,
+for the macro before deep sleep (see `doc/failures.rst`).
