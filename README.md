@@ -85,7 +85,8 @@ path standby 1383 nA at ff), the dout clamp left out (303 mV on dout in deep sle
 replica read stacks at minimum width (32 bit errors, read access failed at ss) and the trim
 centre rounded up (11 failed checks of 21 cases). The stretch row against the 8T cell cannot be
 met, and the reason is in the datasheet's cell current by path. `signoff/pending` lists one
-test case that misses, the write margin's known answer (see "Write margin" below).
+test case that misses, the write margin's known answer (see "Write margin" below), and the CPU
+time of CI and of the checkerboard at ss (see "Run time").
 
 ### Modes
 
@@ -108,8 +109,9 @@ into deep sleep, both with ibias stopped.
 | Deep sleep | tt, 27 C, 0.8 V | all 1s | 3.62 pA | 0.049 pA | 0 | 0 |
 
 The cells alone draw 4.64 pA at ff and 0.106 pA at tt (hold_leakage's cell comparison, schematic
-cells), so in deep sleep at ff the periphery adds 3.35 pA a bit, mostly the vdd switch's off
-current. At tt neither standby figure has settled in the run's window: a held 1 settles over
+cells), so in deep sleep at ff the periphery adds 3.35 pA a bit. The largest part traced is the
+vdd switch's off current, 1.25 pA a bit in the sleep_split bench (schematic), whose split by block
+is in the datasheet. At tt neither standby figure has settled in the run's window: a held 1 settles over
 about 0.5 ms there, and the deep-sleep total failed the bench's settling test for all 0s (the
 later window is given). The deep-sleep row is judged at ff, where both windows agree. Left on,
 ibias adds its 0.5 uA in any mode, 1.95 nA a bit.
@@ -203,8 +205,9 @@ at vdd are printed beside it and judged by nothing.
 | sf | 312.2 mV | 377.4 mV |
 
 With the word line at vddh the access devices pin both nodes to the bitlines, so the cell
-decides on their difference once the line falls. The measurement's known-answer test, a copy of
-the cell with ten times the pull-up and header width, must give a smaller margin, and reads
+decides on their difference once the line falls. The measurement's known-answer test
+(`tests/test_write_margin_cell.py`, in `make test`), a copy of the cell with ten times the
+pull-up and header width, must give a smaller margin, and reads
 387.5 against 390.6 mV at tt, within the search's step. It stays in as a listed miss. With the
 word line at vdd the margin falls from 168.75 to 131.25 mV at tt as it should, and at ss the
 cell cannot be written at all that way, which is why its write word line is boosted.
