@@ -42,7 +42,7 @@ Everything else is schematic, simulated in ngspice on the kit's models. "Extract
 the macro with its extracted column. Unless a table says otherwise, the figures come from
 `.ci/run` on a clean clone of commit cab68ff, which ended SIGNOFF PASS for the macro and for the
 column in 34 minutes and 174.2 CPU-minutes on 8 cores. The same figures came out of the
-clean-clone run of the final commit (see "Run time").
+clean-clone run of b64a323, which changes only records and the model data (see "Run time").
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -399,3 +399,10 @@ minutes that CI may take, and on one 2.5 times slower it would not finish. The c
 point of the whole macro is the open item: the checkerboard's 67 cycles through a deep sleep cost
 714 to 826 CPU-seconds a macro run, against 10.5 to 11.4 minutes a corner, trim step included,
 for the macro before deep sleep (see `doc/failures.rst`).
+
+The clean-clone run of b64a323, which changes only records and the regenerated model data after
+cab68ff, printed the same figures and ended SIGNOFF PASS for both configurations, with all four
+planted faults caught. It took 37 minutes and 183.8 CPU-minutes on the same 8 cores: the
+checkerboard 14.5 to 16.5 minutes a corner (76.9 in all; ss 16.5, fs 15.8 and sf 15.4 over the
+15), read_window 34.6, model 21.0, hold_leakage 15.5, write_margin 7.1, read_access 6.6, wake_up
+4.3 and read_energy 2.9. The benches are those of cab68ff, and took 5.5% more CPU than in its run.
