@@ -261,7 +261,7 @@ Timing
      - strobe_delay and checkerboard benches
    * - Wake-up, ``sleep`` falling to the first rising edge, at least
      - 100 ns
-     - extracted, wake_up at ss
+     - extracted, wake_up at ss; the first edge that the bench offers, no earlier one tried
    * - Trim search
      - 147 cycles
      - logic bench
@@ -315,14 +315,14 @@ stopped and the trim pins at code 3.
      - 0.519 nW
    * - Light standby
      - tt, 27 C, 0.8 V
-     - all 0s
+     - all 0s, not settled
      - 1.37 pA
      - 2.44 pA
      - 0
      - 5.5 pW
    * - Light standby
      - tt, 27 C, 0.8 V
-     - all 1s
+     - all 1s, not settled
      - 6.05 pA
      - 2.92 pA
      - 0
@@ -343,14 +343,14 @@ stopped and the trim pins at code 3.
      - 7.27 pW
    * - Deep sleep
      - tt, 27 C, 0.8 V
-     - all 0s
+     - all 0s, not settled
      - 0.199 pA
      - 0.150 pA
      - 0
      - not settled
    * - Deep sleep
      - tt, 27 C, 0.8 V
-     - all 1s
+     - all 1s, not settled
      - 3.62 pA
      - 0.049 pA
      - 0
@@ -398,7 +398,8 @@ comparison) reaches them through the write drivers, so the write drivers' own de
 0.6 pA a bit. At tt the same bench's cell current was still falling between its windows, so it
 gives no split there.
 
-At tt the figures of the run's windows have not settled. A held 1 settles over about 0.5 ms
+At tt the figures of the run's windows have not settled, and the table marks them so (listed in
+the pending rows as ``standby_tt_settled``). A held 1 settles over about 0.5 ms
 there, far past the run, so the all-1s figures are high, and the all-0s deep-sleep total moved
 by more than the bench's 5% between its windows, so no power is given for it. ibias, left
 running in any mode, is sunk whole through the delay line's diode nfet and adds its own 0.5 uA,
@@ -889,3 +890,10 @@ step). With the word line boosted to vddh the access devices pin both nodes to t
 the cell decides on their difference when the line falls, whatever its pull-ups. The test stays
 in as a listed miss. With the word line at vdd the margin falls as it should (168.75 to
 131.25 mV at tt), and at ss the cell cannot be written that way at all.
+
+Three more items stay in the pending list. The whole sign-off run takes more CPU than the
+project keeps for it (183.8 CPU-minutes in the clean-clone run of b64a323, against 150), and the
+checkerboard more than 15 CPU-minutes a corner at ss, fs and sf (16.5 at ss). The light-standby
+and deep-sleep figures at tt have not settled in hold_leakage's window (see "Modes and current").
+The wake-up time of 100 ns is the first edge that the wake_up bench offers, not a searched
+shortest delay.

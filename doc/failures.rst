@@ -534,7 +534,9 @@ to 15.6 CPU-minutes a corner, so the 369 to 394 seconds of the trim step above c
 about three times slower a time point rather than from the circuits. The checkerboard at ss is
 still over the 15 minutes a corner, by 0.6, and the whole of ``.ci/run`` took 174.2 CPU-minutes
 against 150. The time-out stays at 60 minutes, since a machine 2.5 times slower would take about
-39 minutes a corner.
+39 minutes a corner. The clean-clone run of b64a323, the same benches, took 14.5 to 16.5
+CPU-minutes a corner (ss 16.5, fs 15.8, sf 15.4) and 183.8 CPU-minutes in all, so the miss
+stands.
 
 Strobe spread set by one replica stack
 --------------------------------------

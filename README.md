@@ -82,11 +82,12 @@ KLayout and Magic and its LVS in netgen.
 
 Every planted fault was caught in the same run: the latch's slave pfet at minimum length (output
 path standby 1383 nA at ff), the dout clamp left out (303 mV on dout in deep sleep at ss), the
-replica read stacks at minimum width (32 bit errors, read access failed at ss) and the trim
-centre rounded up (11 failed checks of 21 cases). The stretch row against the 8T cell cannot be
-met, and the reason is in the datasheet's cell current by path. `signoff/pending` lists one
-test case that misses, the write margin's known answer (see "Write margin" below), and the CPU
-time of CI and of the checkerboard at ss (see "Run time").
+replica read stacks at minimum width (32 bit errors, read access failed at ss) and the trim centre
+rounded up (11 failed checks of 21 cases). The stretch row against the 8T cell cannot be met, and
+the reason is in the datasheet's cell current by path. `signoff/pending` lists one test case that
+misses, the write margin's known answer (see "Write margin" below), the CPU time of CI and of
+the checkerboard at ss (see "Run time"), the standby figures at tt that have not settled, and the
+wake-up time that is the bench's first edge rather than a searched one.
 
 ### Modes
 
@@ -101,20 +102,21 @@ into deep sleep, both with ibias stopped.
 | Active, a read every cycle | tt, 27 C, 0.8 V | every dout toggling | 48.7 nA | 36.9 nA | 1.95 nA | 0.275 pJ a read |
 | Light standby | ff, 70 C, 0.88 V | all 0s | 0.758 nA | 0.024 nA | 0 | 0 |
 | Light standby | ff, 70 C, 0.88 V | all 1s | 0.337 nA | 0.124 nA | 0 | 0 |
-| Light standby | tt, 27 C, 0.8 V | all 0s | 1.37 pA | 2.44 pA | 0 | 0 |
-| Light standby | tt, 27 C, 0.8 V | all 1s | 6.05 pA | 2.92 pA | 0 | 0 |
+| Light standby | tt, 27 C, 0.8 V | all 0s, not settled | 1.37 pA | 2.44 pA | 0 | 0 |
+| Light standby | tt, 27 C, 0.8 V | all 1s, not settled | 6.05 pA | 2.92 pA | 0 | 0 |
 | Deep sleep | ff, 70 C, 0.88 V | all 0s | 7.60 pA | 0.050 pA | 0 | 0 |
 | Deep sleep | ff, 70 C, 0.88 V | all 1s | 7.74 pA | 0.253 pA | 0 | 0 |
-| Deep sleep | tt, 27 C, 0.8 V | all 0s | 0.199 pA | 0.150 pA | 0 | 0 |
-| Deep sleep | tt, 27 C, 0.8 V | all 1s | 3.62 pA | 0.049 pA | 0 | 0 |
+| Deep sleep | tt, 27 C, 0.8 V | all 0s, not settled | 0.199 pA | 0.150 pA | 0 | 0 |
+| Deep sleep | tt, 27 C, 0.8 V | all 1s, not settled | 3.62 pA | 0.049 pA | 0 | 0 |
 
 The cells alone draw 4.64 pA at ff and 0.106 pA at tt (hold_leakage's cell comparison, schematic
 cells), so in deep sleep at ff the periphery adds 3.35 pA a bit. The largest part traced is the
 vdd switch's off current, 1.25 pA a bit in the sleep_split bench (schematic), whose split by block
-is in the datasheet. At tt neither standby figure has settled in the run's window: a held 1 settles over
-about 0.5 ms there, and the deep-sleep total failed the bench's settling test for all 0s (the
-later window is given). The deep-sleep row is judged at ff, where both windows agree. Left on,
-ibias adds its 0.5 uA in any mode, 1.95 nA a bit.
+is in the datasheet. At tt neither standby figure has settled in the run's window: a held 1
+settles over about 0.5 ms there, and the deep-sleep total failed the bench's settling test for all
+0s (the later window is given). The tt rows are therefore the window's figures, not the macro's
+settled current, and stay in `signoff/pending` as `standby_tt_settled`. The deep-sleep row is
+judged at ff, where both windows agree. Left on, ibias adds its 0.5 uA in any mode, 1.95 nA a bit.
 
 Entering and leaving each mode:
 
@@ -127,7 +129,7 @@ wake_up (ss, 0 C, extracted) found the switched rails back within 1% of their su
 (vdd_sw), 3.3 ns (vddh_sw) and 3.7 ns (vddh_ctrl) after `sleep` fell, and all 12 reads right,
 the first strobing 0.36% from the last. Its first edge comes 100 ns after `sleep` falls, and no
 earlier edge was tried, so 100 ns is the wake-up time that the macro is shown to meet, not the
-shortest it allows.
+shortest it allows; it stays in `signoff/pending` as `wake_up_search`.
 
 ### Checkerboard
 
