@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loads  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from simulate import BenchError, cpu_seconds, kit_cells, run_spice  # noqa: E402
+from simulate import BenchError, kit_cells, report_usage, run_spice  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -90,6 +90,8 @@ def main():
                         help="for the drawn column alone: one sense latch's input load, from its schematic")
     parser.add_argument("--kit-cells", action="store_true",
                         help="include the kit's standard cells, for decks that place the control's gates")
+    parser.add_argument("--no-loads", action="store_true",
+                        help="for decks that hold every block they drive: no loads of left-out blocks")
     args = parser.parse_args()
     try:
         env = environment()
@@ -97,7 +99,9 @@ def main():
         title, body = deck_body(args.deck)
         with open(env["SIGNOFF_NETLIST"]) as handle:
             body = extracted_names(body, handle.read())
-        if args.sense_input:
+        if args.no_loads:
+            values, width = {}, None
+        elif args.sense_input:
             values, width = {"sense_input": loads.sense_input_load(env, folder)}, loads.column_width_um()
         else:
             values, width = loads.column_loads(env, folder, cell_only=args.cell_loads)
@@ -108,11 +112,16 @@ def main():
             if not os.path.isfile(kit_cells()):
                 raise BenchError(f"{kit_cells()}: missing")
             deck.append(f".include {kit_cells()}")
-        deck += [*loads.parameter_lines(values, width), *body]
-        log = run_spice(deck, folder, "run")
+        if not args.no_loads:
+            deck += loads.parameter_lines(values, width)
+        deck += body
+        may_fail = [name for name in args.may_fail.split(",") if name]
+        log = run_spice(deck, folder, "run", may_fail)
         loads.report(values)
-        for name, value in measured(log, measure_names(body), args.may_fail.split(",")).items():
-            print(f"{name} = {value:.6g}")
+
+        # each measure to the digits that ngspice printed
+        for name, value in measured(log, measure_names(body), may_fail).items():
+            print(f"{name} = {value!r}")
         if args.measure:
             for name, value in measure.BENCHES[args.measure](folder).items():
                 print(f"{name} = {value}")
@@ -120,7 +129,7 @@ def main():
         print(f"{args.deck}: {problem}", file=sys.stderr)
         return 1
     finally:
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        report_usage()
     return 0
 
 

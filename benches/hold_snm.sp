@@ -47,7 +47,5 @@ eqb4 gqb4 qb4 nsw 0 1
 * A DC sweep of this loop lands on its metastable point, so the ramp runs in time.
 tran 5m 10 0 10m
 wrdata hold_snm.dat v(nsw) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4)
-* CPU time of the whole run
-shell python3 -c "f = open('/proc/$$/stat').read().rsplit(')', 1)[1].split(); import os; print('cpu_s', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'), 2))"
 .endc
 .end

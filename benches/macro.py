@@ -9,8 +9,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loads  # noqa: E402
 from measure import MeasureError, crossing, read_wrdata  # noqa: E402
-from schedule import (FORCED_SPACING, PERIOD, PIN_INPUTS, ROOT, SLEEP_WAKE_S, SPEED_OPTIONS,  # noqa: E402
-                      Schedule, macro_deck, parameter_lines)
+from schedule import (FORCED_SPACING, PERIOD, PIN_INPUTS, ROOT, SLEEP_ENTRY_S, SLEEP_WAKE_S,  # noqa: E402
+                      SPEED_OPTIONS, WAKE_S, Schedule, macro_deck, parameter_lines)
 from simulate import BenchError, cpu_seconds, kit_cells, progress, run_spice  # noqa: E402
 from waves import (FAILED, Waves, access_times, bit_errors, dout_errors, integrate,  # noqa: E402
                    integrate_product, read_right, relative_change, settled, show, strobe_timing,
@@ -112,10 +112,10 @@ def parse_trim(log):
 # macro runs
 
 def run_macro(env, folder, schedule, code, title, saves, found, step="10n", options=SPEED_OPTIONS,
-              spacing=FORCED_SPACING, netlist=None, name="macro"):
-    """Runs the macro through the schedule and returns its waves."""
+              spacing=FORCED_SPACING, netlist=None, name="macro", **settings):
+    """Runs the macro through the schedule and returns its waves. settings go to macro_deck."""
     deck = macro_deck(env, schedule, code, title, saves, found, step=step, data=name, options=options,
-                      spacing=spacing, netlist=netlist)
+                      spacing=spacing, netlist=netlist, **settings)
     run_spice(deck, folder, name)
     return Waves(os.path.join(folder, name + ".dat"), saves)
 
@@ -224,6 +224,12 @@ def checkerboard(env, folder, step="10n", spacing=FORCED_SPACING):
     print(f"errors = {read_errors + held + clamped if not fail else FAILED:.6g}")
     print(f"reads = {len(schedule.reads)}")
     show("read0_to_strobe_ns", worst([entry["read0_margin"] for entry in timing], min), 1e9, -FAILED)
+    # Q rises through the header and a pull-up in series after a write of 0, so the reads in the
+    # cycle after a write are shown apart.
+    after = [entry["read0_margin"] for entry, label in zip(timing, labels) if label in ("after write", "last")]
+    others = [entry["read0_margin"] for entry, label in zip(timing, labels) if label not in ("after write", "last")]
+    show("read0_to_strobe_after_write_ns", worst(after, min), 1e9, -FAILED)
+    show("read0_to_strobe_other_ns", worst(others, min), 1e9, -FAILED)
     show("read0_ratio", worst([entry["read0_ratio"] for entry in timing], min), 1, -FAILED)
     show("strobe_to_edge_ns", worst([entry["edge_margin"] for entry in timing], min), 1e9, -FAILED)
     show("strobe_delay_ns", worst([entry["delay"] for entry in timing], max), 1e9)
@@ -270,7 +276,13 @@ def read_access(env, folder):
     access = None if fail else access_time(waves, schedule, vdd, vddh)
     show("t_access_ns", access, 1e9)
 
-    # the same reads with every switched rail joined to its supply
+    # the same reads with every switched rail joined to its supply, which has no use when the
+    # switched macro already read wrong or was not trimmed
+    if access is None:
+        progress("read_access: no access time, so the run with the switches shorted is left out")
+        show("t_access_unswitched_ns", None, 1e9)
+        show("switch_growth_pct", None)
+        return
     bare = run_macro(env, folder, schedule, code, "read access, switches shorted", read_saves(), found,
                      netlist=unswitched_netlist(folder), name="unswitched")
     unswitched = access_time(bare, schedule, vdd, vddh)
@@ -281,61 +293,145 @@ def read_access(env, folder):
 
 # wake-up from deep sleep
 
-WAKE_WORDS = (0x5555, 0xAAAA, 0x0F0F, 0xF0F0)
-WAKE_READS = 12
-WAKE_FIRST_EDGE_S = 100e-9
+WAKE_WORDS = (0x5555, 0xAAAA)
+# sleep falling to the first rising edge, one wake each, longest first
+WAKE_DELAYS_S = (100e-9, 20e-9, 5e-9, 2e-9)
+# The first sleep is the long one. The later ones are shorter to save run time, so each must
+# leave the switched rails within WAKE_RAIL_SETTLED of their supply of where the first left them.
+WAKE_LONG_SLEEP_S = 1e-6
+WAKE_SLEEP_S = 0.5e-6
+WAKE_RAIL_SETTLED = 1e-3
+WAKE_RAILS = (("vdd_sw", "vdd"), ("vddh_sw", "vddh"), ("vddh_ctrl", "vddh"))
+# The last read of a wake reads the first one's word again and is the reference, settled when
+# the read before it strobes within WAKE_SETTLED of it. That read is the first of its word since
+# the wake and can strobe about 1% late at ff, so the bound is a fifth of WAKE_AGREE. Wakes take
+# turns at which word they read first, so that a first read never wants the word whose residue
+# the sense latches kept in sleep.
+WAKE_READS = 3
 WAKE_AGREE = 0.10
+WAKE_SETTLED = 0.02
+
+
+def sleep_standby(schedule, sleep_s, delay):
+    """A standby with ibias stopped that holds a deep sleep of sleep_s from SLEEP_ENTRY_S into it,
+    sleep falling delay before the next rising edge. Returns the sleep's rise and fall."""
+    if sleep_s + delay <= SLEEP_WAKE_S:
+        raise BenchError("deep sleep too short for its standby")
+    seconds = SLEEP_ENTRY_S + sleep_s + delay
+    schedule.standby(seconds, sleep_s=seconds - SLEEP_ENTRY_S - SLEEP_WAKE_S)
+    # sleep falls later than the schedule's usual wake, so that the first edge comes soon after
+    rise, _ = schedule.sleeps[-1]
+    schedule.sleeps[-1] = (rise, schedule.time - delay)
+    return schedule.sleeps[-1]
 
 
 def wake_schedule(vddh):
-    """Four words written, then a deep sleep of 1 us with ibias stopped, from which sleep falls
-    WAKE_FIRST_EDGE_S before the first rising edge. Every cycle after it reads a word."""
+    """Two words written, then a wake for each of WAKE_DELAYS_S: an idle cycle, a standby with
+    ibias stopped that holds a deep sleep, sleep falling the delay before the first rising edge,
+    and a read in each of WAKE_READS cycles from that edge. Returns the schedule and the wakes."""
     schedule = Schedule(vddh)
     schedule.idle()
     for address, word in enumerate(WAKE_WORDS):
         schedule.write(address, word)
-    schedule.idle()
-    _, sleep_start = schedule.standby(SLEEP_STANDBY_S, sleep_s=SLEEP_S)
-    # sleep falls later than the schedule's usual wake, so that the first edge comes soon after
-    schedule.sleeps[-1] = (sleep_start, schedule.time - WAKE_FIRST_EDGE_S)
-    for index in range(WAKE_READS):
-        schedule.read(index % len(WAKE_WORDS))
-    return schedule
+    wakes = []
+    for turn, delay in enumerate(WAKE_DELAYS_S):
+        schedule.idle()
+        sleep = sleep_standby(schedule, WAKE_SLEEP_S if wakes else WAKE_LONG_SLEEP_S, delay)
+        first = len(schedule.reads)
+        addresses = (turn % 2, 1 - turn % 2)
+        for index in range(WAKE_READS - 1):
+            schedule.read(addresses[index % 2])
+        schedule.read(addresses[0])
+        wakes.append({"delay": delay, "sleep": sleep, "reads": schedule.reads[first:]})
+    return schedule, wakes
 
 
-def first_good_read(reads, good):
-    """Edge of the first read from which every read is good, None when there is none or when it
-    needs more than half of the reads, since the last ones set the reference."""
-    for index in range(len(good)):
-        if all(good[index:]):
-            return reads[index]["edge"] if index <= len(good) // 2 else None
-    return None
+def wake_name(delay):
+    return f"wake_{round(delay * 1e9)}ns"
+
+
+def shortest_wake(delays, passed):
+    """Shortest delay that passed with every longer one passed too. None when none passed, or
+    when a delay failed and a shorter one passed, which leaves the search undecided."""
+    if len(set(delays)) != len(delays):
+        raise BenchError("wake delays repeat")
+    ordered = sorted(zip(delays, passed), reverse=True)
+    good = [bool(result) for _, result in ordered]
+    count = good.index(False) if False in good else len(good)
+    if count == 0 or any(good[count:]):
+        return None
+    return ordered[count - 1][0]
+
+
+def wake_reads(waves, reads, vdd, vddh):
+    """Reads right, the first strobe's change from the last and the last's change from the read
+    before it, in percent, and whether the wake passed."""
+    timing = strobe_timing(waves, reads, vdd)
+    right = sum(read_right(waves, read, vddh) for read in reads)
+    reference = timing[-1]["delay"]
+    first = relative_change(timing[0]["delay"], reference)
+    settle = relative_change(timing[-2]["delay"], reference)
+    passed = (right == len(reads) and first is not None and first <= 100 * WAKE_AGREE
+              and settle is not None and settle <= 100 * WAKE_SETTLED)
+    return right, first, settle, passed
+
+
+def sleep_ends(waves, wakes, rails, supplies):
+    """Prints each switched rail at the end of each sleep, and ibias's line at the first edge
+    after it. True when every sleep left the rails within WAKE_RAIL_SETTLED of their supply of
+    where the first, long sleep left them."""
+    first = None
+    every = True
+    for wake in wakes:
+        name = wake_name(wake["delay"])
+        levels = [waves.at(probe, wake["sleep"][1]) for probe in rails]
+        if first is None:
+            first = levels
+        settled_rails = all(abs(level - start) <= WAKE_RAIL_SETTLED * supplies[supply]
+                            for level, start, (_, supply) in zip(levels, first, WAKE_RAILS))
+        every = every and settled_rails
+        for level, (rail, _) in zip(levels, WAKE_RAILS):
+            print(f"{name}_{rail}_end_mv = {level * 1e3:.6g}")
+        print(f"{name}_rails_settled = {int(settled_rails)}")
+        print(f"{name}_ibias_edge_mv = {waves.at('v(ibias)', wake['reads'][0]['edge']) * 1e3:.6g}")
+    return every
 
 
 def wake_up(env, folder):
     vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
+    supplies = {"vdd": vdd, "vddh": vddh}
     found = bench_loads(env, folder)
-    schedule = wake_schedule(vddh)
-    rails = ["v(xmacro.vdd_sw)", "v(xmacro.vddh_sw)", "v(xmacro.vddh_ctrl)"]
-    waves = run_macro(env, folder, schedule, KEPT_CODE, "wake-up", read_saves() + rails, found)
-    fall = schedule.sleeps[-1][1]
+    schedule, wakes = wake_schedule(vddh)
+    rails = [f"v(xmacro.{rail})" for rail, _ in WAKE_RAILS]
+    progress(f"wake_up: macro run of {len(schedule.edges)} cycles and {len(wakes)} deep sleeps")
+    waves = run_macro(env, folder, schedule, KEPT_CODE, "wake-up", read_saves() + rails + ["v(ibias)"], found)
+    all_settled = sleep_ends(waves, wakes, rails, supplies)
 
-    # rails back within 1% of their supplies
-    for name, supply in zip(rails, (vdd, vddh, vddh)):
-        back = waves.crossing(name, 0.99 * supply, True, fall, schedule.stop())
-        label = name[len("v(xmacro."):-1]
-        show(f"{label}_back_ns", None if back is None else back - fall, 1e9)
+    # rails back within 1% of their supplies, the slowest wake
+    for probe, (rail, supply) in zip(rails, WAKE_RAILS):
+        backs = []
+        for wake in wakes:
+            fall, end = wake["sleep"][1], wake["reads"][-1]["edge"] + PERIOD
+            back = waves.crossing(probe, 0.99 * supplies[supply], True, fall, end)
+            backs.append(None if back is None else back - fall)
+        show(f"{rail}_back_ns", worst(backs, max), 1e9)
 
-    # the first read from which every read is right and strobes within 10% of the last
-    timing = strobe_timing(waves, schedule.reads, vdd)
-    last = timing[-1]["delay"]
-    good = [read_right(waves, read, vddh) and relative_change(entry["delay"], last) is not None
-            and relative_change(entry["delay"], last) <= 100 * WAKE_AGREE
-            for read, entry in zip(schedule.reads, timing)]
-    print(f"reads_right = {sum(good)}")
-    first = first_good_read(schedule.reads, good)
-    show("t_wake_ns", None if first is None else first - fall, 1e9)
-    show("first_wake_strobe_pct", relative_change(timing[0]["delay"], last))
+    # first read right and strobing within 10% of the settled last read
+    passed = []
+    right_total = 0
+    for wake in wakes:
+        right, first, settle, good = wake_reads(waves, wake["reads"], vdd, vddh)
+        name = wake_name(wake["delay"])
+        print(f"{name}_reads_right = {right}")
+        show(f"{name}_first_strobe_pct", first)
+        show(f"{name}_reference_settle_pct", settle)
+        print(f"{name}_passed = {int(good)}")
+        passed.append(good)
+        right_total += right
+    print(f"reads_right = {right_total}")
+    print(f"reads = {len(schedule.reads)}")
+    shortest = shortest_wake([wake["delay"] for wake in wakes], passed) if all_settled else None
+    show("t_wake_ns", shortest, 1e9)
 
 
 # read energy
@@ -385,54 +481,159 @@ def read_energy(env, folder, code=KEPT_CODE):
 
 # standby and deep sleep
 
-# 3 us to settle, then two windows of 0.5 us that must agree, ended before the mode ends. Deep
-# sleep follows the standby, by when the cells have settled, and its switched rails are held at
-# vss within a few ns, so its windows start sooner.
-STANDBY = 4.5e-6
-WINDOWS = ((3.0e-6, 3.5e-6), (3.5e-6, 4.0e-6))
-SLEEP_HOLD = 3.0e-6
-SLEEP_WINDOWS = ((1.5e-6, 2.0e-6), (2.0e-6, 2.5e-6))
+# Each state is written on the whole macro and taken into light standby, and the node levels
+# ENTRY_S into standby start a second run in which every input is still: light standby, then deep
+# sleep. At tt the periphery's stacked nodes settle over tens of microseconds and a cell's rail in
+# the header's cut-off state over milliseconds, so each mode is held for a millisecond and read in
+# two windows half of it apart, which must agree. Only the still run takes long steps, since the
+# cycles of the first thrashed at them.
+ENTRY_S = 1e-6
+LIGHT_HOLD = 1e-3
+SLEEP_HOLD = 1e-3
+WINDOWS = ((0.4e-3, 0.5e-3), (0.9e-3, 1.0e-3))
+SLEEP_WINDOWS = ((0.4e-3, 0.5e-3), (0.9e-3, 1.0e-3))
 AGREE = 0.05
+STILL_STEP = 5e-6
 
 # gmin and abstol far below the femtoamps that hold a cell, so that they do not set the figure
 # Device bypass stays off here, so that no device's current is carried over from an earlier step.
 LEAKAGE_OPTIONS = ".options klu method=gear gmin=1e-16 abstol=1e-16"
+# In the header's cut-off state the rail settles over about 20 ms at tt, so the cells are held
+# for 200 ms and read in windows that end at half and at the whole of it.
 CELL_GMIN = (1e-18, 1e-19)
-CELL_SETTLE_S = 2e-3
-CELL_WINDOW_S = 0.2e-3
+CELL_SETTLE_S = 0.2
+CELL_WINDOW_S = 10e-3
+
+# The switched rails' share of each supply, from the switches' own drain currents: zero-volt
+# sources in the supply pins would add branch currents that must converge to abstol, which made
+# the run four times slower.
+SWITCH_DEVICES = {"nfet": "msky130_fd_pr__nfet_01v8", "pfet": "msky130_fd_pr__pfet_01v8"}
+SWITCHES = (("vdd", "vdd_sw", ("xswitch_vdd",), "nfet"),
+            ("vddh", "vddh_sw", ("xswitch_read0", "xswitch_read1"), "pfet"),
+            ("vddh", "vddh_ctrl", ("xswitch_ctrl0", "xswitch_ctrl1", "xswitch_ctrl2", "xswitch_ctrl3"), "pfet"))
 
 
-def leakage_schedule(vddh, bias_off=True):
-    """All 0s entered after a read, then all 1s entered after a write that follows a read of 1s,
-    so the latches hold each value too. Each standby begins with an idle edge and ends in a deep
-    sleep. Returns the schedule and, per state, the times at which standby and deep sleep began."""
+def switch_probes():
+    """Per switched rail, its supply and the drain-current probes of its switches, whose drain is
+    the rail."""
+    return [(supply, rail, [f"@m.xmacro.{instance}.xswitch.{SWITCH_DEVICES[kind]}[id]" for instance in instances])
+            for supply, rail, instances, kind in SWITCHES]
+
+
+def rail_windows(waves, mark, windows, names):
+    """Current a bit into a switched rail over each window, in pA. A switch's current flows out
+    of its drain into the rail, which ngspice's drain current gives as positive."""
+    values = [0.0, 0.0]
+    for name in names:
+        values = [value - part for value, part in zip(values, supply_windows(waves, mark, windows, name, 1e12))]
+    return values
+
+
+def entry_schedule(vddh, word, end_on_read, bias_off=True):
+    """Every word written with word, and standby entered after a read, or after a write that
+    follows a read, so the latches hold the value too. Returns the schedule and the time standby
+    began."""
     schedule = Schedule(vddh)
-    marks = []
-    for word, end_on_read in ((0x0000, True), (0xFFFF, False)):
-        schedule.idle()
-        for address in range(16):
-            schedule.write(address, word)
-        schedule.read(15)
-        if not end_on_read:
-            schedule.write(15, word)
-        schedule.idle()
-        marks.append(schedule.standby(STANDBY + SLEEP_HOLD + SLEEP_WAKE_S, bias_off, sleep_s=SLEEP_HOLD))
-    return schedule, marks
+    schedule.idle()
+    for address in range(16):
+        schedule.write(address, word)
+    schedule.read(15)
+    if not end_on_read:
+        schedule.write(15, word)
+    schedule.idle()
+    mark, _ = schedule.standby(ENTRY_S + WAKE_S + PERIOD, bias_off)
+    return schedule, mark
+
+
+class StillSchedule(Schedule):
+    """Every input at its standby level and ibias as it was, then sleep raised after light_s and
+    held past the end of the run."""
+
+    def __init__(self, vddh, light_s, sleep_s, bias_off=True):
+        super().__init__(vddh)
+        self.sleeps = [(light_s, light_s + sleep_s + PERIOD)]
+        self.length = light_s + sleep_s
+        self.bias_off = bias_off
+
+    def bias_pwl(self, current):
+        return "0" if self.bias_off else f"{current:g}"
+
+    def stop(self):
+        return self.length
+
+
+def plain_cells(folder):
+    """A copy of the kit's standard cells with '#' in node names spelt out, since ngspice's
+    wrnodev leaves such nodes out and they would start the still run at 0 V."""
+    with open(kit_cells()) as handle:
+        text = handle.read()
+    if "_hash" in text:
+        raise BenchError("the kit's cells already use '_hash' in a name")
+    path = os.path.join(folder, "cells_plain_names.spice")
+    with open(path, "w") as handle:
+        handle.write(text.replace("#", "_hash"))
+    return path
+
+
+def hold_state(env, folder, state, found, saves, code, bias_off):
+    """One state written and taken into standby, then held still. Returns the still run's waves."""
+    vddh = float(env["SIGNOFF_VDDH"])
+    word, end_on_read = (0x0000, True) if state == "zeros" else (0xFFFF, False)
+    schedule, mark = entry_schedule(vddh, word, end_on_read, bias_off)
+    levels = f"levels_{state}.ic"
+    run_macro(env, folder, schedule, code, f"hold leakage, {state} written", saves, found,
+              options=LEAKAGE_OPTIONS, name=f"entry_{state}", stop=mark + ENTRY_S,
+              finish=[f"wrnodev {levels}"], cells=plain_cells(folder))
+    still = StillSchedule(vddh, LIGHT_HOLD, SLEEP_HOLD, bias_off)
+    return run_macro(env, folder, still, code, f"hold leakage, {state} held still", saves, found,
+                     options=LEAKAGE_OPTIONS, name=f"still_{state}", spacing=None,
+                     step=f"{STILL_STEP:g}", max_step=STILL_STEP, initial=held_levels(folder, levels),
+                     cells=plain_cells(folder))
+
+
+# nodes that the deck's own sources hold, whose .ic lines are left out
+SOURCE_NODE = re.compile(r"^(vdd|vddh|ibias_supply|\w+_source)$")
+
+
+def held_levels(folder, levels):
+    """The entry run's node levels as .ic lines, without the nodes that the deck's sources hold:
+    an .ic on the ibias supply's node made ngspice stop with "out of memory"."""
+    path = os.path.join(folder, levels)
+    if not os.path.isfile(path):
+        raise BenchError(f"{levels}: ngspice wrote no node levels")
+    kept = []
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("*") or not line.strip():
+                continue
+            found = re.match(r"^\.ic v\(([^)]+)\) = (\S+)$", line.strip())
+            if not found:
+                raise BenchError(f"{levels}: unread line '{line.strip()}'")
+            if not SOURCE_NODE.match(found.group(1)):
+                kept.append(f".ic v({found.group(1)})={found.group(2)}")
+    if len(kept) < 1000:
+        raise BenchError(f"{levels}: only {len(kept)} node levels")
+    held = path.replace(".ic", "_held.ic")
+    with open(held, "w") as handle:
+        handle.write("\n".join(kept) + "\n")
+    return held
 
 
 def hold_leakage(env, folder, bias_off=True, code=KEPT_CODE):
     vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
-    schedule, marks = leakage_schedule(vddh, bias_off)
     supplies = {"vdd": ("i(vdd)", vdd), "vddh": ("i(vddh)", vddh), "bias": ("i(vibias_supply)", vddh)}
-    saves = [probe for probe, _ in supplies.values()] + [f"v(dout{bit})" for bit in range(16)]
+    rails = switch_probes()
+    saves = [probe for probe, _ in supplies.values()] + [name for *_, names in rails for name in names]
+    saves += [f"v(dout{bit})" for bit in range(16)]
     found = bench_loads(env, folder)
-    waves = run_macro(env, folder, schedule, code, "hold leakage", saves, found, options=LEAKAGE_OPTIONS)
 
     light = {name: [] for name in supplies}
     sleeping = {name: [] for name in supplies}
     powers, sleep_totals, sleep_powers = [], [], []
-    for state, (mark, sleep_mark) in zip(("zeros", "ones"), marks):
+    for state in ("zeros", "ones"):
         word = 0x0000 if state == "zeros" else 0xFFFF
+        waves = hold_state(env, folder, state, found, saves, code, bias_off)
+        mark, sleep_mark = 0.0, LIGHT_HOLD
         power, sleep_power, sleep_windows = 0.0, 0.0, [0.0, 0.0]
         for name, (probe, volts) in supplies.items():
             tag = "" if name == "vdd" else f"_{name}"
@@ -452,6 +653,14 @@ def hold_leakage(env, folder, bias_off=True, code=KEPT_CODE):
             sleeping[name].append(windows[1])
             sleep_windows = [part + window for part, window in zip(sleep_windows, windows)]
             sleep_power += windows[1] * volts
+
+        # each switched rail's share, later window, pA a bit
+        for _, rail, names in rails:
+            standby_part = rail_windows(waves, mark, WINDOWS, names)[1]
+            sleep_part = rail_windows(waves, sleep_mark, SLEEP_WINDOWS, names)[1]
+            print(f"i_{rail}_bit_{state}_pa = {standby_part:.6g}")
+            print(f"i_sleep_{rail}_bit_{state}_pa = {sleep_part:.6g}")
+
         total = settled(sleep_windows, AGREE)
         if total is None:
             sleep_power = None
@@ -478,12 +687,14 @@ def hold_leakage(env, folder, bias_off=True, code=KEPT_CODE):
     show("p_sleep_bit_pw", worst(sleep_powers, max))
     if not bias_off or code != KEPT_CODE:
         return
-    ratio = cell_leakage(env, folder)
-    show("ratio_8t", ratio, missing=-FAILED)
+    ratios = cell_leakage(env, folder)
+    show("ratio_8t", worst(ratios, min), missing=-FAILED)
+    show("ratio_8t_cutoff", ratios[1], missing=-FAILED)
 
 
 # cell comparison: one terminal a source, so each path's current is read apart
 CELL_PATHS = (("header", ("vdd",)), ("access", ("bl", "blb")), ("read", ("rbl",)), ("total", ("vss",)))
+CELL_NODES = ("q", "qb", "xloop.vvdd")
 
 
 def cell_deck(env, gmin):
@@ -504,28 +715,31 @@ def cell_deck(env, gmin):
                 currents.append(f"i(v{terminal}_{name})")
             deck.append(f"x{name} 0 0 bl_{name} blb_{name} rbl_{name} vdd_{name} vss_{name} {cell}")
             starts.append(f"v(x{name}.q)={q} v(x{name}.qb)={qb}")
+    levels = [f"v(xqsram{state}.{node})" for state in (0, 1) for node in CELL_NODES]
     deck += [".ic " + " ".join(starts),
              ".control",
-             "save " + " ".join(currents),
+             "save " + " ".join(currents + levels),
              f"tran {CELL_WINDOW_S / 100:.4g} {CELL_SETTLE_S:.4g}",
-             "wrdata cells.dat " + " ".join(currents),
+             "wrdata cells.dat " + " ".join(currents + levels),
              "quit 0",
              ".endc",
              ".end"]
-    return deck, currents
+    return deck, currents + levels
 
 
 def cell_currents(waves, name, end):
-    """Mean current of one terminal over the last two windows, each in pA."""
+    """Mean current of one terminal over the windows that end at half and at the whole of the
+    run, each in pA."""
     windows = []
-    for start, stop in ((end - 2 * CELL_WINDOW_S, end - CELL_WINDOW_S), (end - CELL_WINDOW_S, end)):
+    for start, stop in ((end / 2 - CELL_WINDOW_S, end / 2), (end - CELL_WINDOW_S, end)):
         windows.append(integrate(waves, name, start, stop) / CELL_WINDOW_S * 1e12)
     return windows
 
 
 def cell_leakage(env, folder):
-    """Cell hold current by state and path, and a same-sized 8T cell's over the QSRAM cell's,
-    the worse state. Run at two values of gmin, so that gmin is seen not to set it."""
+    """Cell hold current by state and path, its node levels, and a same-sized 8T cell's current
+    over the QSRAM cell's in each state, state 1 (qb high) being the header's cut-off. Run at two
+    values of gmin, so that gmin is seen not to set it."""
     totals = {}
     for gmin in CELL_GMIN:
         name = f"cells_gmin{gmin:.0e}".replace("-", "m")
@@ -547,6 +761,11 @@ def cell_leakage(env, folder):
                         print(f"i_cell{state}_{kind}_{path}_pa = {windows[1]:.6g}")
                     if path == "total":
                         totals[(gmin, cell)] = settled(windows, AGREE)
+        if gmin == CELL_GMIN[0]:
+            for state in (0, 1):
+                for node in CELL_NODES:
+                    label = node.split(".")[-1]
+                    print(f"v_cell{state}_{label}_mv = {waves.at(f'v(xqsram{state}.{node})', end) * 1e3:.6g}")
     ratios = []
     for state in (0, 1):
         low, lower = (totals[(gmin, f"qsram{state}")] for gmin in CELL_GMIN)
@@ -557,7 +776,7 @@ def cell_leakage(env, folder):
             ratios.append(None)
         else:
             ratios.append(reference / low)
-    return worst(ratios, min)
+    return ratios
 
 
 BENCHES = {"checkerboard": checkerboard, "read_access": read_access, "read_energy": read_energy,
@@ -592,7 +811,8 @@ def main():
         print(f"{args.bench}: {problem}", file=sys.stderr)
         return 1
     finally:
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        from simulate import report_usage
+        report_usage()
     return 0
 
 

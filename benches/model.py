@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loads  # noqa: E402
@@ -15,14 +16,24 @@ import macro  # noqa: E402
 import waves  # noqa: E402
 from measure import MeasureError, crossing, read_wrdata, sample_at  # noqa: E402
 from schedule import PERIOD, Schedule, parameter_lines, pwl  # noqa: E402
-from simulate import BenchError, cpu_seconds, kit_cells, progress, run_spice  # noqa: E402
+from simulate import BenchError, kit_cells, progress, report_usage, run_spice  # noqa: E402
 from waves import show  # noqa: E402
 
 ROOT = os.getcwd()
 BLOCKS = os.path.join("benches", "model_blocks.spice")
 MODEL_SOURCES = [os.path.join("model", "kalvault_model_pkg.sv"),
                  os.path.join("model", "kalvault_model_report.sv")]
+COMMITTED_DATA = os.path.join("model", "kalvault_model_data.sv")
+POINTS_SOURCE = os.path.join("benches", "model_points.sv")
+LIMITS = os.path.join("signoff", "kalvault.limits.toml")
 COMPARED_CODES = (0, 3, 7)
+
+# the model's report: what the comparison reads, and the read window at each code for the tables
+REPORTED = (["model_t_read0_ns", "model_t_leak_ns", "model_ratio"]
+            + [f"model_t_access_code{code}_ns" for code in range(8)])
+WINDOW_REPORTED = [f"model_{name}_code{code}{unit}" for code in range(8)
+                   for name, unit in (("t_strobe", "_ns"), ("margin_read0", "_ns"), ("margin_leak", "_ns"),
+                                      ("margin_edge", "_ns"), ("passes", ""))]
 
 # quantities, in the order and units of the model's data package
 QUANTITIES = ("T_WL", "T_READ0", "Q_TRIP", "I_LEAK", "T_STROBE0", "T_UNIT", "T_SETUP", "T_CQ")
@@ -228,31 +239,34 @@ def data_package(processes, supplies, temperatures, points, origin):
     return "\n".join(lines) + "\n"
 
 
-def run_model(folder, data_path, process, vdd, temp):
-    """Compiles the model with the data package at data_path and reports one condition."""
-    program = os.path.join(folder, "model.vvp")
-    sources = [data_path] + [os.path.join(ROOT, path) for path in MODEL_SOURCES]
+def icarus(folder, name, sources, plusargs=()):
+    """Compiles the sources and runs them, and returns what they printed."""
+    program = os.path.join(folder, name + ".vvp")
     compiled = subprocess.run(["iverilog", "-g2012", "-o", program, *sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
-        raise BenchError("iverilog failed: " + (compiled.stderr or compiled.stdout).strip())
-    result = subprocess.run(["vvp", "-n", program, f"+process={process}", f"+vdd={vdd}", f"+temp={temp}"],
-                            capture_output=True, text=True)
-    with open(os.path.join(folder, "model.log"), "w") as handle:
+        raise BenchError(f"{name}: iverilog failed: " + (compiled.stderr or compiled.stdout).strip())
+    result = subprocess.run(["vvp", "-n", program, *plusargs], capture_output=True, text=True)
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError("vvp failed, see model.log")
-    return parse_model(result.stdout)
+        raise BenchError(f"{name}: vvp failed, see {name}.log")
+    return result.stdout
 
 
-def parse_model(text):
+def run_model(folder, data_path, process, vdd, temp, name="model", expected=REPORTED):
+    """Compiles the model with the data package at data_path and reports one condition."""
+    sources = [data_path] + [os.path.join(ROOT, path) for path in MODEL_SOURCES]
+    text = icarus(folder, name, sources, [f"+process={process}", f"+vdd={vdd}", f"+temp={temp}"])
+    return parse_model(text, expected)
+
+
+def parse_model(text, expected=REPORTED):
     printed = {}
     for line in text.splitlines():
         found = re.fullmatch(r"(model_\w+) = (\S+)", line.strip())
         if found:
             printed[found.group(1)] = found.group(2)
-    expected = ["model_t_read0_ns", "model_t_leak_ns", "model_ratio"]
-    expected += [f"model_t_access_code{code}_ns" for code in range(8)]
     missing = [name for name in expected if name not in printed]
     if missing:
         raise BenchError("no " + ", ".join(missing) + " in its report")
@@ -263,6 +277,61 @@ def parse_model(text):
         except ValueError:
             raise BenchError(f"unreadable {name} = {printed[name]} in the model's report") from None
     return figures
+
+
+# the committed data package
+
+def data_points(folder, data_path, name="points"):
+    """The processes, supply points and temperature points that a data package holds."""
+    text = icarus(folder, name, [data_path, os.path.join(ROOT, POINTS_SOURCE)])
+    return parse_points(text)
+
+
+def parse_points(text):
+    printed = {}
+    for line in text.splitlines():
+        found = re.fullmatch(r"data_(\w+) = (\S+)", line.strip())
+        if found:
+            printed[found.group(1)] = found.group(2)
+    try:
+        processes = [printed[f"process{index}"] for index in range(int(printed["processes"]))]
+        supplies = [float(printed[f"supply{index}"]) for index in range(int(printed["supplies"]))]
+        temperatures = [float(printed[f"temperature{index}"])
+                        for index in range(int(printed["temperatures"]))]
+    except (KeyError, ValueError) as problem:
+        raise BenchError(f"the data package's points are not all in its report ({problem})") from None
+    if not processes or not supplies or not temperatures:
+        raise BenchError("the data package holds no points")
+    return processes, supplies, temperatures
+
+
+def held_process(points, process, vdd, temp):
+    """The process's index in the package. The supply and temperature must lie within its grid,
+    as the model interpolates between the points and would silently clamp beyond them."""
+    processes, supplies, temperatures = points
+    if process not in processes:
+        raise BenchError(f"the data package holds no process {process}, only {', '.join(processes)}")
+    for what, value, grid, unit in (("supply", vdd, supplies, "V"), ("temperature", temp, temperatures, "C")):
+        if not min(grid) - 1e-6 <= value <= max(grid) + 1e-6:
+            raise BenchError(f"the data package holds {what} from {min(grid):g} to {max(grid):g} {unit}, "
+                             f"not {value:g} {unit}")
+    return processes.index(process)
+
+
+def committed_model(folder, process, vdd, temp, expected=REPORTED):
+    """The model with the committed data package at one process, supply and temperature."""
+    data_path = os.path.join(ROOT, COMMITTED_DATA)
+    if not os.path.isfile(data_path):
+        raise BenchError(f"{COMMITTED_DATA}: missing")
+    index = held_process(data_points(folder, data_path, "committed_points"), process, vdd, temp)
+    return run_model(folder, data_path, index, vdd, temp, "committed_model", expected)
+
+
+def corner_process():
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        raise BenchError("not set: SIGNOFF_PROCESS")
+    return process
 
 
 # the whole macro at the compared codes
@@ -320,7 +389,8 @@ def point_of_corner(env):
 
 
 def compare(env, folder):
-    """model.error_pct at the corner: blocks, model and macro all at the corner's conditions."""
+    """model.error_pct at the corner: blocks, model and macro all at the corner's conditions. The
+    committed data package is held to the same macro run, as model.committed_error_pct."""
     vdd, temp = point_of_corner(env)
     found = model_loads(env, folder)
     progress(f"model: block benches at {vdd:g} V, {temp:g} C")
@@ -340,20 +410,29 @@ def compare(env, folder):
     for name in ("model_t_read0_ns", "model_t_leak_ns", "model_ratio"):
         print(f"{name} = {model[name]:.6g}")
 
+    process = corner_process()
+    progress(f"model: the committed data package at process {process}, {vdd:g} V, {temp:g} C")
+    committed = committed_model(folder, process, vdd, temp)
+
     progress("model: the macro at codes " + ", ".join(str(code) for code in COMPARED_CODES))
     transistors = transistor_access(env, folder, found)
-    errors_pct = []
+    measured = {}
     for code in COMPARED_CODES:
         errors, access = transistors[code]
-        predicted = model[f"model_t_access_code{code}_ns"]
-        measured = None if errors or access is None else access * 1e9
-        error = error_pct(predicted, measured)
+        measured[code] = None if errors or access is None else access * 1e9
         print(f"code{code}_errors = {errors}")
-        print(f"code{code}_model_ns = {predicted:.6g}")
-        show(f"code{code}_transistor_ns", measured)
-        show(f"code{code}_error_pct", error)
-        errors_pct.append(error)
-    show("error_pct", waves.worst(errors_pct, max))
+        show(f"code{code}_transistor_ns", measured[code])
+
+    # the package built in this run, then the committed one, against the same transistor run
+    for prefix, figures in (("", model), ("committed_", committed)):
+        errors_pct = []
+        for code in COMPARED_CODES:
+            predicted = figures[f"model_t_access_code{code}_ns"]
+            error = error_pct(predicted, measured[code])
+            print(f"{prefix}code{code}_model_ns = {predicted:.6g}")
+            show(f"{prefix}code{code}_error_pct", error)
+            errors_pct.append(error)
+        show(f"{prefix}error_pct", waves.worst(errors_pct, max))
 
 
 def sweep(env, folder):
@@ -394,16 +473,75 @@ def collect(folders, output):
         handle.write(data_package(processes, SUPPLIES, TEMPERATURES, points, origin))
 
 
+# the datasheet's model tables
+
+def sign_off_corners(path):
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    if not corners:
+        raise BenchError(f"{path}: no corners")
+    return [(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"]))
+            for corner in corners]
+
+
+def table(title, header, rows):
+    lines = ["", title, "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def tables(folder):
+    """Read access, strobe delay and read window at each sign-off corner, before trim (code 0)
+    and after it (the kept code), from the committed data package."""
+    os.makedirs(folder, exist_ok=True)
+    before, after = 0, macro.KEPT_CODE
+    access, strobe, read0, window = [], [], [], []
+    for name, process, vdd, temp in sign_off_corners(os.path.join(ROOT, LIMITS)):
+        figures = committed_model(folder, process, vdd, temp, REPORTED + WINDOW_REPORTED)
+        corner = f"{name}, {vdd:.2f} V, {temp:g} C"
+
+        def ns(quantity, code):
+            return f"{figures[f'model_{quantity}_code{code}_ns']:.2f}"
+
+        def smallest(code):
+            return min(figures[f"model_margin_{kind}_code{code}_ns"] for kind in ("read0", "leak", "edge"))
+
+        passing = [str(code) for code in range(8) if figures[f"model_passes_code{code}"]]
+        access.append([corner, ns("t_access", before), ns("t_access", after), ns("t_access", 7)])
+        strobe.append([corner] + [ns("t_strobe", code) for code in range(8)])
+        read0.append([corner] + [ns("margin_read0", code) for code in range(8)])
+        window.append([corner, f"{figures['model_t_read0_ns']:.2f}", f"{figures['model_t_leak_ns']:.0f}",
+                       f"{figures['model_ratio']:.0f}", f"{smallest(before):.2f}", f"{smallest(after):.2f}",
+                       ", ".join(passing) or "none"])
+
+    lines = [f"Model figures from the committed data package, {COMMITTED_DATA}"]
+    lines += table("Read access, RWL to q, ns", ["Corner", f"Code {before}, before trim",
+                                                  f"Code {after}, after trim", "Code 7"], access)
+    lines += table("Strobe delay from clk falling, ns", ["Corner"] + [str(code) for code in range(8)], strobe)
+    lines += table("Read-0 margin, ns", ["Corner"] + [str(code) for code in range(8)], read0)
+    lines += table("Read window", ["Corner", "Read-0 time, ns", "Leakage time, ns", "Ratio",
+                                   f"Smallest margin, code {before}, ns", f"Smallest margin, code {after}, ns",
+                                   "Codes that pass"], window)
+    print("\n".join(lines))
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["compare", "sweep", "collect"])
-    parser.add_argument("paths", nargs="*", help="collect: the sweep's run folders, then the output")
+    parser.add_argument("bench", choices=["compare", "sweep", "collect", "tables"])
+    parser.add_argument("paths", nargs="*",
+                        help="collect: the sweep's run folders, then the output; tables: the work folder")
     args = parser.parse_args()
+    simulated = args.bench in ("compare", "sweep")
     try:
         if args.bench == "collect":
             if len(args.paths) < 2:
                 raise BenchError("collect: give the run folders and the output file")
             collect(args.paths[:-1], args.paths[-1])
+            return 0
+        if args.bench == "tables":
+            if len(args.paths) != 1:
+                raise BenchError("tables: give the work folder")
+            tables(args.paths[0])
             return 0
         env = macro.environment()
         {"compare": compare, "sweep": sweep}[args.bench](env, env["SIGNOFF_DIR"])
@@ -411,8 +549,8 @@ def main():
         print(f"model: {problem}", file=sys.stderr)
         return 1
     finally:
-        if args.bench != "collect":
-            print(f"cpu_s = {cpu_seconds():.1f}")
+        if simulated:
+            report_usage()
     return 0
 
 

@@ -57,7 +57,8 @@ def data_pins():
 
 
 def pwl(points):
-    body = " ".join(f"{time:.6g} {value:.4g}" for time, value in points)
+    # Ten digits, so that a 0.2 ns edge milliseconds into a run keeps its width.
+    body = " ".join(f"{time:.10g} {value:.4g}" for time, value in points)
     return f"pwl({body})"
 
 
@@ -177,9 +178,14 @@ class Schedule:
 
 
 def macro_deck(env, schedule, code, title, saves, bench_loads, step="1n", data="macro",
-               options=SPEED_OPTIONS, spacing=None, netlist=None):
+               options=SPEED_OPTIONS, spacing=None, netlist=None, max_step=None, stop=None,
+               initial=None, finish=(), cells=None):
     """The whole macro through the schedule. bench_loads are benches/loads.py's loads and the
-    column width, for the wires that cross the array."""
+    column width, for the wires that cross the array. The largest time step is step unless
+    max_step is given, and the run ends at the schedule's end unless stop is given. With initial,
+    a file of .ic lines, the supplies are on from the start and the run starts from an operating
+    point with those nodes held, so that the devices' own inner nodes start where they belong. finish holds control lines run after the analysis, and cells replaces the kit's
+    standard cells."""
     vddh = float(env["SIGNOFF_VDDH"])
     pins = ["clk", "we", "re", *address_pins(), *data_pins(), "trim0", "trim1", "trim2", "ibias",
             "sleep", *[f"dout{bit}" for bit in range(16)], "vdd", "vddh", "0"]
@@ -189,20 +195,26 @@ def macro_deck(env, schedule, code, title, saves, bench_loads, step="1n", data="
             *parameter_lines(),
             *loads.parameter_lines(*bench_loads),
             f".include {env['SIGNOFF_NETLIST']}",
-            f".include {kit_cells()}",
+            f".include {cells or kit_cells()}",
             f".include {os.path.join(ROOT, CONTROL)}",
             f".include {netlist}",
             options,
-            "",
-            "vdd vdd 0 pwl(0 0 {power_up} {vdd})",
-            "vddh vddh 0 pwl(0 0 {power_up} {vddh})",
-            "vibias_supply ibias_supply 0 pwl(0 0 {power_up} {vddh})",
-            f"iibias ibias_supply ibias {schedule.bias_pwl(IBIAS_A)}",
-            f"cbias_line ibias 0 {LINE_CAP}",
-            f"vclk clk_source 0 {schedule.clock_pwl(spacing, read_window(float(env['SIGNOFF_VDD'])))}",
-            f"rclk clk_source clk {SOURCE_OHMS}",
-            f"vsleep sleep_source 0 {schedule.sleep_pwl()}",
-            f"rsleep sleep_source sleep {SOURCE_OHMS}"]
+            ""]
+    if initial:
+        deck += [f".include {initial}",
+                 "vdd vdd 0 {vdd}",
+                 "vddh vddh 0 {vddh}",
+                 "vibias_supply ibias_supply 0 {vddh}"]
+    else:
+        deck += ["vdd vdd 0 pwl(0 0 {power_up} {vdd})",
+                 "vddh vddh 0 pwl(0 0 {power_up} {vddh})",
+                 "vibias_supply ibias_supply 0 pwl(0 0 {power_up} {vddh})"]
+    deck += [f"iibias ibias_supply ibias {schedule.bias_pwl(IBIAS_A)}",
+             f"cbias_line ibias 0 {LINE_CAP}",
+             f"vclk clk_source 0 {schedule.clock_pwl(spacing, read_window(float(env['SIGNOFF_VDD'])))}",
+             f"rclk clk_source clk {SOURCE_OHMS}",
+             f"vsleep sleep_source 0 {schedule.sleep_pwl()}",
+             f"rsleep sleep_source sleep {SOURCE_OHMS}"]
     for name in schedule.inputs:
         deck += [f"v{name} {name}_source 0 {schedule.input_pwl(name)}",
                  f"r{name} {name}_source {name} {SOURCE_OHMS}"]
@@ -214,8 +226,9 @@ def macro_deck(env, schedule, code, title, saves, bench_loads, step="1n", data="
     deck += ["xmacro " + " ".join(pins) + " kalvault",
              ".control",
              "save " + " ".join(saves),
-             f"tran {step} {schedule.stop():.6g} uic",
+             f"tran {step} {stop or schedule.stop():.10g} 0 {max_step or step}{'' if initial else ' uic'}",
              f"wrdata {data}.dat " + " ".join(saves),
+             *finish,
              "quit 0",
              ".endc",
              ".end"]

@@ -284,3 +284,64 @@ round of work. Each is listed with the run that now covers it.
        run of cab68ff), and ``make read-window-tail`` the estimate at the worst of 256 cells
        against a strobe drawn 4.5 sigma early: 1.883 ns at code 3 over 200 samples at ss, before
        the latch's setup of 1.70 ns.
+
+Findings on the deep-sleep macro
+--------------------------------
+
+The macro with deep sleep was read again against its clean-clone sign-off run of cab68ff and
+one-off runs of its retention benches held for milliseconds. Five findings followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The cut-off cut nothing: the header (0.84/0.15) supplied all the cell leaked with QB 0.3
+       mV below vdd, so the QSRAM cell and the same cell without a header drew the same in
+       both states (4.64 pA at ff, 0.106 pA at tt).
+     - the technique the macro exists for
+     - Two pfet_01v8 of 0.84/0.25 in series, chosen from a sweep of 21 sizes (``make
+       header-sweep``). The rail and QB settle 0.14 V lower at tt, which saves the drain-bias
+       share of the off pull-down's current. No size saves 1.5 times, since the off pull-down
+       on QB and the access device on Q carry the rest, so the row is pending with three
+       recorded attempts.
+     - hold_leakage's cell comparison by state and path at tt and ff (``cutoff_vs_8t``,
+       QB's and the rail's level); the checkerboard's read-0 margin of the reads just after
+       a write, at every corner; hold_snm and write_margin at every corner.
+   * - 31
+     - The committed model package had drifted from the circuit, and CI judged only a package
+       built afresh by its own bench.
+     - the model view is wrong
+     - The package is regenerated with ``make model-data``, and the model bench also evaluates
+       the committed package at the corner's process, supply and temperature against the same
+       transistor run.
+     - The model bench at every corner, its own row ``model_committed`` beside
+       ``model_agreement``; ``make model-tables`` prints the datasheet's tables from the
+       committed package.
+   * - 32
+     - Standby and deep-sleep figures were read 2 to 4 us into each mode, before the
+       periphery's stacked nodes and the cells had settled at tt.
+     - misleads every retention figure at tt
+     - Each state is written and taken into standby, then held still from those node levels
+       for 1 ms of light standby and 1 ms of deep sleep with a 5 us largest step, read in two
+       windows 0.5 ms apart that must agree. The cell comparison holds its cells 200 ms.
+     - hold_leakage at tt and ff, each supply, both states, and the switched rails' share.
+   * - 33
+     - The wake-up time was the bench's own first edge, 100 ns after sleep fell.
+     - misstates the wake-up
+     - Four wakes in one run, 100, 20, 5 and 2 ns before the first edge; the shortest that
+       reads right and strobes within 10% of the later reads, every longer one passing too.
+     - wake_up at ss and ff (``wake_up_time``).
+   * - 34
+     - CI took 172.9 CPU-minutes against 150, and the checkerboard more than 15 a corner.
+     - blocks landings on a small machine
+     - Every bench prints ngspice's iterations and time points beside its CPU time; the read
+       access bench leaves out its run with the switches shorted when the switched macro has
+       already failed; the wake-up search and the retention holds take one or two runs, not
+       one a case. The budget is still missed and stays in ``signoff/pending``.
+     - The clean-clone run's CPU time and counts, in the README's run-time table.

@@ -433,8 +433,13 @@ The measurement's known-answer test, a copy of the cell with ten times the pull-
 width giving a smaller margin, reads 387.5 against 390.6 mV at tt, within the search's step (4
 times the width gives 395.3 mV). With 1.8 V on their gates the access devices pin both nodes to
 the bitlines, and the cell decides on their difference once the word line falls, whatever its
-pull-ups. The test stays in as a listed miss in ``signoff/pending``. The margin with the word
+pull-ups. The test stayed in as a listed miss in ``signoff/pending``. The margin with the word
 line at vdd does show it: 168.75 mV, 131.25 mV at ten times and 68.75 mV at fifty times.
+
+With the pair of headers (see "A header that cut nothing") the test passes: 393.75 mV for the
+cell against 368.75 mV with ten times the width of both header devices and both pull-ups (at
+tt, no mismatch). Which part of the cell's decision moved with the header is not traced. The test
+widens both header devices and is no longer a listed miss.
 
 Output path attempts before the budgets were met
 ------------------------------------------------
@@ -548,3 +553,75 @@ early left no margin. The delay line now has eight separate replica stacks in pa
 own instance so that each draws its own mismatch, with the ramp load, precharge and trim
 switches scaled with them. In read_window at ss (20 samples, clean-clone run of cab68ff,
 extracted column) the strobe's sigma at code 3 is 0.42 ns of its 8.8 ns.
+
+A header that cut nothing
+-------------------------
+
+The header (0.84/0.15) was wider and shorter than the pull-ups it feeds (0.42/0.35), so in the
+state with QB high it supplied all that the cell leaked at a Vsg of 0.3 mV, the rail never dropped,
+and the cell drew exactly what the same cell without a header draws (4.64 pA at ff, 0.106 pA at
+tt). ``make header-sweep`` now holds single cells in that state for 200 ms at tt, ff and sf over 21
+header sizes (one pfet_01v8 of 0.42 or 0.84 um by 0.15 to 4 um, or two in series). A weaker header
+lets the rail and QB settle lower, but it saves only what the lower rail takes off the off
+pull-down on QB through its drain bias (0.0888 pA at 0.80 V against 0.0843 pA at 0.58 V at tt), and
+at ff the access device on Q, which no header touches, carries 2.21 of the 4.64 pA. The best size
+in the sweep, a single 0.42/4.00, draws 1.10 times less than the 8T cell, against the 1.5 asked.
+
+Three sizes were taken further:
+
+1. A single 0.84/0.70, the longest that fits the cell, 1.088 times less at tt, failed the hold
+   margin at sf (-74.3 mV, mean minus 3 sigma, with samples at 0 mV).
+2. A single 0.84/0.35, 1.063 times less, met the hold row in 30 samples at sf (138.2 mV), but in
+   200 samples one lost its held 1 with blb low. 0.84/0.25 and 0.42/0.35 did the same.
+3. Two 0.84/0.25 in series, 1.045 times less at tt and 1.043 at ff, lost no sample in 400 at sf
+   (smallest 172.5 mV): the pair averages the header's threshold mismatch, which sets the rail.
+
+The cell now has the pair, which fits the drawn header strip as it is, and the cut-off row stays in
+``signoff/pending`` with these figures. Q's rise after a write of 0 at ss, 0 C, 0.72 V (to 99% of
+vdd after the word line falls) grew from 279 to 423 ns in the end_of_write bench, and the
+checkerboard prints the read-0 margin of the reads just after a write apart from the others.
+
+Cell comparison read before its rail settled
+--------------------------------------------
+
+With the pair of headers, the rail of a cell holding QB high settles over about 20 ms at tt and
+1 ms at ff. hold_leakage's cell comparison held the cells for 2 ms and read 0.066 pA for that
+state against 0.1014 pA settled, while its two back-to-back windows agreed within 0.7%. The cells
+are now held for 200 ms and read in windows that end at 100 and 200 ms.
+
+Standby figures read before they settled
+----------------------------------------
+
+hold_leakage read light standby 3.5 to 4 us and deep sleep 2 to 2.5 us into each mode, while at tt
+the periphery's stacked nodes settle over tens of microseconds. Holding each mode for a
+millisecond inside the one run of the macro failed three ways. The stimulus printed its times to
+six digits, so 0.2 ns edges 2 ms into the run lost their width. A largest step of 5 us through the
+whole run made the write and read cycles thrash: 12 us of them had not finished in 23 CPU-minutes,
+against 5 with a 10 ns largest step. Zero-volt sources in each block's supply pins, for the split
+by block, made every step about four times dearer, since their branch currents must converge to
+the bench's abstol of 1e-16 A (2.5 us took 165 CPU-seconds without them and more than 700 with).
+
+Each state is now written in a run of its own with a 10 ns largest step and taken 1 us into light
+standby, where ngspice writes every node's level (``wrnodev``). A second run starts from those
+levels with every input still, holds light standby for 1 ms and deep sleep for 1 ms with a 5 us
+largest step, and reads two windows 0.5 ms apart in each mode. The split uses the switches' own
+drain currents instead of zero-volt sources. Three faults of the hand-over were found on the way.
+An .ic line on a node that a source of the deck holds (the ibias supply) made ngspice stop with
+"out of memory" before its first step, so those lines are dropped. ``wrnodev`` leaves out every
+node with '#' in its name, which the kit's standard cells use inside, so the runs take a copy of
+the cells with the '#' spelt out. It also leaves out the models' own body nodes, about 14700 of
+them, and started at 0 V with ``uic`` they kicked the switched vddh rail to 2.13 V in the first
+step, which at ff flipped every level shifter. The still run now starts from an operating point
+with the written nodes held instead of ``uic``.
+
+Wake-up timed at the bench's own first edge
+-------------------------------------------
+
+wake_up lowered sleep 100 ns before its first clock edge and printed 100 ns, a constant of its
+schedule. It now wakes the macro four times in one run, 100, 20, 5 and 2 ns before the first edge,
+and reports the shortest delay whose first read is right and strobes within 10% of the reads after
+it, with every longer delay passing too. At 2 ns the control's rail (vddh_ctrl) is still near 0 V
+when the edge comes, so no word line or strobe follows. A first version read the same word before
+and after each sleep, and at ss its 2 ns wake showed every read right with no word line and no
+strobe at all, because the sense latches keep about 0.23 V of the last word through deep sleep.
+The wakes now take turns at the word they read first, and the strobe check stays.

@@ -38,6 +38,12 @@ QB_SIDE = (3.905, 4.325)
 READ = (4.875, 6.555)
 WIDTH = READ[1] + 0.2
 
+# two header gates in series, at poly spacing, between the vvdd contact and the vdd contact on the
+# axis, which leaves exactly the licon-to-gate spacing at both ends
+HEADER_GATES = 2
+HEADER_LENGTH = 0.25
+HEADER_GAP = 0.21
+
 NWELL_X = (0.42, 2.52)
 NSDM_X = (Q_SIDE[0] - 0.125, READ[1] + 0.125)
 PSDM_X = (HEADER[0] - 0.125, PULLUP[1] + 0.125)
@@ -154,7 +160,9 @@ def draw_cell(layout):
     d.box(POLY, PULLUP[1], g2 + 0.15, Q_SIDE[0], g2 + 0.5)
     d.box(POLY, 0.145, g2 + 0.15, PULLUP[0], g2 + 0.30)
     d.box(POLY, 0.145, g2 + 0.15, 0.415, qb_y + 0.165)
-    d.box(POLY, 0.145, vvdd_y + 0.14, HEADER[1] + 0.13, vvdd_y + 0.29)
+    for gate in range(HEADER_GATES):
+        bottom = vvdd_y + 0.14 + gate * (HEADER_LENGTH + HEADER_GAP)
+        d.box(POLY, 0.145, bottom, HEADER[1] + 0.13, bottom + HEADER_LENGTH)
 
     # q: pu_qb, pd_qb and the read device
     d.gate(PULLUP, vvdd_y + 0.14, vvdd_y + 0.49)

@@ -8,9 +8,14 @@ xloop wwl rwl bl blb rbl vdd vss q qb q qb qsram_loop
 * gq feeds every gate driven from q, gqb every gate driven from qb
 .subckt qsram_loop wwl rwl bl blb rbl vdd vss q qb gq gqb
 
-* supply cut-off header
-* Minimum length on purpose: its off current must beat the long pull-down's, so a held 1 stays up.
-xheader vvdd gqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+* supply cut-off header, two in series
+* With qb high the header passes what the cell leaks once the rail has dropped by 0.13 V at tt.
+* That saves only the drain-bias share of the off pull-down's current, 4% against the 8T cell,
+* and no size saves 1.5 times because the pull-down on qb and the access on q carry the rest.
+* A single header of about the same strength lost the held 1 with blb low at sf in 1 of 200
+* mismatch samples. Two in series average out the threshold mismatch that sets the rail.
+xheader_top header_mid gqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.244 ad=0.176 ps=2.26 pd=2.1
+xheader vvdd gqb header_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.176 ad=0.244 ps=2.1 pd=2.26
 
 * cross-coupled pair
 * Pull-ups are long so that, off, they leak far less than the header and cost no hold current.

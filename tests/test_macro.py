@@ -217,27 +217,94 @@ def test_unclamped_dout_in_deep_sleep_is_counted():
     assert macro.sleep_dout_errors(waves, schedule, VDDH) == 2
 
 
-def test_wake_schedule_reads_right_after_sleep_falls():
-    schedule = macro.wake_schedule(VDDH)
-    (rise, fall), = schedule.sleeps
-    assert fall - rise > 1e-6
-    assert schedule.reads[0]["edge"] - fall == pytest.approx(macro.WAKE_FIRST_EDGE_S)
-    # ibias back the usual time before the first edge, and every read after it a known word
-    (_, restart), = schedule.bias_off
-    assert restart <= schedule.reads[0]["edge"] - stimulus.WAKE_S + 1e-12
-    assert len(schedule.reads) == macro.WAKE_READS
-    assert [read["expect"] for read in schedule.reads[:4]] == list(macro.WAKE_WORDS)
+def test_wake_schedule_offers_each_first_edge_once():
+    schedule, wakes = macro.wake_schedule(VDDH)
+    assert [wake["delay"] for wake in wakes] == list(macro.WAKE_DELAYS_S)
+    assert schedule.sleeps == [wake["sleep"] for wake in wakes]
+    assert len(schedule.bias_off) == len(wakes)
+    for index, (wake, (stop, restart)) in enumerate(zip(wakes, schedule.bias_off)):
+        rise, fall = wake["sleep"]
+        first = wake["reads"][0]
+        length = macro.WAKE_SLEEP_S if index else macro.WAKE_LONG_SLEEP_S
+        assert fall - rise == pytest.approx(length)
+        assert first["edge"] - fall == pytest.approx(wake["delay"])
+        assert not any(rise - stimulus.PERIOD <= edge < first["edge"] for edge in schedule.edges)
+        # an idle cycle before the standby, and ibias back the usual time before the first edge
+        assert has_edge(schedule, rise - stimulus.SLEEP_ENTRY_S - stimulus.PERIOD)
+        assert stop < rise and restart == pytest.approx(first["edge"] - stimulus.WAKE_S)
+        # a read every cycle, the last one of the first word again, and the first word never the
+        # last one read before the sleep
+        assert [read["edge"] - first["edge"] for read in wake["reads"]] == pytest.approx(
+            [stimulus.PERIOD * k for k in range(macro.WAKE_READS)])
+        words = [read["expect"] for read in wake["reads"]]
+        assert words == ([0x5555, 0xAAAA, 0x5555] if index % 2 == 0 else [0xAAAA, 0x5555, 0xAAAA])
+        if index:
+            assert words[0] != wakes[index - 1]["reads"][-1]["expect"]
+    assert wakes[0]["sleep"][1] - wakes[0]["sleep"][0] > max(fall - rise for rise, fall in schedule.sleeps[1:])
+    with pytest.raises(macro.BenchError):
+        macro.sleep_standby(stimulus.Schedule(VDDH), 0.3e-6, 2e-9)
 
 
-def test_first_good_read_counts_only_a_lasting_recovery():
-    reads = [{"edge": 100e-9 * k} for k in range(8)]
-    assert macro.first_good_read(reads, [True] * 8) == 0.0
-    assert macro.first_good_read(reads, [False, False, True, True, True, True, True, True]) == 200e-9
-    # a read right by chance before a wrong one is not the wake-up
-    assert macro.first_good_read(reads, [True, False, True, True, True, True, True, True]) == 200e-9
-    # more than half the reads lost, or the last one wrong, gives no figure
-    assert macro.first_good_read(reads, [False] * 5 + [True] * 3) is None
-    assert macro.first_good_read(reads, [True] * 7 + [False]) is None
+def test_shortest_wake_needs_every_longer_delay_passed():
+    delays = [100e-9, 50e-9, 20e-9, 10e-9, 5e-9, 2e-9]
+    assert macro.shortest_wake(delays, [True] * 6) == 2e-9
+    assert macro.shortest_wake(delays, [True] * 4 + [False] * 2) == 10e-9
+    # the order given does not matter
+    assert macro.shortest_wake(delays[::-1], [False, True, True, True, True, True]) == 5e-9
+    # a failed or undecided longer delay leaves a shorter pass undecided
+    assert macro.shortest_wake(delays, [True, True, False, True, True, True]) is None
+    assert macro.shortest_wake(delays, [True, None, True, True, True, True]) is None
+    assert macro.shortest_wake(delays, [False] * 6) is None
+    assert macro.shortest_wake(delays, [False] + [True] * 5) is None
+    with pytest.raises(macro.BenchError):
+        macro.shortest_wake([100e-9, 100e-9], [True, True])
+
+
+def test_a_sleep_that_leaves_a_rail_higher_voids_the_search(capsys):
+    schedule, wakes = macro.wake_schedule(VDDH)
+    time = [k * 1e-9 for k in range(int(schedule.stop() / 1e-9) + 1)]
+    rails = [f"v(xmacro.{rail})" for rail, _ in macro.WAKE_RAILS]
+    values = {probe: [0.01e-3] * len(time) for probe in rails}
+    values["v(ibias)"] = [0.7] * len(time)
+    supplies = {"vdd": VDD, "vddh": VDDH}
+    assert macro.sleep_ends(FakeWaves(time, values), wakes, rails, supplies)
+    # vddh_ctrl 5 mV up at the end of the last sleep, over 0.1% of vddh
+    values["v(xmacro.vddh_ctrl)"] = step(time, wakes[-1]["sleep"][0], 0.01e-3, 5e-3)
+    assert not macro.sleep_ends(FakeWaves(time, values), wakes, rails, supplies)
+    printed = capsys.readouterr().out
+    name = macro.wake_name(wakes[-1]["delay"])
+    assert f"{name}_vddh_ctrl_end_mv = 5\n" in printed and f"{name}_rails_settled = 0\n" in printed
+
+
+def spliced(early, late, at):
+    """The early waves before at and the late ones from it."""
+    values = {name: [value if t < at else late.values[name][index] for index, (t, value) in
+                     enumerate(zip(early.time, trace))] for name, trace in early.values.items()}
+    return FakeWaves(early.time, values)
+
+
+def test_wake_reads_judge_the_first_strobe_against_the_last():
+    schedule, wakes = macro.wake_schedule(VDDH)
+    reads = wakes[-1]["reads"]
+    second = reads[1]["edge"]
+    right, first, settle, passed = macro.wake_reads(read_waves(schedule), reads, VDD, VDDH)
+    assert (right, passed) == (3, True)
+    assert first == pytest.approx(0.0, abs=1.0) and settle == pytest.approx(0.0, abs=1.0)
+    # a first strobe 5% late passes, 30% late fails
+    slow = spliced(read_waves(schedule, strobe_delay=6.3e-9), read_waves(schedule), second)
+    assert macro.wake_reads(slow, reads, VDD, VDDH)[3]
+    slower = spliced(read_waves(schedule, strobe_delay=7.8e-9), read_waves(schedule), second)
+    _, first, _, passed = macro.wake_reads(slower, reads, VDD, VDDH)
+    assert first == pytest.approx(30.0, abs=5.0) and not passed
+    # a wrong bit, or a reference still moving, fails
+    assert not macro.wake_reads(read_waves(schedule, stuck_bit=1), reads, VDD, VDDH)[3]
+    moving = spliced(read_waves(schedule), read_waves(schedule, strobe_delay=6.3e-9), reads[2]["edge"])
+    assert not macro.wake_reads(moving, reads, VDD, VDDH)[3]
+    # a reference about 1% from the read before it is settled (a step of the fake's 0.25 ns grid)
+    steady = spliced(read_waves(schedule, strobe_delay=20e-9), read_waves(schedule, strobe_delay=20.25e-9),
+                     reads[2]["edge"])
+    _, _, settle, passed = macro.wake_reads(steady, reads, VDD, VDDH)
+    assert settle == pytest.approx(1.0, abs=0.5) and passed
 
 
 def test_unswitched_netlist_joins_the_rails(tmp_path):
@@ -280,19 +347,27 @@ def test_standby_dout_change_is_counted():
 
 
 def test_leakage_states_hold_each_latch_value():
-    schedule, marks = macro.leakage_schedule(VDDH)
-    (zeros_mark, zeros_sleep), (ones_mark, ones_sleep) = marks
-    zeros = [read for read in schedule.reads if read["edge"] < zeros_mark]
-    ones = [read for read in schedule.reads if zeros_mark < read["edge"] < ones_mark]
-    assert zeros[-1]["expect"] == 0x0000 and ones[-1]["expect"] == 0xFFFF
-    # each standby starts after an idle edge and lasts past both windows, then a deep sleep that
-    # lasts past both windows of its own
-    for (mark, sleep_mark), (rise, fall) in zip(marks, schedule.sleeps):
+    for word, end_on_read in ((0x0000, True), (0xFFFF, False)):
+        schedule, mark = macro.entry_schedule(VDDH, word, end_on_read)
+        assert schedule.reads[-1]["expect"] == word
+        assert all(value == word for value in schedule.memory.values()) and len(schedule.memory) == 16
+        # standby starts after an idle edge, with no edge after it, and ibias stays stopped until
+        # the run ends
         assert has_edge(schedule, mark - stimulus.PERIOD / 2)
-        assert sleep_mark == rise and mark + macro.WINDOWS[1][1] < rise
-        assert fall > sleep_mark + macro.SLEEP_WINDOWS[1][1]
-        later = [edge for edge in schedule.edges if edge > mark]
-        assert not later or later[0] > fall
+        assert not [edge for edge in schedule.edges if edge > mark]
+        (stop, restart), = schedule.bias_off
+        assert stop < mark + stimulus.BIAS_EDGE + 1e-12 and restart > mark + macro.ENTRY_S
+
+
+def test_still_run_holds_light_standby_then_deep_sleep_past_their_windows():
+    still = macro.StillSchedule(VDDH, macro.LIGHT_HOLD, macro.SLEEP_HOLD)
+    (rise, fall), = still.sleeps
+    assert macro.WINDOWS[1][1] <= rise == macro.LIGHT_HOLD
+    assert rise + macro.SLEEP_WINDOWS[1][1] <= still.stop() < fall
+    assert not still.edges and still.bias_pwl(1e-6) == "0"
+    # windows far enough apart to see a slow decay
+    assert macro.WINDOWS[1][0] - macro.WINDOWS[0][1] >= 0.2e-3
+    assert macro.SLEEP_WINDOWS[1][0] - macro.SLEEP_WINDOWS[0][1] >= 0.2e-3
 
 
 def test_worst_in_both_orders():
@@ -322,8 +397,9 @@ def test_integrate_known_answer():
 
 
 def test_standby_windows_per_bit():
-    time = [k * 10e-9 for k in range(501)]
-    waves = FakeWaves(time, {"i(vdd)": [-256e-9] * 501})
+    stop = 0.5e-6 + macro.WINDOWS[1][1]
+    time = [k * 1e-6 for k in range(int(stop / 1e-6) + 2)]
+    waves = FakeWaves(time, {"i(vdd)": [-256e-9] * len(time)})
     windows = reading.supply_windows(waves, 0.5e-6, macro.WINDOWS, "i(vdd)")
     assert windows == [pytest.approx(1.0), pytest.approx(1.0)]
 

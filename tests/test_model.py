@@ -146,3 +146,52 @@ def test_parse_model_missing_or_garbled_fails():
         model.parse_model(model_report(model_t_access_code7_ns=None))
     with pytest.raises(BenchError):
         model.parse_model(model_report(model_ratio="nan-ish"))
+
+
+# the committed data package
+
+def constant_package(path, processes=("tt", "sf")):
+    """A data package whose quantities are the same at every point."""
+    values = {"T_WL": 0.3, "T_READ0": 1.0, "Q_TRIP": 20.0, "I_LEAK": 1.0, "T_STROBE0": 2.0,
+              "T_UNIT": 0.1, "T_SETUP": 0.5, "T_CQ": 0.5}
+    points = {(p, s, t): values for p in range(len(processes))
+              for s in range(len(model.SUPPLIES)) for t in range(len(model.TEMPERATURES))}
+    path.write_text(model.data_package(list(processes), model.SUPPLIES, model.TEMPERATURES, points, "test"))
+
+
+def test_points_of_a_package(tmp_path):
+    constant_package(tmp_path / "data.sv")
+    processes, supplies, temperatures = model.data_points(str(tmp_path), str(tmp_path / "data.sv"))
+    assert processes == ["tt", "sf"]
+    assert supplies == pytest.approx(list(model.SUPPLIES))
+    assert temperatures == pytest.approx(list(model.TEMPERATURES))
+
+
+def test_point_outside_the_package_fails():
+    points = (["tt", "sf"], [0.72, 0.8, 0.88], [0.0, 27.0, 70.0])
+    assert model.held_process(points, "sf", 0.72, 70.0) == 1
+    assert model.held_process(points, "tt", 0.76, 50.0) == 0
+    with pytest.raises(BenchError, match="no process ff"):
+        model.held_process(points, "ff", 0.88, 70.0)
+    with pytest.raises(BenchError, match="supply"):
+        model.held_process(points, "tt", 0.70, 27.0)
+    with pytest.raises(BenchError, match="temperature"):
+        model.held_process(points, "tt", 0.8, 85.0)
+
+
+def test_committed_model_known_answer(tmp_path, monkeypatch):
+    constant_package(tmp_path / "data.sv")
+    monkeypatch.setattr(model, "COMMITTED_DATA", str(tmp_path / "data.sv"))
+    figures = model.committed_model(str(tmp_path), "sf", 0.72, 70.0, model.REPORTED + model.WINDOW_REPORTED)
+    # strobe 2.0 + 0.1 a code after clk falls, the word line 0.3 after it, then 0.5 to q
+    assert figures["model_t_access_code3_ns"] == pytest.approx(2.5)
+    assert figures["model_margin_read0_code0_ns"] == pytest.approx(0.2)
+    assert figures["model_passes_code7"] == 1
+    with pytest.raises(BenchError):
+        model.committed_model(str(tmp_path), "ss", 0.72, 0.0)
+
+
+def test_missing_committed_package_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "COMMITTED_DATA", str(tmp_path / "none.sv"))
+    with pytest.raises(BenchError, match="missing"):
+        model.committed_model(str(tmp_path), "tt", 0.8, 27.0)

@@ -78,6 +78,10 @@ def schematic_cell(tmp_path_factory):
     return run_bench(tmp_path_factory.mktemp("schematic"), cell_copy())
 
 
+# both header devices and both pull-ups
+STRONGER = ("xheader_top", "xheader", "xpu_q", "xpu_qb")
+
+
 def test_schematic_cell_margin_near_half_the_supply(schematic_cell):
     # With the word line at vddh the access devices pin both nodes to the bitlines, so the cell
     # decides on the bitlines' difference once the word line falls.
@@ -87,7 +91,7 @@ def test_schematic_cell_margin_near_half_the_supply(schematic_cell):
 
 
 def test_stronger_pull_ups_give_a_smaller_margin(schematic_cell, tmp_path):
-    strong = run_bench(tmp_path, cell_copy(lambda text: widened(text, ("xheader", "xpu_q", "xpu_qb"), 10)))
+    strong = run_bench(tmp_path, cell_copy(lambda text: widened(text, STRONGER, 10)))
     assert strong["undecided_trials"] == 0
     assert strong["wm_wl_vdd_mv"] < schematic_cell["wm_wl_vdd_mv"] - 20
 
@@ -101,12 +105,8 @@ def test_cell_without_access_fails(tmp_path):
 
 
 # The known answer asked of this measurement: a cell with much stronger pull-ups writes less
-# easily, so it must give a smaller margin than the search's resolution can hide. With the word
-# line at vddh it does not, because the access devices pin both nodes to the bitlines and the
-# cell decides on their difference once the line falls (10x pull-ups read about 3 mV less at tt).
-# It stays in as a listed miss; the word line at vdd shows the expected answer above.
-@pytest.mark.xfail(strict=True, reason="listed miss in signoff/pending: write_margin_known_answer")
+# easily, so it must give a smaller margin than the search's resolution can hide.
 def test_stronger_pull_ups_give_a_smaller_judged_margin(schematic_cell, tmp_path):
-    strong = run_bench(tmp_path, cell_copy(lambda text: widened(text, ("xheader", "xpu_q", "xpu_qb"), 10)))
+    strong = run_bench(tmp_path, cell_copy(lambda text: widened(text, STRONGER, 10)))
     assert strong["undecided_trials"] == 0
     assert strong["wm_mv"] < schematic_cell["wm_mv"] - 10
