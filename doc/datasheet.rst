@@ -7,8 +7,8 @@ rest of the chip is off, and so it is sized for standby current first and speed 
 array and its periphery run from vdd, 0.72 to 0.88 V, and the control logic and the data
 outputs from vddh at 1.8 V, over 0 to 70 C.
 
-Each bit is a 9T cell. The pull-ups of its latch are fed through a pfet header gated from the
-stored node QB, and it is read single-ended through a two-nfet read stack onto a read bitline
+Each bit is a 9T cell. The pull-ups of its latch are fed through a pfet header, two devices in
+series, gated from the stored node QB, and it is read single-ended through a two-nfet read stack onto a read bitline
 (RBL). A stored 0 discharges the RBL in the read-0 time, and a stored 1 lets it leak away much
 more slowly, so the sense strobe must land in the window between the two. That window moves
 with process, supply and temperature. The strobe therefore comes from a delay line whose
@@ -31,7 +31,7 @@ Every figure below names its source. "Extracted" means the whole macro with the 
 extracted by Magic in all 16 places and every other block as schematic, "schematic" means
 schematic blocks alone, and "model" means the real-number SystemVerilog model of the read path,
 whose parameters come from the block benches. Unless a table says otherwise the figures come
-from the sign-off run of a clean clone (``.ci/run``) of commit cab68ff, named in the README.
+from the sign-off run of a clean clone (``.ci/run``) of commit b90deac, named in the README.
 
 Pins
 ----
@@ -75,8 +75,8 @@ The analog macro, ``netlist/kalvault.spice``:
    * - sleep
      - in
      - vddh
-     - Deep sleep while high. Raised only in light standby, and lowered at least the wake-up
-       time before the first rising clock edge.
+     - Deep sleep while high. Raised only in light standby, and lowered at least 20 ns before
+       the first rising clock edge (5 ns shown at ss and ff, 2 ns fails).
    * - dout[15:0]
      - out
      - vddh
@@ -207,12 +207,39 @@ fell. dout is clamped low in deep sleep and is not valid between ``sleep`` falli
 strobe of the first read. Writes and reads in the first cycle after the wake-up are served as
 any other.
 
-The wake_up bench (ss, 0 C, 0.72 V, extracted) lowers ``sleep`` 100 ns before the first rising
-edge after a deep sleep of 1 us with ibias stopped, then reads 12 words. The switched rails were
-back within 1% of their supplies 5.9 ns (vdd_sw), 3.3 ns (vddh_sw) and 3.7 ns (vddh_ctrl) after
-``sleep`` fell, every read was right, and the first read strobed 0.36% from the last. No edge
-earlier than 100 ns was tried, so the wake-up time stated below is the one shown, not the
-shortest the macro allows.
+The wake_up bench (extracted) wakes the macro four times in one run. Before each wake a deep
+sleep is held with ibias stopped, ibias returns 400 ns before the first rising edge, and
+``sleep`` falls 100, 20, 5 or 2 ns before that edge. Three words are read after each wake, and a
+wake passes when every read is right and the first strobes within 10% of the last. The wake-up
+time is the shortest delay that passed with every longer one passing too:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 ns
+     - 20 ns
+     - 5 ns
+     - 2 ns
+     - Wake-up time
+   * - ss, 0 C, 0.72 V
+     - right, 0.31%
+     - right, 0.16%
+     - right, 0.25%
+     - first read lost
+     - 5 ns
+   * - ff, 70 C, 0.88 V
+     - right, 0.66%
+     - right, 0.05%
+     - right, 1.12%
+     - first read lost
+     - 5 ns
+
+The switched rails were back within 1% of their supplies 5.9 ns (vdd_sw), 3.3 ns (vddh_sw) and
+3.7 ns (vddh_ctrl) after ``sleep`` fell at ss, and 6.0, 3.0 and 3.4 ns at ff. At 2 ns the
+control's rail is still near 0 V when the edge comes, so the control misses the read. These are
+schematic periphery figures without mismatch, so the pins and timing tables ask for 20 ns, a
+delay that also passed.
 
 Trim
 ~~~~
@@ -260,8 +287,8 @@ Timing
      - 400 ns
      - strobe_delay and checkerboard benches
    * - Wake-up, ``sleep`` falling to the first rising edge, at least
-     - 100 ns
-     - extracted, wake_up at ss; the first edge that the bench offers, no earlier one tried
+     - 20 ns
+     - extracted, wake_up at ss and ff: 5 ns passed, 2 ns failed
    * - Trim search
      - 147 cycles
      - logic bench
@@ -271,9 +298,14 @@ Modes and current
 
 Current a bit is the macro's supply current over 256 bits, in the whole macro with its extracted
 column. Active is a read in every 100 ns cycle with every dout bit toggling (read_energy), given
-as each supply's energy over the cycle time and its voltage. Light standby is averaged 3.5 to
-4 us into standby, and deep sleep 2 to 2.5 us into deep sleep (hold_leakage), both with ibias
-stopped and the trim pins at code 3.
+as each supply's energy over the cycle time and its voltage. For light standby and deep sleep,
+hold_leakage writes every word, stops the clock and ibias, and 1 us into standby hands every node's
+level to a second run in which all inputs are still. That run holds light standby for 1 ms and
+then deep sleep for 1 ms, with a largest step of 5 us, and each figure is the mean over the last
+0.1 ms of its mode. The mean over the 0.1 ms half a millisecond earlier must agree within 5%,
+and every figure below did: within 0.1% at ff and in light standby at tt, and within 3.7% in deep
+sleep at tt, where the cells' rails are still falling slowly, so those two figures are upper
+bounds. The trim pins are at code 3.
 
 .. list-table::
    :header-rows: 1
@@ -303,58 +335,94 @@ stopped and the trim pins at code 3.
      - ff, 70 C, 0.88 V
      - all 0s
      - 0.758 nA
-     - 0.024 nA
+     - 0.023 nA
      - 0
-     - 0.710 nW
+     - 0.709 nW
    * - Light standby
      - ff, 70 C, 0.88 V
      - all 1s
-     - 0.337 nA
-     - 0.124 nA
+     - 0.336 nA
+     - 0.123 nA
      - 0
-     - 0.519 nW
+     - 0.517 nW
    * - Light standby
      - tt, 27 C, 0.8 V
-     - all 0s, not settled
-     - 1.37 pA
-     - 2.44 pA
+     - all 0s
+     - 4.67 pA
+     - 1.75 pA
      - 0
-     - 5.5 pW
+     - 6.88 pW
    * - Light standby
      - tt, 27 C, 0.8 V
-     - all 1s, not settled
-     - 6.05 pA
-     - 2.92 pA
+     - all 1s
+     - 1.85 pA
+     - 2.39 pA
      - 0
-     - 10.1 pW
+     - 5.78 pW
    * - Deep sleep
      - ff, 70 C, 0.88 V
      - all 0s
-     - 7.60 pA
-     - 0.050 pA
+     - 6.16 pA
+     - 0.319 pA
      - 0
-     - 6.78 pW
+     - 6.00 pW
    * - Deep sleep
      - ff, 70 C, 0.88 V
      - all 1s
-     - 7.74 pA
-     - 0.253 pA
+     - 5.99 pA
+     - 0.319 pA
      - 0
-     - 7.27 pW
+     - 5.85 pW
    * - Deep sleep
      - tt, 27 C, 0.8 V
-     - all 0s, not settled
-     - 0.199 pA
-     - 0.150 pA
+     - all 0s
+     - 0.141 pA
+     - 0.021 pA
      - 0
-     - not settled
+     - 0.152 pW
    * - Deep sleep
      - tt, 27 C, 0.8 V
-     - all 1s, not settled
-     - 3.62 pA
-     - 0.049 pA
+     - all 1s
+     - 0.112 pA
+     - 0.021 pA
      - 0
-     - 2.98 pW
+     - 0.127 pW
+
+The switched rails' share, from the switches' own drain currents in the same runs (a bit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Corner
+     - Data
+     - vdd_sw of vdd
+     - vddh_sw and vddh_ctrl of vddh
+   * - Light standby
+     - ff
+     - all 0s, all 1s
+     - 752 pA, 330 pA
+     - 9.3 and 13.4 pA, 109 and 13.4 pA
+   * - Light standby
+     - tt
+     - all 0s, all 1s
+     - 4.54 pA, 1.76 pA
+     - 0.42 and 1.31 pA, 1.06 and 1.31 pA
+   * - Deep sleep
+     - ff
+     - either
+     - 1.24 pA
+     - 0.006 and 0.012 pA
+   * - Deep sleep
+     - tt
+     - either
+     - 0.028 pA
+     - under 0.0001 pA
+
+In light standby the periphery on vdd_sw (the sense latches, level shifters and delay line) takes
+nearly all of vdd. In deep sleep what is left on vdd is the cells and the write drivers holding
+the bitlines, and what is left on vddh is sleep_control and the word-line drivers on the
+always-on supply.
 
 The active power a bit at tt counts the supplies and ibias. The clock and the other inputs
 deliver 0.275 pJ a read more into the pins, 2.7 uW for the macro at one read a cycle, so a read
@@ -365,12 +433,14 @@ other inputs 0.001 pJ, read_energy run outside CI at ff), the vdd part twice tha
 The specification's hold leakage row is the light-standby vdd figure at ff, 0.758 nA a bit
 against 2 nA, 194 nA for the macro. Most of it is the 16 sense latches holding 0 and their level
 shifters, 190 nA in the output_standby bench (schematic), the price of an output path that
-meets its 2 ns and 3 ns budgets. A user who wants less sleeps: deep sleep at ff draws 7.99 pA a
-bit in the worse state from every supply, of which the cells take 4.64 pA (hold_leakage's cell
-comparison, schematic cells).
+meets its 2 ns and 3 ns budgets. A user who wants less sleeps: deep sleep at ff draws 6.48 pA a
+bit in the worse state from every supply, of which the cells take 4.45 to 4.64 pA (hold_leakage's
+cell comparison, schematic cells). At tt deep sleep draws 0.163 pA a bit, of which the cells take
+0.101 to 0.106 pA.
 
 The sleep_split bench (schematic, one row and one column of each block on its own supply, scaled
-to the macro's count, 11 to 21 us after ``sleep`` rises) splits the deep-sleep current by block:
+to the macro's count, 11 to 21 us after ``sleep`` rises) splits the deep-sleep current by block.
+It was run outside CI on the circuits of cab68ff, with the former single header, and not rerun:
 
 .. list-table::
    :header-rows: 1
@@ -392,35 +462,30 @@ to the macro's count, 11 to 21 us after ``sleep`` rises) splits the deep-sleep c
    * - Total
      - 6.47 pA
 
-The bench's total is 1.5 pA a bit below the macro's 7.99 pA. The difference, from what the bench
-leaves out of the macro, has not been traced. The cells' access leakage (2.21 pA a cell in the cell
-comparison) reaches them through the write drivers, so the write drivers' own devices take about
-0.6 pA a bit. At tt the same bench's cell current was still falling between its windows, so it
-gives no split there.
-
-At tt the figures of the run's windows have not settled, and the table marks them so (listed in
-the pending rows as ``standby_tt_settled``). A held 1 settles over about 0.5 ms
-there, far past the run, so the all-1s figures are high, and the all-0s deep-sleep total moved
-by more than the bench's 5% between its windows, so no power is given for it. ibias, left
-running in any mode, is sunk whole through the delay line's diode nfet and adds its own 0.5 uA,
-1.95 nA a bit, more than everything else at ff in light standby.
+Its total, 6.47 pA, is within 0.2% of the macro's settled 6.48 pA in the all-0s state. The
+cells' access leakage (2.21 pA a cell in the cell comparison) reaches them through the write
+drivers, so the write drivers' own devices take about 0.6 pA a bit. ibias, left running in any
+mode, is sunk whole through the delay line's diode nfet and adds its own 0.5 uA, 1.95 nA a bit,
+more than everything else at ff in light standby.
 
 The cell's own current
 ~~~~~~~~~~~~~~~~~~~~~~
 
 hold_leakage also runs two QSRAM cells and two same-sized 8T cells (the cell without its header)
-in standby bias for 2 ms with gmin at 1e-18, each terminal on its own source (schematic cells):
+in standby bias for 200 ms with gmin at 1e-18, each terminal on its own source, and reads them in
+10 ms windows ending at 100 and 200 ms (schematic cells):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Cell
-     - State
-     - Header (vdd)
+     - State (QB)
+     - Supply (vdd)
      - Access (bl, blb)
      - Read stack (rbl)
      - Total (vss)
+     - QB and the rail
    * - ff
      - QSRAM
      - 0
@@ -428,13 +493,15 @@ in standby bias for 2 ms with gmin at 1e-18, each terminal on its own source (sc
      - 2.213 pA
      - 0.000 pA
      - 4.643 pA
+     - 0 V
    * - ff
      - QSRAM
-     - 1
-     - 2.430 pA
+     - 1 (cut off)
+     - 2.239 pA
      - 2.213 pA
      - 0.000 pA
-     - 4.642 pA
+     - 4.452 pA
+     - 0.790 V
    * - ff
      - 8T
      - 0 and 1
@@ -442,6 +509,7 @@ in standby bias for 2 ms with gmin at 1e-18, each terminal on its own source (sc
      - 2.213 pA
      - 0.000 pA
      - 4.643 pA
+     - 0 or 0.880 V
    * - tt
      - QSRAM
      - 0
@@ -449,25 +517,42 @@ in standby bias for 2 ms with gmin at 1e-18, each terminal on its own source (sc
      - 0.0129 pA
      - 0.000 pA
      - 0.1059 pA
+     - 0 V
    * - tt
      - QSRAM
-     - 1
-     - 0.0929 pA
+     - 1 (cut off)
+     - 0.0885 pA
      - 0.0129 pA
      - 0.000 pA
-     - 0.1058 pA
+     - 0.1014 pA
+     - 0.664 V
    * - tt
      - 8T
      - 0 and 1
-     - 0.0929 pA
+     - 0.0930 pA
      - 0.0129 pA
      - 0.000 pA
      - 0.1059 pA
+     - 0 or 0.800 V
 
-The header saves nothing measurable. QB of a held 1 sits a fraction of a millivolt below vdd,
-so the header is off with no voltage across it, and the current is set by the loads, the off
-pull-down on QB and the off pull-up on Q, exactly as in the 8T cell. The same figures at gmin
-1e-19 moved by less than 0.01%.
+With QB high the two headers in series (0.84/0.25 each) cut off: they pass what the cell leaks
+only once the rail, and QB with it, has dropped by 0.14 V at tt and 0.09 V at ff. The cell then
+draws 1.045 times less than the 8T cell at tt and 1.043 times less at ff, against the 1.5 of the
+project's own row (``cutoff_vs_8t``, pending). The lower rail saves only the drain-bias share of
+the off pull-down on QB, and at ff almost half of the cell's current is the access device on Q,
+which no header touches. The header was chosen from ``make header-sweep`` (schematic cells, held
+200 ms at tt, ff and sf), which gives each of 21 sizes its current by path, QB's level, its hold
+margin at 0.72 V and Q's rise after a write of 0 at ss:
+
+.. image:: header_sweep.png
+   :width: 90%
+
+The weakest headers save up to 1.10 times at tt, but a single header of about the strength
+chosen lost a held 1 with blb low in 1 of 200 mismatch samples at sf, and the longest that fits
+the cell failed the hold margin there. The pair averages out the threshold mismatch that sets
+the rail and lost no sample in 400 at sf. In the other state the header is fully on by
+construction and the cell draws exactly what the 8T cell draws. The same figures at gmin 1e-19
+moved by less than 0.01%.
 
 Against temperature
 ~~~~~~~~~~~~~~~~~~~
@@ -542,10 +627,12 @@ ibias stopped):
      - 18.1 pA
      - no
 
-The bench takes a figure only when the two windows, 3 to 3.5 us and 3.5 to 4 us, agree within 5%.
-At tt, 0 C, 50 C and 70 C they did not, and the later window is given there. A held 1 settles
-over about 0.5 ms at tt and 27 C, far past the run. The sweep's deep-sleep figures are in its run
-folders and are not tabled here, since at tt they have not settled either.
+This sweep was run on the circuits of cab68ff, with the former header and the former
+hold_leakage, whose two windows, 3 to 3.5 us and 3.5 to 4 us into standby, came before the
+figures at tt had settled. At tt, 0 C, 50 C and 70 C the windows did not agree within 5%, and the
+later window is given there. It has not been rerun with the still run that the bench now uses,
+so the tt rows of this table are not settled figures; the settled ones at 27 C are in "Modes and
+current".
 
 With ibias left running through both modes (``make standby-bias``, tt and ff, extracted) ibias
 adds 1.953 nA a bit, and vdd and vddh moved by less than 0.01% at both corners.
@@ -557,7 +644,7 @@ Retention voltage
 
 The retention voltage is the lowest vdd, on a 10 mV grid, at which the hold margin's mean minus
 3 sigma of 30 samples is at least 15 mV in both states (``make retention``, schematic cell, at
-each corner's process and temperature): 230 mV at tt, 250 mV at ss, 200 mV at ff, 140 mV at fs
+each corner's process and temperature, run with the former single header and not rerun): 230 mV at tt, 250 mV at ss, 200 mV at ff, 140 mV at fs
 and 350 mV at sf. At ff, 70 C one cell draws 3.17 pA at 350 mV and 2.82 pA at 200 mV in either
 state, against 4.64 pA at 0.88 V (cell_hold, schematic cell). The macro has not been run with vdd
 lowered in deep sleep, so the periphery's share at those supplies is not known, and lowering vdd
@@ -571,7 +658,7 @@ corner the search passed all eight codes and kept code 3, in the checkerboard's 
 transistors and in the logic bench around the model.
 
 Read access and bit errors on transistors, from the model bench's whole-macro run (extracted)
-at codes 0, 3 and 7, each read of all 0s and all 1s:
+at codes 0, 3 and 7, each read of all 0s and all 1s, in the clean-clone run of b90deac:
 
 .. list-table::
    :header-rows: 1
@@ -585,24 +672,24 @@ at codes 0, 3 and 7, each read of all 0s and all 1s:
      - 2.66 ns, 0 errors
      - 3.01 ns, 0 errors
    * - ss, 0.72 V, 0 C
-     - 8.61 ns, 0 errors
-     - 11.30 ns, 0 errors
-     - 14.53 ns, 0 errors
+     - 8.58 ns, 0 errors
+     - 11.29 ns, 0 errors
+     - 14.48 ns, 0 errors
    * - ff, 0.88 V, 70 C
      - 1.53 ns, 0 errors
      - 1.61 ns, 0 errors
      - 1.71 ns, 0 errors
    * - fs, 0.72 V, 0 C
-     - 6.15 ns, 0 errors
-     - 7.66 ns, 0 errors
+     - 6.16 ns, 0 errors
+     - 7.67 ns, 0 errors
      - 9.31 ns, 0 errors
    * - sf, 0.72 V, 70 C
      - 2.88 ns, 0 errors
      - 3.19 ns, 0 errors
      - 3.60 ns, 0 errors
 
-The same figures from the model, with the parameters that the model bench measured at each
-corner in the same run:
+The same figures from the model with the committed data package, ``model/kalvault_model_data.sv``
+(``make model-tables``), and its error against the transistors:
 
 .. list-table::
    :header-rows: 1
@@ -618,19 +705,19 @@ corner in the same run:
      - 2.78 ns (7.8%)
      - 7.8%
    * - ss, 0.72 V, 0 C
-     - 8.35 ns (3.0%)
-     - 10.88 ns (3.7%)
-     - 14.25 ns (1.9%)
-     - 3.7%
+     - 8.35 ns (2.7%)
+     - 10.88 ns (3.6%)
+     - 14.25 ns (1.6%)
+     - 3.6%
    * - ff, 0.88 V, 70 C
-     - 1.45 ns (4.9%)
-     - 1.51 ns (6.2%)
-     - 1.59 ns (6.9%)
-     - 6.9%
+     - 1.46 ns (4.7%)
+     - 1.52 ns (6.0%)
+     - 1.59 ns (6.7%)
+     - 6.7%
    * - fs, 0.72 V, 0 C
-     - 5.67 ns (7.8%)
+     - 5.67 ns (8.0%)
      - 6.95 ns (9.3%)
-     - 8.66 ns (6.9%)
+     - 8.66 ns (7.0%)
      - 9.3%
    * - sf, 0.72 V, 70 C
      - 2.75 ns (4.5%)
@@ -638,11 +725,11 @@ corner in the same run:
      - 3.43 ns (4.6%)
      - 4.6%
 
-The committed data package, ``model/kalvault_model_data.sv``, was regenerated by ``make
-model-data`` from the block decks of the circuits of commit cab68ff. Evaluated at each corner's
-process, supply and temperature (``doc/model_sweep.csv``), it gives the same read access times as
-the model bench's own package above, to the last digit printed, because both come from the same
-block decks at the same points.
+The package was regenerated by ``make model-data`` from the block decks of the circuits of
+commit b90deac. The model bench evaluates it at each corner's process, supply and temperature
+beside a package built afresh from its own block run, and the own row ``model_committed`` holds
+it to 15%. In the clean-clone run both gave the read access times above to the last digit
+printed, because both come from the same block decks at the same points.
 
 Every row of the specification, after trim (code 3) and before it (code 0). The logic and flow
 rows do not depend on the code and are in the README.
@@ -663,34 +750,36 @@ rows do not depend on the code and are in the README.
    * - Read access, ss, 0 C, 0.72 V
      - at most 25 ns
      - 11.31 ns (extracted, read_access)
-     - 8.61 ns (extracted, model bench)
+     - 8.58 ns (extracted, model bench)
    * - Read-window ratio, 20 mismatch samples a corner
      - at least 10
-     - 240 at ss, sample 3 (extracted, read_window, codes 3 to 7 latched right in every sample)
+     - 258 at ss, sample 15 (extracted, read_window, codes 3 to 7 latched right in every sample)
      - The same ratio, because it does not depend on the code. Code 0 is not run in read_window
    * - Write margin, mean minus 3 sigma
      - at least 60 mV
-     - 312.2 mV at sf (schematic cell)
+     - 319.5 mV at fs (schematic cell)
      - The same, because the cell bench has no strobe
    * - Hold margin at 0.72 V, mean minus 3 sigma
      - at least 15 mV
-     - 202.8 mV at sf (schematic cell)
+     - 163.7 mV at sf (schematic cell)
      - The same, because the cell bench has no strobe
    * - Hold leakage a bit, vdd, ff, 70 C, 0.88 V
      - at most 2 nA
      - 0.758 nA (extracted, hold_leakage)
-     - 0.758 nA (extracted, hold_leakage_code0, ``make before-trim``)
+     - 0.758 nA (extracted, hold_leakage_code0, ``make before-trim``, on the circuits and bench of
+       cab68ff, not rerun)
    * - Read energy a 16-bit access, tt, 0.8 V, 27 C
      - at most 3.5 pJ
-     - 3.063 pJ (extracted, read_energy)
-     - 2.955 pJ (extracted, read_energy_code0, ``make before-trim``)
+     - 3.065 pJ (extracted, read_energy)
+     - 2.955 pJ (extracted, read_energy_code0, ``make before-trim``, on the circuits of cab68ff,
+       not rerun)
    * - Model against transistor read access
      - at most 15%
      - 9.3% at fs, worst of codes 0, 3 and 7 (model against extracted)
      - Included: code 0 is one of the codes compared
    * - Hold margin, stretch
      - at least 40 mV
-     - 202.8 mV at sf (schematic cell)
+     - 163.7 mV at sf (schematic cell)
      - The same
    * - Leakage against a same-sized 8T cell, stretch
      - at least 2
@@ -790,48 +879,48 @@ Read-0 margin, ns:
      - 1.34
      - 1.42
    * - ss, 0.72 V, 0 C
-     - 2.12
-     - 2.96
-     - 3.81
-     - 4.65
-     - 5.49
-     - 6.33
-     - 7.18
-     - 8.02
+     - 1.95
+     - 2.80
+     - 3.64
+     - 4.48
+     - 5.32
+     - 6.17
+     - 7.01
+     - 7.85
    * - ff, 0.88 V, 70 C
-     - 0.64
-     - 0.66
-     - 0.68
-     - 0.70
-     - 0.72
-     - 0.74
-     - 0.76
+     - 0.65
+     - 0.67
+     - 0.69
+     - 0.71
+     - 0.73
+     - 0.75
+     - 0.77
      - 0.78
    * - fs, 0.72 V, 0 C
-     - 1.73
-     - 2.16
-     - 2.58
-     - 3.01
-     - 3.44
-     - 3.87
-     - 4.29
-     - 4.72
+     - 1.53
+     - 1.96
+     - 2.39
+     - 2.81
+     - 3.24
+     - 3.67
+     - 4.10
+     - 4.52
    * - sf, 0.72 V, 70 C
-     - 1.00
-     - 1.09
-     - 1.19
-     - 1.29
-     - 1.39
-     - 1.48
-     - 1.58
-     - 1.68
+     - 0.97
+     - 1.07
+     - 1.17
+     - 1.27
+     - 1.36
+     - 1.46
+     - 1.56
+     - 1.66
 
 .. image:: read_window_code.png
 
 .. image:: strobe_delay_code.png
 
 Over the model's whole sweep (five processes, 0.72 to 0.88 V in 0.04 V steps, 0, 27, 50 and
-70 C, eight codes) every code passes at every point. The smallest read-0 margin is 0.57 ns, at
+70 C, eight codes) every code passes at every point. The smallest read-0 margin is 0.54 ns, at
 ff, 0.72 V, 0 C and code 0, and the longest read access is 14.25 ns, at ss, 0.72 V, 0 C and code
 7. At code 3, which the search keeps, the smallest read-0 margin is 0.68 ns, at ff, 0.80 V, 70 C.
 
@@ -840,10 +929,11 @@ Read-0 margin under mismatch
 
 read_window (extracted column, 20 mismatch samples a corner) latched every read right at every
 code from 3 to 7. At code 3 the margin from the read-0 sense transition to the strobe had a mean
-of 6.01 ns and a sigma of 0.70 ns at ss, with the strobe's own sigma 0.42 ns, and at least 0.40 ns
+of 5.76 ns and a sigma of 0.80 ns at ss, with the strobe's own sigma 0.57 ns, and at least 0.40 ns
 at ff, where every spread is small. The README has the table at every corner.
 
 ``make read-window-tail`` runs read_window at ss in 200 samples on seed 3, apart from sign-off's.
+It was run on the circuits of cab68ff, with the former single header, and not rerun.
 Every sample latched right at every code and the worst ratio was 213. The read-0 time, fitted as
 log-normal to the first read of both columns in every sample (median 2.881 ns, log-sigma 0.173),
 puts the slowest of 256 cells at 4.563 ns. The strobe at code 3, fitted as normal (mean 8.935 ns,
@@ -878,22 +968,14 @@ the macro's area is not given.
 Unmet and stretch rows
 ----------------------
 
-Every row of the specification is met at every corner it names, and so is every row of the
-project's own. Of the two stretch rows, a hold margin of at least 40 mV is met (202.8 mV at sf,
-schematic cell), and a standby current at least two times below a same-sized 8T cell at typical
-is not: the ratio is 1.00. The header gated from QB cuts off nothing measurable, as the cell's
-current by path above shows.
+Every row of the specification is met at every corner it names. Of the project's own rows, one
+is missed and stands in the pending list after three recorded attempts: in its cut-off state
+(QB high) the cell draws 1.045 times less than a same-sized 8T cell at tt, against at least 1.5
+(see "The cell's own current"). Of the two stretch rows, a hold margin of at least 40 mV is met
+(163.7 mV at sf, schematic cell), and a standby current at least two times below a same-sized 8T
+cell at typical is not: the ratio in the worse state is 1.00, since with QB low the header is
+fully on by construction.
 
-The write margin's known-answer test, a copy of the cell with ten times the pull-up and header
-width, must read a smaller margin and does not (387.5 against 390.6 mV at tt, within the search's
-step). With the word line boosted to vddh the access devices pin both nodes to the bitlines and
-the cell decides on their difference when the line falls, whatever its pull-ups. The test stays
-in as a listed miss. With the word line at vdd the margin falls as it should (168.75 to
-131.25 mV at tt), and at ss the cell cannot be written that way at all.
-
-Three more items stay in the pending list. The whole sign-off run takes more CPU than the
-project keeps for it (183.8 CPU-minutes in the clean-clone run of b64a323, against 150), and the
-checkerboard more than 15 CPU-minutes a corner at ss, fs and sf (16.5 at ss). The light-standby
-and deep-sleep figures at tt have not settled in hold_leakage's window (see "Modes and current").
-The wake-up time of 100 ns is the first edge that the wake_up bench offers, not a searched
-shortest delay.
+Two more items stay in the pending list. The whole sign-off run takes more CPU than the project
+keeps for it (192.7 CPU-minutes in the clean-clone run of b90deac, against 150), and the
+checkerboard more than 15 CPU-minutes a corner at every corner (15.2 to 17.0).

@@ -234,8 +234,9 @@ round of work. Each is listed with the run that now covers it.
        with the word line at vdd are printed beside it.
      - write_margin, 30 samples at every corner. The settle was shown long enough by runs at
        100 us, 1 ms and 5 ms, and every trial compares its state at 250 us and 1 ms. The
-       known-answer test with stronger pull-ups is a listed miss, because the pinned nodes
-       decide on the bitlines.
+       known-answer test with stronger pull-ups was a listed miss with the former header,
+       because the pinned nodes decide on the bitlines, and passes with the pair of headers
+       (393.75 against 368.75 mV at tt).
    * - 25
      - read_energy counted vdd, vddh and ibias, and not what the clock and the input sources
        deliver.

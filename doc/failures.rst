@@ -625,3 +625,26 @@ when the edge comes, so no word line or strobe follows. A first version read the
 and after each sleep, and at ss its 2 ns wake showed every read right with no word line and no
 strobe at all, because the sense latches keep about 0.23 V of the last word through deep sleep.
 The wakes now take turns at the word they read first, and the strobe check stays.
+
+CI over its budget after the retention and wake-up repairs
+----------------------------------------------------------
+
+The clean-clone run of b90deac took 192.7 CPU-minutes, against 150, and the checkerboard 15.2 to
+17.0 CPU-minutes a corner, against 15. The retention holds (hold_leakage 17.5 against 15.0 in the
+run of bc5d401) and the wake-up search at two corners (10.2 against 4.4) added what structure took
+off elsewhere. Tried on the way, each on the checkerboard at tt unless stated:
+
+1. A largest step of 50 ns instead of 10 ns saved 1.5% (861 against 875 CPU-seconds, the same
+   figures within 0.2 ps), since 73 of the run's 100 time points a cycle fall in the 5 ns after
+   each clock edge. Not kept.
+2. Gear's order up to 3 (``maxord=3``) took read_window's deck through 2606 time points
+   against 2605, and the checkerboard's CPU moved by less than the machine's load does. Not kept.
+3. read_access leaves out its run with the switches shorted once the switched macro has read
+   wrong, which took the planted replica fault's rerun from 342 to 237 CPU-seconds. Kept.
+4. The wake-up search wakes the macro four times in one run (4.9 and 5.3 CPU-minutes at ff and
+   ss) rather than once a delay, and hold_leakage holds each mode in a still run of about 470
+   time points for 2 ms. Kept.
+
+The forced time points through each read are breakpoints, and ngspice restarts its step at a
+tenth after each one, which costs about six points a corner once the read's edges have passed.
+A finer analysis of that cost, and of the 4.8 to 5.0 iterations a time point, is the next step.

@@ -2,8 +2,8 @@ Kalvault
 ========
 
 Kalvault is a 16-word by 16-bit quasi-static SRAM macro on SKY130 for an always-on retention
-domain. Its 9T cell feeds the pull-ups of its latch through a pfet header gated from the stored
-node QB, so a cell holding 1 cuts off its own supply. Reads are single-ended on a read bitline,
+domain. Its 9T cell feeds the pull-ups of its latch through a pfet header (two devices in series)
+gated from the stored node QB, so a cell holding 1 cuts off its own supply. Reads are single-ended on a read bitline,
 and the strobe that latches them comes from a delay line whose pull-down is eight replicas of the
 cell's read stack, set by a 3-bit trim code. The array and its periphery run from vdd (0.72 to
 0.88 V), the control logic and the data outputs from vddh (1.8 V). In deep sleep, raised on the
@@ -40,22 +40,24 @@ The column (16 cells, the precharge and the park device) is drawn, and every mac
 model bench and the read_window bench simulate Magic's extraction of it in all 16 places.
 Everything else is schematic, simulated in ngspice on the kit's models. "Extracted" below means
 the macro with its extracted column. Unless a table says otherwise, the figures come from
-`.ci/run` on a clean clone of commit cab68ff, which ended SIGNOFF PASS for the macro and for the
-column in 34 minutes and 174.2 CPU-minutes on 8 cores. The same figures came out of the
-clean-clone run of b64a323, which changes only records and the model data (see "Run time").
+`.ci/run` on a clean clone of commit b90deac, run with an empty HOME, which exited 0 in 36 minutes
+and 192.7 CPU-minutes on 8 cores. The column ended SIGNOFF PASS. The macro ended SIGNOFF OPEN, not
+signed off: every row was met except the project's own row against the 8T cell (`cutoff_vs_8t`),
+which is on the pending list with three recorded attempts. The commits after b90deac change only
+records.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | Checkerboard and inverse through a deep sleep, bit errors after trim | 0 | 0 at every corner | tt, ss, ff, fs, sf | extracted |
 | Read access time after trim | at most 25 ns | 11.31 ns | ss | extracted |
-| Read-window ratio, 20 mismatch samples a corner | at least 10 | 240 (leakage never tripped in 1 us) | ss, sample 3 | extracted |
-| Write margin judged after the write, mean minus 3 sigma of 30 samples | at least 60 mV | 312.2 mV | sf | schematic cell |
-| Hold margin at 0.72 V, mean minus 3 sigma of 30 samples | at least 15 mV | 202.8 mV | sf | schematic cell |
+| Read-window ratio, 20 mismatch samples a corner | at least 10 | 258 (leakage never tripped in 1 us) | ss, sample 15 | extracted |
+| Write margin judged after the write, mean minus 3 sigma of 30 samples | at least 60 mV | 319.5 mV | fs | schematic cell |
+| Hold margin at 0.72 V, mean minus 3 sigma of 30 samples | at least 15 mV | 163.7 mV | sf | schematic cell |
 | Hold leakage per bit, vdd, larger state | at most 2 nA | 0.758 nA | ff | extracted |
 | Read energy per 16-bit access, supplies, ibias, clock and inputs | at most 3.5 pJ | 3.06 pJ | tt | extracted |
-| Hold margin at least 40 mV (stretch) | at least 40 mV | 202.8 mV | sf | schematic cell |
+| Hold margin at least 40 mV (stretch) | at least 40 mV | 163.7 mV | sf | schematic cell |
 | Leakage against a same-sized 8T cell (stretch) | at least 2 | 1.00, missed | tt | schematic cells |
-| Model against transistor read access, worst of codes 0, 3 and 7 | at most 15% | 9.26% | fs | model against extracted |
+| Model against transistor read access, worst of codes 0, 3 and 7 | at most 15% | 9.32% | fs | model against extracted |
 | Trim search bench around the model, failed checks | 0 | 0 of 21 cases | Icarus | model |
 | Reset test, outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | Stock OpenROAD flow on the logic, routing violations | 0 | 0 | sky130_fd_sc_hd | routed logic |
@@ -67,8 +69,10 @@ The project's own rows, in `signoff/kalvault.toml`:
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | Light-standby vdd current a bit, larger state | at most 1.0 nA | 0.758 nA | ff | extracted |
-| Deep-sleep current a bit, vdd, vddh and ibias together, larger state | at most 20 pA | 7.99 pA | ff | extracted |
-| Wake-up, sleep falling to the first good read | at most 1 us | 100 ns, the first edge the bench gives | ss | extracted |
+| Deep-sleep current a bit, vdd, vddh and ibias together, larger state, settled | at most 20 pA | 6.48 pA | ff | extracted |
+| Cut-off state's cell current, a same-sized 8T cell's over it | at least 1.5 | 1.045, missed, pending | tt | schematic cells |
+| Wake-up, sleep falling to the first rising edge whose read is right | at most 1 us | 5 ns (2 ns fails) | ss and ff | extracted |
+| Committed model package against transistor read access, worst of codes 0, 3 and 7 | at most 15% | 9.32% | fs | committed model against extracted |
 | Read access growth from the deep-sleep switches | at most 5% | 1.66% | ss | extracted |
 | Sense latch, strobe to q, driving a level shifter | at most 2 ns | 1.58 ns | ss, worst of five corners | schematic |
 | Level shifter, falling dout | at most 3 ns | 1.20 ns | ss, worst of five corners | schematic |
@@ -82,54 +86,69 @@ KLayout and Magic and its LVS in netgen.
 
 Every planted fault was caught in the same run: the latch's slave pfet at minimum length (output
 path standby 1383 nA at ff), the dout clamp left out (303 mV on dout in deep sleep at ss), the
-replica read stacks at minimum width (32 bit errors, read access failed at ss) and the trim centre
-rounded up (11 failed checks of 21 cases). The stretch row against the 8T cell cannot be met, and
-the reason is in the datasheet's cell current by path. `signoff/pending` lists one test case that
-misses, the write margin's known answer (see "Write margin" below), the CPU time of CI and of
-the checkerboard at ss (see "Run time"), the standby figures at tt that have not settled, and the
-wake-up time that is the bench's first edge rather than a searched one.
+replica read stacks at minimum width (read access failed at ss) and the trim centre rounded up (11
+failed checks of 21 cases). The stretch row against the 8T cell and the own row on the cut-off
+state cannot be met, and the reason is in "Modes" below. `signoff/pending` lists that own row,
+the CPU time of CI and the checkerboard's CPU time a corner (see "Run time").
 
 ### Modes
 
 Current a bit is the macro's supply current over 256 bits (hold_leakage at ff and tt,
 read_energy at tt and ff, extracted). Active is a read every 100 ns cycle, its energy over the
-cycle time and supply. Light standby is read 3.5 to 4 us into standby, deep sleep 2 to 2.5 us
-into deep sleep, both with ibias stopped.
+cycle time and supply. For light standby and deep sleep, hold_leakage writes every word, stops
+the clock and ibias, and 1 us into standby hands every node's level to a run in which every input
+is still: 1 ms of light standby, then 1 ms of deep sleep. Each figure is the mean over the last
+0.1 ms of its mode and agreed with the mean half a millisecond earlier within 0.1% at ff and in
+light standby at tt, and within 3.7% in deep sleep at tt, where the cells' rails still fall slowly.
 
 | Mode | Corner | State | vdd | vddh | ibias | Clock and inputs |
 |---|---|---|---|---|---|---|
 | Active, a read every cycle | ff, 70 C, 0.88 V | every dout toggling | 87.2 nA | 39.9 nA | 1.95 nA | 0.299 pJ a read |
 | Active, a read every cycle | tt, 27 C, 0.8 V | every dout toggling | 48.7 nA | 36.9 nA | 1.95 nA | 0.275 pJ a read |
-| Light standby | ff, 70 C, 0.88 V | all 0s | 0.758 nA | 0.024 nA | 0 | 0 |
-| Light standby | ff, 70 C, 0.88 V | all 1s | 0.337 nA | 0.124 nA | 0 | 0 |
-| Light standby | tt, 27 C, 0.8 V | all 0s, not settled | 1.37 pA | 2.44 pA | 0 | 0 |
-| Light standby | tt, 27 C, 0.8 V | all 1s, not settled | 6.05 pA | 2.92 pA | 0 | 0 |
-| Deep sleep | ff, 70 C, 0.88 V | all 0s | 7.60 pA | 0.050 pA | 0 | 0 |
-| Deep sleep | ff, 70 C, 0.88 V | all 1s | 7.74 pA | 0.253 pA | 0 | 0 |
-| Deep sleep | tt, 27 C, 0.8 V | all 0s, not settled | 0.199 pA | 0.150 pA | 0 | 0 |
-| Deep sleep | tt, 27 C, 0.8 V | all 1s, not settled | 3.62 pA | 0.049 pA | 0 | 0 |
+| Light standby | ff, 70 C, 0.88 V | all 0s | 0.758 nA | 0.023 nA | 0 | 0 |
+| Light standby | ff, 70 C, 0.88 V | all 1s | 0.336 nA | 0.123 nA | 0 | 0 |
+| Light standby | tt, 27 C, 0.8 V | all 0s | 4.67 pA | 1.75 pA | 0 | 0 |
+| Light standby | tt, 27 C, 0.8 V | all 1s | 1.85 pA | 2.39 pA | 0 | 0 |
+| Deep sleep | ff, 70 C, 0.88 V | all 0s | 6.16 pA | 0.319 pA | 0 | 0 |
+| Deep sleep | ff, 70 C, 0.88 V | all 1s | 5.99 pA | 0.319 pA | 0 | 0 |
+| Deep sleep | tt, 27 C, 0.8 V | all 0s | 0.141 pA | 0.021 pA | 0 | 0 |
+| Deep sleep | tt, 27 C, 0.8 V | all 1s | 0.112 pA | 0.021 pA | 0 | 0 |
 
-The cells alone draw 4.64 pA at ff and 0.106 pA at tt (hold_leakage's cell comparison, schematic
-cells), so in deep sleep at ff the periphery adds 3.35 pA a bit. The largest part traced is the
-vdd switch's off current, 1.25 pA a bit in the sleep_split bench (schematic), whose split by block
-is in the datasheet. At tt neither standby figure has settled in the run's window: a held 1
-settles over about 0.5 ms there, and the deep-sleep total failed the bench's settling test for all
-0s (the later window is given). The tt rows are therefore the window's figures, not the macro's
-settled current, and stay in `signoff/pending` as `standby_tt_settled`. The deep-sleep row is
-judged at ff, where both windows agree. Left on, ibias adds its 0.5 uA in any mode, 1.95 nA a bit.
+The cells alone draw 4.45 to 4.64 pA at ff and 0.101 to 0.106 pA at tt (hold_leakage's cell
+comparison, schematic cells, held 200 ms), so in deep sleep the cells are most of what remains:
+the periphery adds about 1.8 pA a bit at ff and 0.06 pA at tt. In light standby the periphery on
+the switched vdd (sense latches, level shifters, delay line) takes 752 of the 758 pA a bit at ff
+and 4.54 of the 4.67 pA at tt, from the switches' own drain currents in the same runs. Left on,
+ibias adds its 0.5 uA in any mode, 1.95 nA a bit.
+
+The cell's header, two pfets of 0.84/0.25 in series gated from QB, was chosen from `make
+header-sweep` (21 sizes, schematic cells). With QB high it cuts off once the rail has dropped by
+0.14 V at tt, so the cell draws 1.045 times less than a same-sized 8T cell at tt (1.043 at ff).
+No size reaches the 1.5 of the project's own row, since the lower rail saves only the drain-bias
+share of the off pull-down on QB and at ff the access device on Q carries almost half of the
+current; the row stays in `signoff/pending` with the three attempts recorded in
+`doc/failures.rst`. The datasheet has the sweep's plot.
 
 Entering and leaving each mode:
 
 | Mode | Enter | Leave | Kept |
 |---|---|---|---|
 | Light standby | one cycle with we and re low, then clk stopped low; ibias may stop | restore ibias 400 ns before the first rising edge | every word, dout |
-| Deep sleep | from light standby, raise `sleep`; ibias may stop | lower `sleep` at least the wake-up time, and restore ibias 400 ns, before the first rising edge | every word; dout clamped low |
+| Deep sleep | from light standby, raise `sleep`; ibias may stop | lower `sleep` at least 20 ns (5 ns shown), and restore ibias 400 ns, before the first rising edge | every word; dout clamped low |
 
-wake_up (ss, 0 C, extracted) found the switched rails back within 1% of their supplies 5.9 ns
-(vdd_sw), 3.3 ns (vddh_sw) and 3.7 ns (vddh_ctrl) after `sleep` fell, and all 12 reads right,
-the first strobing 0.36% from the last. Its first edge comes 100 ns after `sleep` falls, and no
-earlier edge was tried, so 100 ns is the wake-up time that the macro is shown to meet, not the
-shortest it allows; it stays in `signoff/pending` as `wake_up_search`.
+wake_up (extracted) wakes the macro four times in one run, lowering `sleep` 100, 20, 5 and 2 ns
+before the first rising edge after a deep sleep with ibias stopped, which returns 400 ns before
+that edge as after any standby. Each wake reads three words, and a wake passes when every read is
+right and the first strobes within 10% of the last. The shortest delay that passed, with every
+longer one passing too, is the wake-up time:
+
+| Corner | 100 ns | 20 ns | 5 ns | 2 ns | Wake-up time | Rails back within 1% (vdd_sw, vddh_sw, vddh_ctrl) |
+|---|---|---|---|---|---|---|
+| ss, 0 C, 0.72 V | right, 0.31% | right, 0.16% | right, 0.25% | first read wrong | 5 ns | 5.9, 3.3, 3.7 ns |
+| ff, 70 C, 0.88 V | right, 0.66% | right, 0.05% | right, 1.12% | first read wrong | 5 ns | 6.0, 3.0, 3.4 ns |
+
+At 2 ns the control's rail is still near 0 V when the edge comes, so the read command is lost.
+The wake-up time is from schematic periphery without mismatch, so the pins table asks for 20 ns.
 
 ### Checkerboard
 
@@ -139,16 +158,19 @@ the last, and then writes each word's inverse and reads it in the next cycle. Er
 bit read wrong over 33 reads, every dout bit that changed over the standby, and every dout bit
 not clamped low in deep sleep.
 
-| Corner | Trim code | Errors | Strobe after RWL | Strobe over read-0 time | Read-0 to strobe | Strobe to next edge | First read after deep sleep | CPU time |
-|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0 | 2.09 ns | 3.99 | 1.55 ns | 47.4 ns | 0.27% | 14.0 min |
-| ss | 3 | 0 | 9.75 ns | 3.24 | 6.74 ns | 39.6 ns | 0.26% | 15.6 min |
-| ff | 3 | 0 | 1.26 ns | 3.68 | 0.91 ns | 48.2 ns | 0.78% | 13.8 min |
-| fs | 3 | 0 | 6.29 ns | 6.22 | 5.27 ns | 43.2 ns | 0.35% | 14.7 min |
-| sf | 3 | 0 | 2.42 ns | 3.61 | 1.74 ns | 47.0 ns | 0.15% | 14.6 min |
+| Corner | Trim code | Errors | Strobe after RWL | Strobe over read-0 time | Read-0 to strobe, reads after a write | Read-0 to strobe, other reads | Strobe to next edge | First read after deep sleep | CPU time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 0 | 2.08 ns | 3.99 | 1.55 ns | 1.56 ns | 47.4 ns | 0.29% | 15.3 min |
+| ss | 3 | 0 | 9.75 ns | 3.10 | 6.60 ns | 6.63 ns | 39.6 ns | 0.26% | 17.0 min |
+| ff | 3 | 0 | 1.26 ns | 3.69 | 0.91 ns | 0.91 ns | 48.2 ns | 0.57% | 15.2 min |
+| fs | 3 | 0 | 6.29 ns | 5.23 | 5.06 ns | 5.09 ns | 43.2 ns | 0.53% | 16.4 min |
+| sf | 3 | 0 | 2.42 ns | 3.53 | 1.73 ns | 1.74 ns | 47.0 ns | 0.01% | 15.9 min |
 
 The trim search passed every code at every corner's process, so it kept code 3, the centre of
-0 to 7. The strobe's ratio to the read-0 time is the smallest over all reads.
+0 to 7. The strobe's ratio to the read-0 time is the smallest over all reads. The reads in the
+cycle after a write of the inverse are shown apart, since after a write of 0 Q rises through the
+two header devices and a pull-up in series: their margin is within 0.03 ns of the other reads'
+at every corner.
 
 ### Read-0 against the strobe under mismatch
 
@@ -159,18 +181,21 @@ in the same run:
 
 | Corner | Ratio, worst sample | Margin mean | Margin sigma | Least margin | Strobe sigma | Read-0 time mean and sigma |
 |---|---|---|---|---|---|---|
-| tt | 1935 | 0.995 ns | 0.025 ns | 0.952 ns | 0.023 ns | 0.492, 0.014 ns |
-| ss | 240 | 6.011 ns | 0.697 ns | 4.822 ns | 0.421 ns | 2.832, 0.577 ns |
-| ff | 3149 | 0.414 ns | 0.009 ns | 0.400 ns | 0.008 ns | 0.309, 0.005 ns |
-| fs | 682 | 4.535 ns | 0.265 ns | 3.966 ns | 0.230 ns | 1.006, 0.201 ns |
-| sf | 1468 | 1.214 ns | 0.045 ns | 1.153 ns | 0.043 ns | 0.644, 0.024 ns |
+| tt | 1984 | 0.997 ns | 0.031 ns | 0.935 ns | 0.029 ns | 0.491, 0.012 ns |
+| ss | 258 | 5.764 ns | 0.804 ns | 4.312 ns | 0.565 ns | 3.046, 0.498 ns |
+| ff | 3180 | 0.416 ns | 0.010 ns | 0.398 ns | 0.008 ns | 0.308, 0.004 ns |
+| fs | 616 | 4.288 ns | 0.423 ns | 3.405 ns | 0.305 ns | 1.240, 0.236 ns |
+| sf | 1400 | 1.186 ns | 0.051 ns | 1.106 ns | 0.046 ns | 0.672, 0.028 ns |
 
 The margin is taken from the sense stage's output at vdd/2, and the strobe's own spread is the
 delay line's. The leakage case never tripped within its 1 us wait, so each ratio is a lower
 bound. With one replica read stack the strobe spread 1.31 ns at ss, as much as a cell (design
-review, row 29), and the eight separate stacks now in the delay line bring it to 0.42 ns.
+review, row 29). The eight separate stacks in the delay line brought it to 0.42 ns in the run of
+cab68ff. In this run it is 0.57 ns over the same 20 seeds. The delay line did not change, and
+why its spread grew with the new cell has not been traced.
 
-`make read-window-tail` (outside CI) runs read_window at ss in 200 samples on seed 3, apart from
+`make read-window-tail` (outside CI, run on the circuits of cab68ff with the former header and not
+rerun) runs read_window at ss in 200 samples on seed 3, apart from
 sign-off's, and estimates the margin between the slowest of 256 read-0 times and a strobe drawn
 4.5 sigma early. The read-0 time is fitted as log-normal to the first read of both columns in
 every sample and taken at the quantile 1 - 1/256, and the strobe delay as normal. All 200
@@ -200,23 +225,25 @@ at vdd are printed beside it and judged by nothing.
 
 | Corner | After the write, mean minus 3 sigma | mean |
 |---|---|---|
-| tt | 364.3 mV | 411.5 mV |
-| ss | 321.1 mV | 369.3 mV |
-| ff | 402.6 mV | 452.7 mV |
-| fs | 324.5 mV | 372.6 mV |
-| sf | 312.2 mV | 377.4 mV |
+| tt | 366.5 mV | 388.3 mV |
+| ss | 327.3 mV | 347.4 mV |
+| ff | 407.8 mV | 429.2 mV |
+| fs | 319.5 mV | 347.6 mV |
+| sf | 325.0 mV | 348.2 mV |
 
 With the word line at vddh the access devices pin both nodes to the bitlines, so the cell
 decides on their difference once the line falls. The measurement's known-answer test
-(`tests/test_write_margin_cell.py`, in `make test`), a copy of the cell with ten times the
-pull-up and header width, must give a smaller margin, and reads
-387.5 against 390.6 mV at tt, within the search's step. It stays in as a listed miss. With the
-word line at vdd the margin falls from 168.75 to 131.25 mV at tt as it should, and at ss the
-cell cannot be written at all that way, which is why its write word line is boosted.
+(`tests/test_write_margin_cell.py`, in `make test`), a copy of the cell with ten times the width
+of both header devices and both pull-ups, must give a margin at least 10 mV smaller. With the
+former single header it did not (387.5 against 390.6 mV at tt) and was a listed miss; with the
+pair of headers it reads 368.75 against 393.75 mV and passes. With the word line at vdd the margin
+falls as it should, and at ss the cell cannot be written at all that way, which is why its write
+word line is boosted.
 
 ### Retention voltage
 
-`make retention` (outside CI, schematic cell) finds, at each corner's process and temperature,
+`make retention` (outside CI, schematic cell, run on the former single header and not rerun)
+finds, at each corner's process and temperature,
 the lowest vdd on a 10 mV grid at which hold_snm's mean minus 3 sigma of 30 samples is at least
 15 mV in both states.
 
@@ -237,7 +264,8 @@ Crossing runs
 -------------
 
 Each block's shortest bench, run once outside CI at the crossings of the ranges (`make
-crossings`, schematic, without mismatch), on the circuits of cab68ff. The crossings are ss at
+crossings`, schematic, without mismatch), on the circuits of cab68ff, with the former single
+header, and not rerun. The crossings are ss at
 70 C, ff at 0 C and 0.88 V, ff at 70 C and 0.72 V, sf at 0 C, fs at 70 C, ss devices with low
 resistors and capacitors, and ff devices with high ones, all with vddh at 1.8 V.
 
@@ -271,7 +299,7 @@ Magic's full rules, an LVS match in netgen, and its two rows.
 |---|---|
 | Column | 6.755 um by 41.225 um, 278.5 um2 |
 | Area a bit, column | 17.4 um2 |
-| Cell pitch | 6.755 um by 2.24 um, 15.1 um2 for 9 transistors |
+| Cell pitch | 6.755 um by 2.24 um, 15.1 um2 for 10 transistors (the header is two in series) |
 | RBL capacitance, extracted | 20.8 fF (sf) to 24.14 fF (fs) |
 | Precharge restore, extracted | 0.19 ns (sf) to 0.29 ns (ff) |
 
@@ -295,7 +323,7 @@ make setup test
 make checkerboard
 ```
 
-`make checkerboard` takes about 14 CPU-minutes and prints its figures at the end. Its progress
+`make checkerboard` takes about 15 CPU-minutes and prints its figures at the end. Its progress
 (the trim step, the macro run, each with its CPU time) goes to
 `build/signoff/kalvault.sim.checkerboard/spec/checkerboard/tt/command.log` as it runs.
 
@@ -314,7 +342,7 @@ at most.
 | addr[3:0], din[15:0] | in | vddh | Sampled on the rising edge of clk. |
 | trim[2:0] | in | vddh | Strobe delay code, held while reads are issued. |
 | ibias | in | current | Strobe bias, 0.5 uA nominal and 1 uA at most, sunk to vss through nfets. May stop in standby and must be back 400 ns before the first clock edge. |
-| sleep | in | vddh | Deep sleep while high, raised only in standby (clk stopped low after an idle cycle). The first rising clk edge must come at least 100 ns after it falls, the wake-up time shown at ss. |
+| sleep | in | vddh | Deep sleep while high, raised only in standby (clk stopped low after an idle cycle). The first rising clk edge must come at least 20 ns after it falls; 5 ns was shown at ss and ff, and 2 ns fails. |
 | dout[15:0] | out | vddh | Read data, valid from the strobe until the next read's strobe, held through standby, clamped low in deep sleep and not valid from sleep falling to the first read's strobe. |
 | vdd, vddh, vss | supply | | 0.72 to 0.88 V, 1.8 V, ground. |
 
@@ -345,16 +373,21 @@ bench.
 | Target | What it does | Where the result goes |
 |---|---|---|
 | `make model-data` | The block deck at 0.72, 0.8 and 0.88 V and 0, 27 and 70 C at each process | `model/kalvault_model_data.sv`, generated |
+| `make model-tables` | The datasheet's read access, strobe, read-0 margin and read-window tables from the committed package | standard output |
+| `make header-sweep` | The cell's header against its size: current by path, QB's level, hold margin and Q's rise | `doc/header_sweep.csv` and `doc/header_sweep.png`, generated |
 | `make model-sweeps` | The model over every process, 0.72 to 0.88 V in 0.04 V steps, 0, 27, 50 and 70 C and eight codes | `doc/model_sweep.csv`, generated |
 | `make plots` | The datasheet's plots | `doc/*.png` |
 | `make standby-temperature`, `make standby-bias`, `make before-trim` | Whole-macro standby and energy runs outside CI, for the datasheet | the datasheet |
 | `make retention`, `make end-of-write`, `make read-window-tail`, `make crossings` | The cell's retention voltage, the end of a write under mismatch, the read-0 margin's tail at ss, and the block benches at the crossings | this README and the datasheet |
 
 The committed data package was regenerated by `make model-data` from the block decks of the
-circuits of cab68ff (model, with data from the schematic block deck and the extracted column). At
-the five sign-off corners it gives the model bench's read access times to the last digit printed,
-so its worst error against the transistors is the row's 9.26%, at fs and code 3. In its sweep,
-`doc/model_sweep.csv`, every code passed at every point, the smallest read-0 margin was 0.57 ns
+circuits of b90deac (model, with data from the schematic block deck and the extracted column).
+The model bench evaluates both a package built afresh from its own block run and the committed
+package at each corner's process, supply and temperature, and the own row `model_committed`
+holds the committed one to 15% against the same transistor run. In the clean-clone run both gave
+the same read access times to the last digit printed, worst 9.32% at fs and code 3. `make
+model-tables` prints the datasheet's tables from the committed package. In its sweep,
+`doc/model_sweep.csv`, every code passed at every point, the smallest read-0 margin was 0.54 ns
 (ff, 0.72 V, 0 C, code 0) and the longest read access 14.25 ns (ss, 0.72 V, 0 C, code 7).
 
 Repository
@@ -376,35 +409,32 @@ Repository
 Run time
 --------
 
-CPU times of the clean-clone run of cab68ff, with seven sign-off jobs at once on 8 cores. Every
-command bench prints its own as `cpu_s`, and the decks' times are ngspice's elapsed time.
+CPU times of the clean-clone run of b90deac, with seven sign-off jobs at once on 8 cores. Every
+bench prints its CPU time (`cpu_s`) and ngspice's own counts of its runs (`ngspice_iterations`,
+`ngspice_timepoints` accepted, `ngspice_rejected`), so that runs on machines of different speed
+compare by their counts.
 
-| Bench | CPU time | Runs |
-|---|---|---|
-| checkerboard (trim step of 103 to 116 s, then one macro run) | 13.8 to 15.6 min a corner, 72.8 min in all | tt, ss, ff, fs, sf |
-| read_window | 15 to 24 s a sample, 32.1 min in all | 20 samples at each corner |
-| model (block deck, model, macro at codes 0, 3 and 7) | 3.1 to 3.4 min a corner, 16.1 min in all | tt, ss, ff, fs, sf |
-| hold_leakage | 7.0 min at ff, 6.9 min at tt | ff, tt |
-| write_margin | 3.4 s a sample, 8.4 min in all | 30 samples at each corner |
-| read_access (trim step, switched and unswitched macro) | 6.6 min | ss |
-| read_access with the planted replica fault | 5.7 min (32 bit errors, caught) | ss |
-| wake_up | 4.2 min | ss |
-| flow (synthesis to routing, two timing sessions) | 3.8 min | one run |
-| read_energy | 2.4 min | tt |
-| sense_latch, level_shifter, dout_clamp, output_standby, hold_snm, logic | under 1.5 min each | their corners |
-| column (DRC, LVS, extraction, two rows, the layout fault) | under 1 min | tt, ss, ff, fs, sf |
+| Bench | CPU time | Iterations and accepted time points | Runs |
+|---|---|---|---|
+| checkerboard (trim step, then one macro run of 67 cycles) | 15.2 to 17.0 min a corner, 79.8 min in all | 174720 to 190085, 36077 to 37992 a corner | tt, ss, ff, fs, sf |
+| read_window | 5.9 to 7.0 min a corner, 32.9 min in all | 255249 to 321726, 62016 to 66140 a corner | 20 samples at each corner |
+| model (block deck, model, macro at codes 0, 3 and 7) | 4.1 to 4.5 min a corner, 21.2 min in all | 25377 to 28452, 8549 to 8653 a corner | tt, ss, ff, fs, sf |
+| hold_leakage (two written states, each held still, and the cells) | 9.1 min at ff, 8.4 min at tt | 25960 and 26010, 8162 and 8159 | ff, tt |
+| wake_up (four wakes in one run) | 5.3 min at ss, 4.9 min at ff | 17668 and 15253, 3398 and 3197 | ss, ff |
+| write_margin | 1.4 to 1.6 min a corner, 7.6 min in all | 1101301 to 1285743, 190442 to 210724 a corner | 30 samples at each corner |
+| read_access (trim step, switched and unswitched macro) | 7.1 min | 159882, 32893 | ss |
+| read_access with the planted replica fault | 4.0 min (read wrong, caught; the unswitched run left out) | | ss |
+| flow (synthesis to routing, two timing sessions) | 3.1 min | | one run |
+| read_energy | 2.9 min | 9426, 1844 | tt |
+| hold_snm | 1.6 min in all | 125447 to 159245, 31668 to 32495 a corner | 30 samples at each corner |
+| sense_latch, level_shifter, dout_clamp, output_standby, logic | under 1 min each | | their corners |
+| column (DRC, LVS, extraction, two rows, the layout fault) | under 1 min | 8407 to 8619, 4109 a corner | tt, ss, ff, fs, sf |
 
-The whole of `.ci/run` took 34 minutes and 174.2 CPU-minutes. That is over the 150 CPU-minutes
-that the project keeps for it, and the checkerboard at ss, 15.6 minutes, is over the 15 that one
-bench run may take. On a 2-core machine of this speed the run would take about 90 of the 120
-minutes that CI may take, and on one 2.5 times slower it would not finish. The cost of a time
-point of the whole macro is the open item: the checkerboard's 67 cycles through a deep sleep cost
-714 to 826 CPU-seconds a macro run, against 10.5 to 11.4 minutes a corner, trim step included,
-for the macro before deep sleep (see `doc/failures.rst`).
-
-The clean-clone run of b64a323, which changes only records and the regenerated model data after
-cab68ff, printed the same figures and ended SIGNOFF PASS for both configurations, with all four
-planted faults caught. It took 37 minutes and 183.8 CPU-minutes on the same 8 cores: the
-checkerboard 14.5 to 16.5 minutes a corner (76.9 in all; ss 16.5, fs 15.8 and sf 15.4 over the
-15), read_window 34.6, model 21.0, hold_leakage 15.5, write_margin 7.1, read_access 6.6, wake_up
-4.3 and read_energy 2.9. The benches are those of cab68ff, and took 5.5% more CPU than in its run.
+The whole of `.ci/run` took 36 minutes and 192.7 CPU-minutes, over the 150 CPU-minutes that the
+project keeps for it, and the checkerboard took more than the 15 minutes a corner that one bench
+run may take at every corner. Both stay in `signoff/pending`. Against the run of cab68ff (174.2
+CPU-minutes), hold_leakage now holds each mode for a millisecond to settle (17.5 against 13.9
+minutes), wake_up searches at two corners (10.2 against 4.2), and the replica fault's rerun
+leaves out the run with the switches shorted (4.0 against 5.7). The checkerboard's cost is
+its 36000 to 38000 time points, 73 of every 100 in a cycle within 5 ns of a clock edge; the
+attempts on it are in `doc/failures.rst`.
