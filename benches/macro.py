@@ -575,20 +575,21 @@ def plain_cells(folder):
     return path
 
 
-def hold_state(env, folder, state, found, saves, code, bias_off):
-    """One state written and taken into standby, then held still. Returns the still run's waves."""
+def hold_state(env, folder, state, found, saves, code, bias_off, cells):
+    """One state written and taken into standby, then held still, both runs on the standard cells
+    at cells. Returns the still run's waves."""
     vddh = float(env["SIGNOFF_VDDH"])
     word, end_on_read = (0x0000, True) if state == "zeros" else (0xFFFF, False)
     schedule, mark = entry_schedule(vddh, word, end_on_read, bias_off)
     levels = f"levels_{state}.ic"
     run_macro(env, folder, schedule, code, f"hold leakage, {state} written", saves, found,
               options=LEAKAGE_OPTIONS, name=f"entry_{state}", stop=mark + ENTRY_S,
-              finish=[f"wrnodev {levels}"], cells=plain_cells(folder))
+              finish=[f"wrnodev {levels}"], cells=cells)
     still = StillSchedule(vddh, LIGHT_HOLD, SLEEP_HOLD, bias_off)
     return run_macro(env, folder, still, code, f"hold leakage, {state} held still", saves, found,
                      options=LEAKAGE_OPTIONS, name=f"still_{state}", spacing=None,
                      step=f"{STILL_STEP:g}", max_step=STILL_STEP, initial=held_levels(folder, levels),
-                     cells=plain_cells(folder))
+                     cells=cells)
 
 
 # nodes that the deck's own sources hold, whose .ic lines are left out
@@ -626,13 +627,14 @@ def hold_leakage(env, folder, bias_off=True, code=KEPT_CODE):
     saves = [probe for probe, _ in supplies.values()] + [name for *_, names in rails for name in names]
     saves += [f"v(dout{bit})" for bit in range(16)]
     found = bench_loads(env, folder)
+    cells = plain_cells(folder)
 
     light = {name: [] for name in supplies}
     sleeping = {name: [] for name in supplies}
     powers, sleep_totals, sleep_powers = [], [], []
     for state in ("zeros", "ones"):
         word = 0x0000 if state == "zeros" else 0xFFFF
-        waves = hold_state(env, folder, state, found, saves, code, bias_off)
+        waves = hold_state(env, folder, state, found, saves, code, bias_off, cells)
         mark, sleep_mark = 0.0, LIGHT_HOLD
         power, sleep_power, sleep_windows = 0.0, 0.0, [0.0, 0.0]
         for name, (probe, volts) in supplies.items():

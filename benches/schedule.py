@@ -184,8 +184,9 @@ def macro_deck(env, schedule, code, title, saves, bench_loads, step="1n", data="
     column width, for the wires that cross the array. The largest time step is step unless
     max_step is given, and the run ends at the schedule's end unless stop is given. With initial,
     a file of .ic lines, the supplies are on from the start and the run starts from an operating
-    point with those nodes held, so that the devices' own inner nodes start where they belong. finish holds control lines run after the analysis, and cells replaces the kit's
-    standard cells."""
+    point with those nodes held, so that the devices' own inner nodes start where they belong.
+    finish holds control lines run after the analysis, and cells replaces the kit's standard
+    cells."""
     vddh = float(env["SIGNOFF_VDDH"])
     pins = ["clk", "we", "re", *address_pins(), *data_pins(), "trim0", "trim1", "trim2", "ibias",
             "sleep", *[f"dout{bit}" for bit in range(16)], "vdd", "vddh", "0"]
