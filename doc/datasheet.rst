@@ -977,5 +977,6 @@ cell at typical is not: the ratio in the worse state is 1.00, since with QB low 
 fully on by construction.
 
 Two more items stay in the pending list. The whole sign-off run takes more CPU than the project
-keeps for it (192.7 CPU-minutes in the clean-clone run of b90deac, against 150), and the
-checkerboard more than 15 CPU-minutes a corner at every corner (15.2 to 17.0).
+keeps for it (192.7 CPU-minutes in the clean-clone run of b90deac and 185.4 in that of 991e6ff,
+against 150), and the checkerboard more than 15 CPU-minutes a corner (15.2 to 17.0, and 14.4 to
+16.7 in the later run).

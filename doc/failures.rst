@@ -648,3 +648,24 @@ off elsewhere. Tried on the way, each on the checkerboard at tt unless stated:
 The forced time points through each read are breakpoints, and ngspice restarts its step at a
 tenth after each one, which costs about six points a corner once the read's edges have passed.
 A finer analysis of that cost, and of the 4.8 to 5.0 iterations a time point, is the next step.
+
+Header sweep on the way
+-----------------------
+
+The sweep's first cell deck read 4.69 pA at ff against the 4.64 pA of hold_leakage's cell
+comparison, because it started ngspice without the project's start-up lines (the HSPICE
+compatibility mode among them); it now writes them. Runs of 20 ms at tt were still moving for the
+weakest headers, so each cell is held for 200 ms and read in windows ending at 100 and 200 ms. An
+operating point in place of the hold landed on the cell's metastable point for long headers (46
+pA), so only the transient is used. The deck of Q's rise after a write of 0 let its step grow to
+tens of milliseconds through the hold and then collapsed at the word line's edge, so the hold's
+step is capped at 10 us. Early attempts edited the cell's netlist in place while other benches
+ran, and two of those runs simulated a trial header; their figures were discarded, and attempts
+now run on copies.
+
+A measure allowed to fail voided its run
+----------------------------------------
+
+deck.py's ``--may-fail`` let a named measure find nothing, but run_spice voided any run whose log
+held an error line, and a failed measure prints "Error: measure", so the option could never have
+taken effect. run_spice now takes the measures that may fail and passes over their lines only.

@@ -43,8 +43,10 @@ the macro with its extracted column. Unless a table says otherwise, the figures 
 `.ci/run` on a clean clone of commit b90deac, run with an empty HOME, which exited 0 in 36 minutes
 and 192.7 CPU-minutes on 8 cores. The column ended SIGNOFF PASS. The macro ended SIGNOFF OPEN, not
 signed off: every row was met except the project's own row against the 8T cell (`cutoff_vs_8t`),
-which is on the pending list with three recorded attempts. The commits after b90deac change only
-records.
+which is on the pending list with three recorded attempts. The clean-clone run of 991e6ff, whose
+only change to a bench is that hold_leakage writes its copy of the standard cells once, printed the
+same figures and ngspice counts, with the same verdicts, in 35 minutes and 185.4 CPU-minutes. The
+commits after 991e6ff change only records.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -430,8 +432,9 @@ compare by their counts.
 | sense_latch, level_shifter, dout_clamp, output_standby, logic | under 1 min each | | their corners |
 | column (DRC, LVS, extraction, two rows, the layout fault) | under 1 min | 8407 to 8619, 4109 a corner | tt, ss, ff, fs, sf |
 
-The whole of `.ci/run` took 36 minutes and 192.7 CPU-minutes, over the 150 CPU-minutes that the
-project keeps for it, and the checkerboard took more than the 15 minutes a corner that one bench
+The whole of `.ci/run` took 36 minutes and 192.7 CPU-minutes (185.4 in the run of 991e6ff, whose
+checkerboard took 14.4 to 16.7 minutes a corner on the same counts), over the 150 CPU-minutes
+that the project keeps for it, and the checkerboard took more than the 15 minutes a corner that one bench
 run may take at every corner. Both stay in `signoff/pending`. Against the run of cab68ff (174.2
 CPU-minutes), hold_leakage now holds each mode for a millisecond to settle (17.5 against 13.9
 minutes), wake_up searches at two corners (10.2 against 4.2), and the replica fault's rerun
