@@ -2,19 +2,23 @@
 
 PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RC := $(FLOW_HOME)/platforms/sky130hd/setRC.tcl
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 comma := ,
 
 CONTROL := build/kalvault_ctrl.spice
+DRAWN_CELLS := build/drawn_cells.spice
 COSIM := build/kalvault_trim_cosim.vvp
 LAYOUT := build/layout/column.gds
 
 .PHONY: all setup test checkerboard checkerboard-fine crossings signoff ci clean layout-picture \
         model-data model-sweeps model-tables standby-temperature standby-bias before-trim plots logic flow
 
-all: $(CONTROL) $(COSIM) $(LAYOUT)
+all: $(CONTROL) $(DRAWN_CELLS) $(COSIM) $(LAYOUT)
 
 # control logic on sky130_fd_sc_hd, as a SPICE subcircuit for the macro benches
 build/kalvault_ctrl.json: rtl/kalvault_ctrl.sv scripts/kalvault_ctrl_synth.tcl
@@ -22,7 +26,11 @@ build/kalvault_ctrl.json: rtl/kalvault_ctrl.sv scripts/kalvault_ctrl_synth.tcl
 	yosys -q -l build/kalvault_ctrl.yosys.log -c scripts/kalvault_ctrl_synth.tcl
 
 $(CONTROL): build/kalvault_ctrl.json scripts/spice_netlist.py
-	$(PYTHON) scripts/spice_netlist.py $< $(KIT_CELLS) kalvault_ctrl $@
+	$(PYTHON) scripts/spice_netlist.py $< $(KIT_CELLS) kalvault_ctrl $@ --liberty $(KIT_LIBERTY) --set-rc $(FLOW_RC)
+
+# the control's cells as the kit draws them, with junction areas and wiring, for read energy
+$(DRAWN_CELLS): $(CONTROL) scripts/drawn_cells.py
+	$(PYTHON) scripts/drawn_cells.py $< $(KIT_CELLS) $@
 
 # trim search and control for d_cosim
 $(COSIM): rtl/kalvault_trim_cosim.sv rtl/kalvault_trim.sv rtl/kalvault_ctrl.sv

@@ -13,11 +13,13 @@ from schedule import (FORCED_SPACING, PERIOD, PIN_INPUTS, ROOT, SLEEP_ENTRY_S, S
                       SPEED_OPTIONS, WAKE_S, Schedule, macro_deck, parameter_lines)
 from simulate import BenchError, cpu_seconds, kit_cells, progress, run_spice  # noqa: E402
 from waves import (FAILED, Waves, access_times, bit_errors, dout_errors, integrate,  # noqa: E402
-                   integrate_product, read_right, relative_change, settled, show, strobe_timing,
+                   pull_up_charge, read_right, relative_change, settled, show, strobe_timing,
                    supply_windows, worst)
 
 COSIM = "build/kalvault_trim_cosim.vvp"
 CONTROL = "build/kalvault_ctrl.spice"
+# the control's cells extracted from the kit's layouts
+DRAWN_CELLS = "build/drawn_cells.spice"
 TRIM_STOP = 15.2e-6
 # The slice is quiet between its edges, where a 1 ns largest step spent a quarter of its time
 # points; 10 ns, as in the macro runs, kept every code's result at ss.
@@ -451,15 +453,15 @@ def energy_schedule(vddh):
 def read_energy(env, folder, code=KEPT_CODE):
     vddh = float(env["SIGNOFF_VDDH"])
     vdd = float(env["SIGNOFF_VDD"])
+    cells = drawn_cells()
     schedule = energy_schedule(vddh)
     supplies = {"vdd": ("i(vdd)", vdd), "vddh": ("i(vddh)", vddh), "bias": ("i(vibias_supply)", vddh)}
-    # Each input pin costs what its source delivers through the source resistance: charging the
-    # pin's capacitance takes C V^2 a cycle from the driver, though only half of it reaches the pin.
     pins = {pin: (f"v({pin}_source)", f"i(v{pin})") for pin in PIN_INPUTS}
+    (_, _, control_switches), = [rail for rail in switch_probes() if rail[1] == "vddh_ctrl"]
     saves = [probe for probe, _ in supplies.values()] + [f"v(dout{bit})" for bit in range(16)]
-    saves += [probe for pair in pins.values() for probe in pair]
+    saves += [probe for pair in pins.values() for probe in pair] + control_switches
     found = bench_loads(env, folder)
-    waves = run_macro(env, folder, schedule, code, "read energy", saves, found)
+    waves = run_macro(env, folder, schedule, code, "read energy", saves, found, cells=cells)
     errors = bit_errors(waves, schedule.reads, vddh)
 
     # whole read cycles after the first, every one toggling all 16 outputs
@@ -468,15 +470,27 @@ def read_energy(env, folder, code=KEPT_CODE):
     parts = {}
     for name, (probe, volts) in supplies.items():
         parts[name] = -volts * integrate(waves, probe, start, stop)
-    for pin, (voltage, current) in pins.items():
-        parts[pin] = -integrate_product(waves, voltage, current, start, stop)
+    # Each input is paid for by its driver on a vddh supply of the user's: what it draws to
+    # charge the pin, which the source's falling edge does not give back.
+    for pin, (source, current) in pins.items():
+        parts[pin] = vddh * pull_up_charge(waves, source, current, vddh, start, stop)
     inputs = sum(value for name, value in parts.items() if name not in supplies and name != "clk")
+    # the control's share of vddh, from its switches' drain currents
+    control = vddh * sum(integrate(waves, probe, start, stop) for probe in control_switches)
     print(f"errors = {errors}")
     print(f"reads = {len(measured)}")
     for name in ("vdd", "vddh", "bias", "clk"):
         show(f"e_{name}_pj", parts[name] / len(measured), 1e12)
     show("e_inputs_pj", inputs / len(measured), 1e12)
+    show("e_vddh_control_pj", control / len(measured), 1e12)
     show("e_access_pj", None if errors else sum(parts.values()) / len(measured), 1e12)
+
+
+def drawn_cells():
+    path = os.path.join(ROOT, DRAWN_CELLS)
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: missing (run make first)")
+    return path
 
 
 # standby and deep sleep

@@ -127,17 +127,29 @@ def integrate(waves, name, start, stop):
     return total
 
 
-def integrate_product(waves, first, second, start, stop):
-    """Integral of the product of two traces, such as a pin's voltage and the current into it."""
-    times, a, b = waves.time, waves.values[first], waves.values[second]
+def pull_up_charge(waves, source, current, high, start, stop):
+    """Charge that a pin's driver delivers from its supply, high volts, from start to stop: the
+    current into the pin while the driver's source rises or stays high. A CMOS driver charges the
+    pin through its pull-up from that supply, and returns nothing of it while it pulls down, so a
+    capacitor costs C high^2 a cycle. current is the source's branch current, which is negative
+    while the source drives current into the pin."""
+    if source not in waves.values or current not in waves.values:
+        raise MeasureError(f"no trace {source if source not in waves.values else current}")
+    times, volts, amps = waves.time, waves.values[source], waves.values[current]
     if times[0] > start or times[-1] < stop:
-        raise MeasureError(f"{first}: the run does not cover {start:.4g} to {stop:.4g} s")
+        raise MeasureError(f"{current}: the run does not cover {start:.4g} to {stop:.4g} s")
+    if max(volts) > 1.1 * high or min(volts) < -0.1 * high:
+        raise MeasureError(f"{source}: swings outside 0 to {high:g} V")
+    flat = 1e-6 * high
     total = 0.0
     for index in range(1, len(times)):
         left, right = max(times[index - 1], start), min(times[index], stop)
         if right <= left:
             continue
-        total += 0.5 * (a[index - 1] * b[index - 1] + a[index] * b[index]) * (right - left)
+        step = volts[index] - volts[index - 1]
+        pulling_up = step > flat or (abs(step) <= flat and volts[index] > high / 2)
+        if pulling_up:
+            total -= 0.5 * (amps[index - 1] + amps[index]) * (right - left)
     return total
 
 

@@ -379,13 +379,57 @@ def test_worst_in_both_orders():
 
 # supply currents
 
-def test_pin_energy_known_answer():
-    # 1 V on a pin taking 2 uA for 50 ns is 100 fJ
-    time = [k * 1e-9 for k in range(101)]
-    waves = FakeWaves(time, {"v(clk)": [1.0] * 101, "i(vclk)": [-2e-6] * 101})
-    assert -reading.integrate_product(waves, "v(clk)", "i(vclk)", 10e-9, 60e-9) == pytest.approx(1e-13)
+def square_wave(high, edge, period, cycles, step=1e-11):
+    """A source's voltage through cycles of a square wave with linear edges, and the current that
+    a capacitor of 1 pF on it takes (negative, as a source's branch current reads)."""
+    time = [k * step for k in range(int(round(cycles * period / step)) + 1)]
+    volts = []
+    for t in time:
+        phase = t % period
+        if phase < edge:
+            volts.append(high * phase / edge)
+        elif phase < period / 2:
+            volts.append(high)
+        elif phase < period / 2 + edge:
+            volts.append(high * (1 - (phase - period / 2) / edge))
+        else:
+            volts.append(0.0)
+    amps = [0.0] + [-1e-12 * (volts[k] - volts[k - 1]) / step for k in range(1, len(time))]
+    return time, volts, amps
+
+
+def test_pin_charge_known_answer_is_c_v_squared_a_cycle():
+    # 1 pF driven to 1.8 V twice: its driver pays C V^2 = 3.24 pJ a cycle, not half of it, and
+    # not the nothing that the integral of source voltage times current gives
+    time, volts, amps = square_wave(VDDH, 0.2e-9, 10e-9, 2)
+    waves = FakeWaves(time, {"v(clk_source)": volts, "i(vclk)": amps})
+    charge = reading.pull_up_charge(waves, "v(clk_source)", "i(vclk)", VDDH, 0.0, 20e-9)
+    assert VDDH * charge == pytest.approx(2 * 3.24e-12, rel=1e-3)
+
+
+def test_pin_charge_counts_what_the_pin_sends_back_while_high():
+    # a pin that returns 1 uA for 2 ns while held high gives back 2 fC of its driver's charge,
+    # while the same current into the pin held low costs the driver nothing
+    time, volts, amps = square_wave(VDDH, 0.2e-9, 10e-9, 1)
+    high_back = [a + (1e-6 if 2e-9 <= t < 4e-9 else 0.0) for t, a in zip(time, amps)]
+    low_back = [a + (-1e-6 if 6e-9 <= t < 8e-9 else 0.0) for t, a in zip(time, amps)]
+    plain = reading.pull_up_charge(FakeWaves(time, {"s": volts, "i": amps}), "s", "i", VDDH, 0.0, 10e-9)
+    returned = reading.pull_up_charge(FakeWaves(time, {"s": volts, "i": high_back}), "s", "i", VDDH, 0.0, 10e-9)
+    held_low = reading.pull_up_charge(FakeWaves(time, {"s": volts, "i": low_back}), "s", "i", VDDH, 0.0, 10e-9)
+    assert plain - returned == pytest.approx(2e-15, rel=1e-2)
+    assert held_low == pytest.approx(plain, rel=1e-6)
+
+
+def test_pin_charge_missing_or_short_trace_fails():
+    time, volts, amps = square_wave(VDDH, 0.2e-9, 10e-9, 1)
+    waves = FakeWaves(time, {"v(clk_source)": volts, "i(vclk)": amps})
     with pytest.raises(measure.MeasureError):
-        reading.integrate_product(waves, "v(clk)", "i(vclk)", 50e-9, 200e-9)
+        reading.pull_up_charge(waves, "v(clk_source)", "i(vclk)", VDDH, 0.0, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        reading.pull_up_charge(waves, "v(we_source)", "i(vclk)", VDDH, 0.0, 10e-9)
+    # a source of the wrong supply
+    with pytest.raises(measure.MeasureError):
+        reading.pull_up_charge(waves, "v(clk_source)", "i(vclk)", 0.8, 0.0, 10e-9)
 
 
 def test_integrate_known_answer():
