@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loads  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from schedule import CONTROL, ROOT  # noqa: E402
 from simulate import BenchError, kit_cells, report_usage, run_spice  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -90,6 +91,8 @@ def main():
                         help="for the drawn column alone: one sense latch's input load, from its schematic")
     parser.add_argument("--kit-cells", action="store_true",
                         help="include the kit's standard cells, for decks that place the control's gates")
+    parser.add_argument("--clock-loads", action="store_true",
+                        help="add the clock pin's and the write clock's loads, for decks that place some of the control's gates")
     parser.add_argument("--no-loads", action="store_true",
                         help="for decks that hold every block they drive: no loads of left-out blocks")
     args = parser.parse_args()
@@ -105,6 +108,15 @@ def main():
             values, width = {"sense_input": loads.sense_input_load(env, folder)}, loads.column_width_um()
         else:
             values, width = loads.column_loads(env, folder, cell_only=args.cell_loads)
+        if args.clock_loads:
+            if args.no_loads:
+                raise BenchError("--clock-loads and --no-loads exclude each other")
+            control = os.path.join(ROOT, CONTROL)
+            if not os.path.isfile(control):
+                raise BenchError(f"{control}: missing (run make first)")
+            values.update(loads.clock_loads(env, folder, control))
+            with open(control) as handle:
+                values["write_clock"] = loads.write_clock_load(handle.read(), values["nor2_clock"])
         deck = [title,
                 f".include {env['SIGNOFF_HEADER']}",
                 f".include {env['SIGNOFF_NETLIST']}"]

@@ -12,13 +12,15 @@
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 
-* clock pin, as the macro's benches drive it
-* The rest of the control on the pin (about 150 fF) is left out. It slows the edge into every
-* phase gate alike; added, it moved the bitline's lead by under 4 ps and raised the margins by
-* 1 to 9 mV, so leaving it out errs on the safe side.
+* clock pin, as the macro's benches drive it, with the rest of the control and sleep_control on it
 vclk clk_source 0 pwl(0 {vddh} 50n {vddh} 50.2n 0 100n 0 100.2n {vddh} 150n {vddh} 150.2n 0
 + 200n 0 200.2n {vddh} 250n {vddh} 250.2n 0)
 rclk clk_source clk 500
+cclk clk 0 {load_clock - load_or2b_clock}
+
+* the control's write clock, every cycle a write cycle, with its other 44 phase gates and wire
+xwrite_clock clk vddh 0 0 vddh vddh write_clk sky130_fd_sc_hd__or2b_4
+cwrite_clk write_clk 0 {load_write_clock - 4*load_nor2_clock}
 
 * decoded enables, settled in the high phase: row 0 takes a 0 in the first cycle, row 1 a 1 in
 * the second, and the third cycle writes nothing
@@ -32,10 +34,10 @@ ren_w0 en_w0_source en_w0 1k
 ren_w1 en_w1_source en_w1 1k
 
 * the control's clock-phase gates
-xphase_row0 clk en_row0 0 0 vddh vddh wsel0 sky130_fd_sc_hd__nor2_1
-xphase_row1 clk en_row1 0 0 vddh vddh wsel1 sky130_fd_sc_hd__nor2_1
-xphase_w0 clk en_w0 0 0 vddh vddh w0 sky130_fd_sc_hd__nor2_1
-xphase_w1 clk en_w1 0 0 vddh vddh w1 sky130_fd_sc_hd__nor2_1
+xphase_row0 write_clk en_row0 0 0 vddh vddh wsel0 sky130_fd_sc_hd__nor2_1
+xphase_row1 write_clk en_row1 0 0 vddh vddh wsel1 sky130_fd_sc_hd__nor2_1
+xphase_w0 write_clk en_w0 0 0 vddh vddh w0 sky130_fd_sc_hd__nor2_1
+xphase_w1 write_clk en_w1 0 0 vddh vddh w1 sky130_fd_sc_hd__nor2_1
 
 * word lines of rows 0 and 1, the other 15 columns as the extracted column loads them
 xrow0 wsel0 0 vddh wwl0 rwl0 vddh 0 wordline_driver

@@ -241,8 +241,9 @@ def report(loads):
 
 
 def clock_loads(env, folder, control):
-    """The clock pin's load in the macro (the control and sleep_control), and one nor2_1's clock
-    input, in F, for a bench that places some of the control's gates itself."""
+    """The clock pin's load in the macro (the control and sleep_control), and the clock inputs of
+    one nor2_1 and of the write clock's or2b_4, in F, for a bench that places some of the
+    control's gates itself."""
     from simulate import kit_cells
 
     outputs = " ".join(f"out{index}" for index in range(67))
@@ -257,22 +258,42 @@ def clock_loads(env, folder, control):
             "vddh vddh 0 {vddh}",
             f"vclk clk 0 {pwl([(0, 0), (start, 0), (start + RAMP_S, '{vddh}')])}",
             f"vclk_gate clk_gate 0 {pwl([(0, 0), (start, 0), (start + RAMP_S, '{vddh}')])}",
+            f"vclk_or clk_or 0 {pwl([(0, 0), (start, 0), (start + RAMP_S, '{vddh}')])}",
             f"xcontrol clk {inputs} {outputs} vddh 0 kalvault_ctrl",
             "xsleep 0 clk 0 0 power_on power_off isolate_b pre park vddh 0 sleep_control",
             "xgate clk_gate vddh 0 0 vddh vddh gate_out sky130_fd_sc_hd__nor2_1",
+            "xor clk_or vddh 0 0 vddh vddh or_out sky130_fd_sc_hd__or2b_4",
             ".control",
-            "save i(vclk) i(vclk_gate)",
+            "save i(vclk) i(vclk_gate) i(vclk_or)",
             f"tran 20p {start + WINDOW_S + RAMP_S:.4g} 0 0.1n",
-            "wrdata clock.dat i(vclk) i(vclk_gate)",
+            "wrdata clock.dat i(vclk) i(vclk_gate) i(vclk_or)",
             "quit 0",
             ".endc",
             ".end"]
     run_spice(deck, folder, "clock_load")
-    time, (pin, gate) = read_wrdata(os.path.join(folder, "clock.dat"), 2)
+    time, (pin, gate, gate_or) = read_wrdata(os.path.join(folder, "clock.dat"), 3)
     vddh = float(env["SIGNOFF_VDDH"])
     found = {"clock": abs(charge(time, pin, start - 0.2e-9, start + WINDOW_S)) / vddh,
-             "nor2_clock": abs(charge(time, gate, start - 0.2e-9, start + WINDOW_S)) / vddh}
+             "nor2_clock": abs(charge(time, gate, start - 0.2e-9, start + WINDOW_S)) / vddh,
+             "or2b_clock": abs(charge(time, gate_or, start - 0.2e-9, start + WINDOW_S)) / vddh}
     for name, value in found.items():
         if not value > 0:
             raise MeasureError(f"loads: no charge on the {name} pin")
     return found
+
+
+def write_clock_load(control_text, nor2_clock):
+    """The write clock's load inside the control, in F: its phase gates' clock inputs, each a
+    nor2_1's as measured by clock_loads, and the net's estimated wire from the control's netlist."""
+    gates, wire = 0, None
+    for line in subcircuit(control_text, "kalvault_ctrl"):
+        words = line.split()
+        if words[0][0] in "Xx" and words[-1] == "sky130_fd_sc_hd__nor2_1" and "write_clk" in words[1:-1]:
+            gates += 1
+        elif words[0][0] in "Cc" and len(words) >= 4 and "write_clk" in words[1:3]:
+            if wire is not None:
+                raise MeasureError("the control's write clock has two wire estimates")
+            wire = spice_number(words[3])
+    if not gates or wire is None:
+        raise MeasureError("no write clock with its phase gates and wire in the control")
+    return gates * nor2_clock + wire

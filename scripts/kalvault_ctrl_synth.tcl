@@ -9,8 +9,9 @@ foreach cell {sky130_fd_sc_hd__conb_* sky130_fd_sc_hd__diode_* sky130_fd_sc_hd__
     lappend dont_use -dont_use $cell
 }
 
-read_slang rtl/kalvault_ctrl.sv --top kalvault_ctrl --keep-hierarchy
+# the cells first, since the clock cells are named in the RTL
 read_liberty -lib $liberty
+read_slang rtl/kalvault_ctrl.sv --top kalvault_ctrl --keep-hierarchy
 hierarchy -check -top kalvault_ctrl
 synth -top kalvault_ctrl
 

@@ -58,3 +58,30 @@ def test_charge_known_answer():
 def test_column_width_missing_layout_fails(tmp_path):
     with pytest.raises(loads.BenchError):
         loads.column_width_um(str(tmp_path / "none.gds"))
+
+
+CONTROL = """* control
+.subckt kalvault_ctrl clk we wsel0 w0_0 vddh vss
+Xclock clk write_q vss vss vddh vddh write_clk sky130_fd_sc_hd__or2b_4
+X1 write_clk en0 vss vss vddh vddh wsel0 sky130_fd_sc_hd__nor2_1
+X2 write_clk en1 vss vss vddh vddh w0_0 sky130_fd_sc_hd__nor2_1
+X3 clk en2 vss vss vddh vddh rsel0 sky130_fd_sc_hd__nor2_1
+cwire_write_clk write_clk vss 30f
+cwire_clk clk vss 50f
+.ends kalvault_ctrl
+"""
+
+
+def test_write_clock_load_counts_its_gates_and_its_wire():
+    # two gates of 2 fF on the write clock and 30 fF of wire; the read gate on clk is not its load
+    assert loads.write_clock_load(CONTROL, 2e-15) == pytest.approx(34e-15)
+    assert loads.write_clock_load(CONTROL, 3e-15) == pytest.approx(36e-15)
+
+
+def test_write_clock_load_without_gates_or_wire_fails():
+    with pytest.raises(measure.MeasureError):
+        loads.write_clock_load(CONTROL.replace("cwire_write_clk write_clk vss 30f\n", ""), 2e-15)
+    with pytest.raises(measure.MeasureError):
+        loads.write_clock_load(CONTROL.replace("write_clk", "other_clk"), 2e-15)
+    with pytest.raises(measure.MeasureError):
+        loads.write_clock_load(CONTROL.replace("kalvault_ctrl", "other"), 2e-15)
