@@ -30,8 +30,12 @@ ibias returns, and the first clock edge follows after the wake-up time.
 Every figure below names its source. "Extracted" means the whole macro with the drawn column
 extracted by Magic in all 16 places and every other block as schematic, "schematic" means
 schematic blocks alone, and "model" means the real-number SystemVerilog model of the read path,
-whose parameters come from the block benches. Unless a table says otherwise the figures come
-from the sign-off run of a clean clone (``.ci/run``) of commit b90deac, named in the README.
+whose parameters come from the block benches. In every macro bench each net inside the control
+carries an estimated wire (the length that the Liberty's wire-load table gives for its fanout, at
+the stock flow's capacitance per um), and the read energy figures also take the control's
+sky130_fd_sc_hd cells as the kit draws them, extracted by Magic with their junction areas and
+wiring. Unless a table says otherwise the figures come
+from the sign-off run of a clean clone (``.ci/run``) of commit 7d21d1f, named in the README.
 
 Pins
 ----
@@ -133,7 +137,10 @@ Operation
 
 Every command is registered on the rising edge of clk, and the control decodes the address in
 the high phase. A read also precharges the RBLs to vdd in the high phase (pre). In the low phase
-each select comes from a NOR of clk and its enable, so nothing opens before clk falls. A write
+each select comes from a NOR of a clock and its enable, so nothing opens before clk falls. The
+read selects and rd_start take clk itself. The write selects and write data lines take a write
+clock that follows clk only in write cycles, and the data registers take din through the kit's
+clock gate only when we is high, so a read switches none of them. A write
 raises the selected write word line, boosted to vddh, and drives each column's write bitlines
 from din. A read raises the selected read word line and starts the delay line, whose strobe
 latches every column's sense output. q of each latch goes through a level shifter to dout at
@@ -223,20 +230,20 @@ time is the shortest delay that passed with every longer one passing too:
      - 2 ns
      - Wake-up time
    * - ss, 0 C, 0.72 V
-     - right, 0.31%
-     - right, 0.16%
-     - right, 0.25%
+     - right, 0.30%
+     - right, 0.30%
+     - right, 0.30%
      - first read lost
      - 5 ns
    * - ff, 70 C, 0.88 V
-     - right, 0.66%
-     - right, 0.05%
-     - right, 1.12%
+     - right, 0.13%
+     - right, 0.10%
+     - right, 0.08%
      - first read lost
      - 5 ns
 
-The switched rails were back within 1% of their supplies 5.9 ns (vdd_sw), 3.3 ns (vddh_sw) and
-3.7 ns (vddh_ctrl) after ``sleep`` fell at ss, and 6.0, 3.0 and 3.4 ns at ff. At 2 ns the
+The switched rails were back within 1% of their supplies 5.8 ns (vdd_sw), 3.3 ns (vddh_sw) and
+4.1 ns (vddh_ctrl) after ``sleep`` fell at ss, and 6.0, 3.0 and 3.8 ns at ff. At 2 ns the
 control's rail is still near 0 V when the edge comes, so the control misses the read. These are
 schematic periphery figures without mismatch, so the pins and timing tables ask for 20 ns, a
 delay that also passed.
@@ -272,7 +279,7 @@ Timing
      - 0 ns
      - flow constraint
    * - Read access, RWL to latched data, ss, 0 C, 0.72 V, trimmed
-     - 11.31 ns
+     - 11.34 ns
      - extracted, read_access
    * - Sense latch, strobe to q, worst corner (ss)
      - 1.58 ns
@@ -281,7 +288,7 @@ Timing
      - 1.20 ns
      - schematic, level_shifter
    * - Strobe to the next rising edge, ss, trimmed, least over all reads
-     - 39.6 ns
+     - 39.7 ns
      - extracted, checkerboard
    * - ibias restored before the first edge after standby or deep sleep
      - 400 ns
@@ -302,10 +309,10 @@ as each supply's energy over the cycle time and its voltage. For light standby a
 hold_leakage writes every word, stops the clock and ibias, and 1 us into standby hands every node's
 level to a second run in which all inputs are still. That run holds light standby for 1 ms and
 then deep sleep for 1 ms, with a largest step of 5 us, and each figure is the mean over the last
-0.1 ms of its mode. The mean over the 0.1 ms half a millisecond earlier must agree within 5%,
-and every figure below did: within 0.1% at ff and in light standby at tt, and within 3.7% in deep
-sleep at tt, where the cells' rails are still falling slowly, so those two figures are upper
-bounds. The trim pins are at code 3.
+0.1 ms of its mode. The mean over the 0.1 ms half a millisecond earlier must agree within 5%.
+At ff and in light standby at tt they agreed within 0.1%. In deep sleep at tt the total fell 6.6%
+between the two windows, so the two tt deep-sleep rows are the later window's, upper bounds that
+have not settled. The trim pins are at code 3.
 
 .. list-table::
    :header-rows: 1
@@ -320,24 +327,24 @@ bounds. The trim pins are at code 3.
    * - Active
      - ff, 70 C, 0.88 V
      - reads
-     - 87.2 nA
-     - 39.9 nA
+     - 87.6 nA
+     - 40.8 nA
      - 1.95 nA
-     - 152 nW
+     - 154 nW
    * - Active
      - tt, 27 C, 0.8 V
      - reads
-     - 48.7 nA
-     - 36.9 nA
+     - 49.4 nA
+     - 38.9 nA
      - 1.95 nA
-     - 109 nW
+     - 113 nW
    * - Light standby
      - ff, 70 C, 0.88 V
      - all 0s
      - 0.758 nA
-     - 0.023 nA
+     - 0.021 nA
      - 0
-     - 0.709 nW
+     - 0.704 nW
    * - Light standby
      - ff, 70 C, 0.88 V
      - all 1s
@@ -349,16 +356,16 @@ bounds. The trim pins are at code 3.
      - tt, 27 C, 0.8 V
      - all 0s
      - 4.67 pA
-     - 1.75 pA
+     - 1.78 pA
      - 0
-     - 6.88 pW
+     - 6.94 pW
    * - Light standby
      - tt, 27 C, 0.8 V
      - all 1s
      - 1.85 pA
-     - 2.39 pA
+     - 2.42 pA
      - 0
-     - 5.78 pW
+     - 5.83 pW
    * - Deep sleep
      - ff, 70 C, 0.88 V
      - all 0s
@@ -373,20 +380,20 @@ bounds. The trim pins are at code 3.
      - 0.319 pA
      - 0
      - 5.85 pW
-   * - Deep sleep
+   * - Deep sleep, not settled
      - tt, 27 C, 0.8 V
      - all 0s
-     - 0.141 pA
-     - 0.021 pA
+     - 0.143 pA
+     - 0.025 pA
      - 0
-     - 0.152 pW
-   * - Deep sleep
+     - 0.159 pW
+   * - Deep sleep, not settled
      - tt, 27 C, 0.8 V
      - all 1s
-     - 0.112 pA
-     - 0.021 pA
+     - 0.113 pA
+     - 0.025 pA
      - 0
-     - 0.127 pW
+     - 0.135 pW
 
 The switched rails' share, from the switches' own drain currents in the same runs (a bit):
 
@@ -402,12 +409,12 @@ The switched rails' share, from the switches' own drain currents in the same run
      - ff
      - all 0s, all 1s
      - 752 pA, 330 pA
-     - 9.3 and 13.4 pA, 109 and 13.4 pA
+     - 9.3 and 11.1 pA, 109 and 13.3 pA
    * - Light standby
      - tt
      - all 0s, all 1s
      - 4.54 pA, 1.76 pA
-     - 0.42 and 1.31 pA, 1.06 and 1.31 pA
+     - 0.42 and 1.34 pA, 1.06 and 1.34 pA
    * - Deep sleep
      - ff
      - either
@@ -424,19 +431,22 @@ nearly all of vdd. In deep sleep what is left on vdd is the cells and the write 
 the bitlines, and what is left on vddh is sleep_control and the word-line drivers on the
 always-on supply.
 
-The active power a bit at tt counts the supplies and ibias. The clock and the other inputs
-deliver 0.275 pJ a read more into the pins, 2.7 uW for the macro at one read a cycle, so a read
-costs 3.06 pJ in all (vdd 0.998, vddh 1.700, ibias 0.090, clock 0.274 and the other inputs
-0.001 pJ). At ff a read takes 4.19 pJ (vdd 1.965, vddh 1.837, ibias 0.090, clock 0.298 and the
-other inputs 0.001 pJ, read_energy run outside CI at ff), the vdd part twice that at tt.
+The active power a bit at tt counts the supplies and ibias. Each input is also paid for by its
+driver on a 1.8 V supply, which gives the charge that flows into the pin while it pulls up and
+gets none of it back. The clock and the other inputs cost their drivers 0.345 pJ a read, 3.45 uW
+for the macro at one read a cycle, so a read, with 10 fF on each dout, costs 3.24 pJ in all (vdd
+1.011, vddh 1.790, ibias 0.090, clock 0.338 and the other inputs 0.007 pJ). clk presents about
+104 fF to its driver, and of vddh the control takes 0.806 pJ a read. At ff a read takes 4.30 pJ
+(vdd 1.973, vddh 1.881, ibias 0.090, clock 0.345 and the other inputs 0.007 pJ, read_energy run
+outside CI at ff on the circuits of 1e63d6d), the vdd part twice that at tt.
 
 The specification's hold leakage row is the light-standby vdd figure at ff, 0.758 nA a bit
 against 2 nA, 194 nA for the macro. Most of it is the 16 sense latches holding 0 and their level
 shifters, 190 nA in the output_standby bench (schematic), the price of an output path that
 meets its 2 ns and 3 ns budgets. A user who wants less sleeps: deep sleep at ff draws 6.48 pA a
 bit in the worse state from every supply, of which the cells take 4.45 to 4.64 pA (hold_leakage's
-cell comparison, schematic cells). At tt deep sleep draws 0.163 pA a bit, of which the cells take
-0.101 to 0.106 pA.
+cell comparison, schematic cells). At tt deep sleep draws at most 0.168 pA a bit, not yet settled,
+of which the cells take 0.101 to 0.106 pA.
 
 The sleep_split bench (schematic, one row and one column of each block on its own supply, scaled
 to the macro's count, 11 to 21 us after ``sleep`` rises) splits the deep-sleep current by block.
@@ -658,7 +668,7 @@ corner the search passed all eight codes and kept code 3, in the checkerboard's 
 transistors and in the logic bench around the model.
 
 Read access and bit errors on transistors, from the model bench's whole-macro run (extracted)
-at codes 0, 3 and 7, each read of all 0s and all 1s, in the clean-clone run of b90deac:
+at codes 0, 3 and 7, each read of all 0s and all 1s, in the clean-clone run of 7d21d1f:
 
 .. list-table::
    :header-rows: 1
@@ -668,25 +678,25 @@ at codes 0, 3 and 7, each read of all 0s and all 1s, in the clean-clone run of b
      - Code 3, kept
      - Code 7
    * - tt, 0.80 V, 27 C
-     - 2.37 ns, 0 errors
+     - 2.36 ns, 0 errors
      - 2.66 ns, 0 errors
-     - 3.01 ns, 0 errors
+     - 3.02 ns, 0 errors
    * - ss, 0.72 V, 0 C
-     - 8.58 ns, 0 errors
-     - 11.29 ns, 0 errors
-     - 14.48 ns, 0 errors
+     - 8.54 ns, 0 errors
+     - 11.32 ns, 0 errors
+     - 14.49 ns, 0 errors
    * - ff, 0.88 V, 70 C
-     - 1.53 ns, 0 errors
-     - 1.61 ns, 0 errors
-     - 1.71 ns, 0 errors
+     - 1.51 ns, 0 errors
+     - 1.60 ns, 0 errors
+     - 1.69 ns, 0 errors
    * - fs, 0.72 V, 0 C
      - 6.16 ns, 0 errors
-     - 7.67 ns, 0 errors
-     - 9.31 ns, 0 errors
+     - 7.66 ns, 0 errors
+     - 9.29 ns, 0 errors
    * - sf, 0.72 V, 70 C
-     - 2.88 ns, 0 errors
-     - 3.19 ns, 0 errors
-     - 3.60 ns, 0 errors
+     - 2.86 ns, 0 errors
+     - 3.16 ns, 0 errors
+     - 3.54 ns, 0 errors
 
 The same figures from the model with the committed data package, ``model/kalvault_model_data.sv``
 (``make model-tables``), and its error against the transistors:
@@ -700,33 +710,33 @@ The same figures from the model with the committed data package, ``model/kalvaul
      - Code 7
      - Worst error
    * - tt, 0.80 V, 27 C
-     - 2.22 ns (6.4%)
-     - 2.46 ns (7.7%)
-     - 2.78 ns (7.8%)
-     - 7.8%
+     - 2.22 ns (6.2%)
+     - 2.45 ns (7.9%)
+     - 2.77 ns (8.0%)
+     - 8.0%
    * - ss, 0.72 V, 0 C
-     - 8.35 ns (2.7%)
-     - 10.88 ns (3.6%)
-     - 14.25 ns (1.6%)
-     - 3.6%
+     - 8.34 ns (2.2%)
+     - 10.87 ns (3.9%)
+     - 14.24 ns (1.7%)
+     - 3.9%
    * - ff, 0.88 V, 70 C
-     - 1.46 ns (4.7%)
-     - 1.52 ns (6.0%)
-     - 1.59 ns (6.7%)
-     - 6.7%
+     - 1.45 ns (3.9%)
+     - 1.51 ns (5.4%)
+     - 1.59 ns (6.2%)
+     - 6.2%
    * - fs, 0.72 V, 0 C
-     - 5.67 ns (8.0%)
-     - 6.95 ns (9.3%)
-     - 8.66 ns (7.0%)
-     - 9.3%
+     - 5.66 ns (8.0%)
+     - 6.95 ns (9.4%)
+     - 8.66 ns (6.8%)
+     - 9.4%
    * - sf, 0.72 V, 70 C
-     - 2.75 ns (4.5%)
-     - 3.04 ns (4.6%)
-     - 3.43 ns (4.6%)
-     - 4.6%
+     - 2.74 ns (4.1%)
+     - 3.04 ns (3.9%)
+     - 3.43 ns (3.1%)
+     - 4.1%
 
 The package was regenerated by ``make model-data`` from the block decks of the circuits of
-commit b90deac. The model bench evaluates it at each corner's process, supply and temperature
+commit 1e63d6d. The model bench evaluates it at each corner's process, supply and temperature
 beside a package built afresh from its own block run, and the own row ``model_committed`` holds
 it to 15%. In the clean-clone run both gave the read access times above to the last digit
 printed, because both come from the same block decks at the same points.
@@ -749,7 +759,7 @@ rows do not depend on the code and are in the README.
        checkerboard itself runs trimmed only
    * - Read access, ss, 0 C, 0.72 V
      - at most 25 ns
-     - 11.31 ns (extracted, read_access)
+     - 11.34 ns (extracted, read_access)
      - 8.58 ns (extracted, model bench)
    * - Read-window ratio, 20 mismatch samples a corner
      - at least 10
@@ -768,14 +778,14 @@ rows do not depend on the code and are in the README.
      - 0.758 nA (extracted, hold_leakage)
      - 0.758 nA (extracted, hold_leakage_code0, ``make before-trim``, on the circuits and bench of
        cab68ff, not rerun)
-   * - Read energy a 16-bit access, tt, 0.8 V, 27 C
+   * - Read energy a 16-bit access, tt, 0.8 V, 27 C, 10 fF on each dout
      - at most 3.5 pJ
-     - 3.065 pJ (extracted, read_energy)
-     - 2.955 pJ (extracted, read_energy_code0, ``make before-trim``, on the circuits of cab68ff,
-       not rerun)
+     - 3.236 pJ (extracted, the control's cells as drawn, read_energy)
+     - 3.118 pJ (extracted, the control's cells as drawn, read_energy_code0, ``make
+       before-trim``, run outside CI on the circuits of 1e63d6d)
    * - Model against transistor read access
      - at most 15%
-     - 9.3% at fs, worst of codes 0, 3 and 7 (model against extracted)
+     - 9.4% at fs, worst of codes 0, 3 and 7 (model against extracted)
      - Included: code 0 is one of the codes compared
    * - Hold margin, stretch
      - at least 40 mV
@@ -810,50 +820,50 @@ Strobe delay, ns:
      - 6
      - 7
    * - tt, 0.80 V, 27 C
-     - 2.07
-     - 2.15
-     - 2.23
-     - 2.31
-     - 2.39
-     - 2.47
-     - 2.55
-     - 2.63
+     - 2.06
+     - 2.14
+     - 2.22
+     - 2.30
+     - 2.38
+     - 2.46
+     - 2.54
+     - 2.62
    * - ss, 0.72 V, 0 C
-     - 7.27
-     - 8.12
-     - 8.96
-     - 9.80
-     - 10.64
-     - 11.49
-     - 12.33
-     - 13.17
+     - 7.26
+     - 8.10
+     - 8.94
+     - 9.79
+     - 10.63
+     - 11.47
+     - 12.32
+     - 13.16
    * - ff, 0.88 V, 70 C
-     - 1.45
-     - 1.47
-     - 1.49
-     - 1.51
-     - 1.53
-     - 1.55
-     - 1.57
-     - 1.59
+     - 1.44
+     - 1.46
+     - 1.48
+     - 1.50
+     - 1.52
+     - 1.54
+     - 1.56
+     - 1.58
    * - fs, 0.72 V, 0 C
-     - 4.95
-     - 5.37
-     - 5.80
-     - 6.23
-     - 6.66
-     - 7.08
-     - 7.51
-     - 7.94
+     - 4.93
+     - 5.36
+     - 5.79
+     - 6.21
+     - 6.64
+     - 7.07
+     - 7.50
+     - 7.92
    * - sf, 0.72 V, 70 C
-     - 2.41
-     - 2.50
-     - 2.60
-     - 2.70
-     - 2.80
-     - 2.90
-     - 2.99
-     - 3.09
+     - 2.39
+     - 2.49
+     - 2.59
+     - 2.69
+     - 2.78
+     - 2.88
+     - 2.98
+     - 3.08
 
 Read-0 margin, ns:
 
@@ -880,48 +890,48 @@ Read-0 margin, ns:
      - 1.42
    * - ss, 0.72 V, 0 C
      - 1.95
-     - 2.80
+     - 2.79
      - 3.64
      - 4.48
      - 5.32
-     - 6.17
+     - 6.16
      - 7.01
      - 7.85
    * - ff, 0.88 V, 70 C
-     - 0.65
-     - 0.67
-     - 0.69
-     - 0.71
-     - 0.73
-     - 0.75
-     - 0.77
+     - 0.64
+     - 0.66
+     - 0.68
+     - 0.70
+     - 0.72
+     - 0.74
+     - 0.76
      - 0.78
    * - fs, 0.72 V, 0 C
-     - 1.53
-     - 1.96
-     - 2.39
-     - 2.81
-     - 3.24
-     - 3.67
-     - 4.10
-     - 4.52
+     - 1.45
+     - 1.88
+     - 2.31
+     - 2.74
+     - 3.16
+     - 3.59
+     - 4.02
+     - 4.45
    * - sf, 0.72 V, 70 C
      - 0.97
      - 1.07
      - 1.17
-     - 1.27
+     - 1.26
      - 1.36
      - 1.46
      - 1.56
-     - 1.66
+     - 1.65
 
 .. image:: read_window_code.png
 
 .. image:: strobe_delay_code.png
 
 Over the model's whole sweep (five processes, 0.72 to 0.88 V in 0.04 V steps, 0, 27, 50 and
-70 C, eight codes) every code passes at every point. The smallest read-0 margin is 0.54 ns, at
-ff, 0.72 V, 0 C and code 0, and the longest read access is 14.25 ns, at ss, 0.72 V, 0 C and code
+70 C, eight codes) every code passes at every point. The smallest read-0 margin is 0.53 ns, at
+ff, 0.72 V, 0 C and code 0, and the longest read access is 14.24 ns, at ss, 0.72 V, 0 C and code
 7. At code 3, which the search keeps, the smallest read-0 margin is 0.68 ns, at ff, 0.80 V, 70 C.
 
 Read-0 margin under mismatch
@@ -976,7 +986,7 @@ is missed and stands in the pending list after three recorded attempts: in its c
 cell at typical is not: the ratio in the worse state is 1.00, since with QB low the header is
 fully on by construction.
 
-Two more items stay in the pending list. The whole sign-off run takes more CPU than the project
-keeps for it (192.7 CPU-minutes in the clean-clone run of b90deac and 185.4 in that of 991e6ff,
-against 150), and the checkerboard more than 15 CPU-minutes a corner (15.2 to 17.0, and 14.4 to
-16.7 in the later run).
+Three more items stay in the pending list. The whole sign-off run takes more CPU than the project
+keeps for it (242.7 CPU-minutes in the clean-clone run of 7d21d1f, against 150), and the
+checkerboard more than 15 CPU-minutes a corner (18.9 to 21.7). The deep-sleep figures at tt have
+not settled within the bench's 5% (see "Modes and current").

@@ -241,7 +241,7 @@ round of work. Each is listed with the run that now covers it.
      - read_energy counted vdd, vddh and ibias, and not what the clock and the input sources
        deliver.
      - the row's figure is low
-     - Every input source's energy, through its 500 Ohm, is counted and printed apart.
+     - Every input is counted as what its driver draws to charge the pin, and printed apart.
      - read_energy at tt, which prints each supply, the clock and the other inputs.
    * - 26
      - Loads typed into trim_slice, read_window, model_blocks and the block benches could go
@@ -346,3 +346,9 @@ one-off runs of its retention benches held for milliseconds. Five findings follo
        already failed; the wake-up search and the retention holds take one or two runs, not
        one a case. The budget is still missed and stays in ``signoff/pending``.
      - The clean-clone run's CPU time and counts, in the README's run-time table.
+   * - 35
+     - hd cells without junctions or wiring, pins counted as source voltage times current;
+       counted as drawn and as drivers pay, a read took 4.55 pJ.
+     - misses read energy
+     - Data registers clock-gated by we; write gates on a write-only clock.
+     - read_energy, tt.

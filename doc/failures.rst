@@ -669,3 +669,46 @@ A measure allowed to fail voided its run
 deck.py's ``--may-fail`` let a named measure find nothing, but run_spice voided any run whose log
 held an error line, and a failed measure prints "Error: measure", so the option could never have
 taken effect. run_spice now takes the measures that may fail and passes over their lines only.
+
+Read energy over its limit once the control's cells were drawn and the pins paid as drivers pay
+------------------------------------------------------------------------------------------------
+
+read_energy took the control's cells from the kit's plain netlists, which carry no junction areas
+and no wiring, put no wire on the control's own nets, and counted each input as the integral of
+its source's voltage times its current. A source behind 500 ohm takes back on each falling edge
+about half of what it gave on the rise, which a CMOS driver cannot. Counted with the cells that
+Magic extracts from the kit's layouts, an estimated wire on every net inside the control, and
+each input as the charge its driver gives while pulling up times 1.8 V, a read cost 4.55 pJ at tt
+against 3.5 (vdd 1.011, vddh 2.398 of which the control took 1.677, ibias 0.090, clock 1.045 pJ).
+The cause was the clock. clk drove the 22 registers and the 65 clock-phase gates directly, about
+0.32 pF with its estimated wire, and every register's internal clock nodes switched in every
+cycle, whether it read, wrote or idled.
+
+The first attempt stands. The 16 data registers take a clock gated by we through the kit's clock
+gate (dlclkp_2), and the 48 write gates take a write clock, an or2b_4 of clk and the registered
+write, which stays high outside the low phase of a write. The read gates and rd_start keep clk,
+so the read path keeps its gates, and the checkerboard's strobe and read-0 margins moved by at
+most 0.03 ns. A read now costs 3.236 pJ at tt (vdd 1.011, vddh 1.790 of
+which the control takes 0.806, ibias 0.090, clock 0.338, the other inputs 0.007 pJ) and 4.297 pJ
+at ff. The write selects fall 0.4 to 0.6 ns later after clk rises than before, since the write
+clock drives 0.16 pF. In a deck of the control alone with its drawn cells, kept outside the
+project, the next row's enable fell at least 0.48 ns after the last row's select at ff and no
+select glitched at tt, ss or ff, and a write cycle cost about 4% more than before, because the
+write clock's charge now comes from vddh rather than from the clock's driver. end_of_write now
+places the write clock's or2b_4 before its phase gates, with the other write gates and the wire
+estimate as its load. Run once at tt without mismatch, it kept both writes. ``make end-of-write``,
+its mismatch run, has not been rerun.
+
+The wire estimate errs high. Against the extraction of the routed logic in the flow bench, at
+its slow corner, a net of fanout 1 carries about 1.2 fF where the estimate gives 4.0 fF, and a
+net of fanout 20 to 33 about 28 fF where it gives 35 to 49 fF.
+
+The clock-gated control with its wire estimate costs time points. Run side by side at tt, the
+checkerboard's macro run took 7766 time points and 1003 CPU-seconds against 6702 and 848 with the
+former control, the extra points in the 5 ns after each clock edge, and hold_leakage's entry runs
+took about 10400 iterations against 7000. The clean-clone run of 7d21d1f took 242.7 CPU-minutes,
+against 192.7 for b90deac, of which the machine took a share: read_window's unchanged counts took
+27% longer. Both CPU rows stay pending. In the same run the deep-sleep total at tt fell 6.6%
+between hold_leakage's two windows, against the 5% it asks, because its vddh part now falls 11%
+over the half millisecond where it fell 1.6% with the former control. That was not traced further
+and stands in the pending list, with the later window given as an upper bound.

@@ -39,32 +39,35 @@ Results
 The column (16 cells, the precharge and the park device) is drawn, and every macro bench, the
 model bench and the read_window bench simulate Magic's extraction of it in all 16 places.
 Everything else is schematic, simulated in ngspice on the kit's models. "Extracted" below means
-the macro with its extracted column. Unless a table says otherwise, the figures come from
-`.ci/run` on a clean clone of commit b90deac, run with an empty HOME, which exited 0 in 36 minutes
-and 192.7 CPU-minutes on 8 cores. The column ended SIGNOFF PASS. The macro ended SIGNOFF OPEN, not
+the macro with its extracted column. Every net inside the control carries an estimated wire, the
+length that the Liberty's default wire-load table gives for its fanout at the stock flow's
+capacitance per um of met1, written into the control's netlist by `scripts/spice_netlist.py`.
+read_energy alone also takes the control's sky130_fd_sc_hd cells as the kit draws them, extracted
+by Magic with their junction areas and wiring (`scripts/drawn_cells.py`). The other macro benches
+use the kit's SPICE netlists of the cells. Unless a table says otherwise, the figures come from
+`.ci/run` on a clean clone of commit 7d21d1f, run with an empty HOME, which exited 0 in 46 minutes
+and 242.7 CPU-minutes on 8 cores. The column ended SIGNOFF PASS. The macro ended SIGNOFF OPEN, not
 signed off: every row was met except the project's own row against the 8T cell (`cutoff_vs_8t`),
-which is on the pending list with three recorded attempts. The clean-clone run of 991e6ff, whose
-only change to a bench is that hold_leakage writes its copy of the standard cells once, printed the
-same figures and ngspice counts, with the same verdicts, in 35 minutes and 185.4 CPU-minutes. The
-commits after 991e6ff change only records.
+which is on the pending list with three recorded attempts. The commits after 7d21d1f change only
+records.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | Checkerboard and inverse through a deep sleep, bit errors after trim | 0 | 0 at every corner | tt, ss, ff, fs, sf | extracted |
-| Read access time after trim | at most 25 ns | 11.31 ns | ss | extracted |
+| Read access time after trim | at most 25 ns | 11.34 ns | ss | extracted |
 | Read-window ratio, 20 mismatch samples a corner | at least 10 | 258 (leakage never tripped in 1 us) | ss, sample 15 | extracted |
 | Write margin judged after the write, mean minus 3 sigma of 30 samples | at least 60 mV | 319.5 mV | fs | schematic cell |
 | Hold margin at 0.72 V, mean minus 3 sigma of 30 samples | at least 15 mV | 163.7 mV | sf | schematic cell |
 | Hold leakage per bit, vdd, larger state | at most 2 nA | 0.758 nA | ff | extracted |
-| Read energy per 16-bit access, supplies, ibias, clock and inputs | at most 3.5 pJ | 3.06 pJ | tt | extracted |
+| Read energy per 16-bit access, supplies, ibias, clock and inputs, 10 fF on each dout | at most 3.5 pJ | 3.24 pJ | tt | extracted, the control's cells as drawn |
 | Hold margin at least 40 mV (stretch) | at least 40 mV | 163.7 mV | sf | schematic cell |
 | Leakage against a same-sized 8T cell (stretch) | at least 2 | 1.00, missed | tt | schematic cells |
-| Model against transistor read access, worst of codes 0, 3 and 7 | at most 15% | 9.32% | fs | model against extracted |
+| Model against transistor read access, worst of codes 0, 3 and 7 | at most 15% | 9.35% | fs | model against extracted |
 | Trim search bench around the model, failed checks | 0 | 0 of 21 cases | Icarus | model |
 | Reset test, outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | Stock OpenROAD flow on the logic, routing violations | 0 | 0 | sky130_fd_sc_hd | routed logic |
-| Flow, worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 27.68 ns | slow | routed logic, extracted wires |
-| Flow, worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.102 ns | fast | routed logic, extracted wires |
+| Flow, worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 26.80 ns | slow | routed logic, extracted wires |
+| Flow, worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.104 ns | fast | routed logic, extracted wires |
 
 The project's own rows, in `signoff/kalvault.toml`:
 
@@ -74,8 +77,8 @@ The project's own rows, in `signoff/kalvault.toml`:
 | Deep-sleep current a bit, vdd, vddh and ibias together, larger state, settled | at most 20 pA | 6.48 pA | ff | extracted |
 | Cut-off state's cell current, a same-sized 8T cell's over it | at least 1.5 | 1.045, missed, pending | tt | schematic cells |
 | Wake-up, sleep falling to the first rising edge whose read is right | at most 1 us | 5 ns (2 ns fails) | ss and ff | extracted |
-| Committed model package against transistor read access, worst of codes 0, 3 and 7 | at most 15% | 9.32% | fs | committed model against extracted |
-| Read access growth from the deep-sleep switches | at most 5% | 1.66% | ss | extracted |
+| Committed model package against transistor read access, worst of codes 0, 3 and 7 | at most 15% | 9.35% | fs | committed model against extracted |
+| Read access growth from the deep-sleep switches | at most 5% | 1.53% | ss | extracted |
 | Sense latch, strobe to q, driving a level shifter | at most 2 ns | 1.58 ns | ss, worst of five corners | schematic |
 | Level shifter, falling dout | at most 3 ns | 1.20 ns | ss, worst of five corners | schematic |
 | Output path, 16 latches and shifters, vdd current in light standby | at most 230 nA | 190.4 nA | ff | schematic |
@@ -91,30 +94,33 @@ path standby 1383 nA at ff), the dout clamp left out (303 mV on dout in deep sle
 replica read stacks at minimum width (read access failed at ss) and the trim centre rounded up (11
 failed checks of 21 cases). The stretch row against the 8T cell and the own row on the cut-off
 state cannot be met, and the reason is in "Modes" below. `signoff/pending` lists that own row,
-the CPU time of CI and the checkerboard's CPU time a corner (see "Run time").
+the CPU time of CI and the checkerboard's CPU time a corner (see "Run time"), and the deep-sleep
+figures at tt, which have not settled (see "Modes").
 
 ### Modes
 
 Current a bit is the macro's supply current over 256 bits (hold_leakage at ff and tt,
-read_energy at tt and ff, extracted). Active is a read every 100 ns cycle, its energy over the
-cycle time and supply. For light standby and deep sleep, hold_leakage writes every word, stops
-the clock and ibias, and 1 us into standby hands every node's level to a run in which every input
-is still: 1 ms of light standby, then 1 ms of deep sleep. Each figure is the mean over the last
-0.1 ms of its mode and agreed with the mean half a millisecond earlier within 0.1% at ff and in
-light standby at tt, and within 3.7% in deep sleep at tt, where the cells' rails still fall slowly.
+read_energy at tt and ff, extracted). Active is a read every 100 ns cycle with 10 fF on each
+dout, its energy over the cycle time and supply. For light standby and deep sleep, hold_leakage
+writes every word, stops the clock and ibias, and 1 us into standby hands every node's level to a
+run in which every input is still: 1 ms of light standby, then 1 ms of deep sleep. Each figure is
+the mean over the last 0.1 ms of its mode. It agreed with the mean half a millisecond earlier
+within 0.1% at ff and in light standby at tt. In deep sleep at tt the total fell 6.6% between the
+two windows, against the 5% that the bench asks, so those two rows are the later window's and are
+upper bounds, not settled figures (see `signoff/pending`).
 
 | Mode | Corner | State | vdd | vddh | ibias | Clock and inputs |
 |---|---|---|---|---|---|---|
-| Active, a read every cycle | ff, 70 C, 0.88 V | every dout toggling | 87.2 nA | 39.9 nA | 1.95 nA | 0.299 pJ a read |
-| Active, a read every cycle | tt, 27 C, 0.8 V | every dout toggling | 48.7 nA | 36.9 nA | 1.95 nA | 0.275 pJ a read |
-| Light standby | ff, 70 C, 0.88 V | all 0s | 0.758 nA | 0.023 nA | 0 | 0 |
+| Active, a read every cycle | ff, 70 C, 0.88 V | every dout toggling | 87.6 nA | 40.8 nA | 1.95 nA | 0.353 pJ a read |
+| Active, a read every cycle | tt, 27 C, 0.8 V | every dout toggling | 49.4 nA | 38.9 nA | 1.95 nA | 0.345 pJ a read |
+| Light standby | ff, 70 C, 0.88 V | all 0s | 0.758 nA | 0.021 nA | 0 | 0 |
 | Light standby | ff, 70 C, 0.88 V | all 1s | 0.336 nA | 0.123 nA | 0 | 0 |
-| Light standby | tt, 27 C, 0.8 V | all 0s | 4.67 pA | 1.75 pA | 0 | 0 |
-| Light standby | tt, 27 C, 0.8 V | all 1s | 1.85 pA | 2.39 pA | 0 | 0 |
+| Light standby | tt, 27 C, 0.8 V | all 0s | 4.67 pA | 1.78 pA | 0 | 0 |
+| Light standby | tt, 27 C, 0.8 V | all 1s | 1.85 pA | 2.42 pA | 0 | 0 |
 | Deep sleep | ff, 70 C, 0.88 V | all 0s | 6.16 pA | 0.319 pA | 0 | 0 |
 | Deep sleep | ff, 70 C, 0.88 V | all 1s | 5.99 pA | 0.319 pA | 0 | 0 |
-| Deep sleep | tt, 27 C, 0.8 V | all 0s | 0.141 pA | 0.021 pA | 0 | 0 |
-| Deep sleep | tt, 27 C, 0.8 V | all 1s | 0.112 pA | 0.021 pA | 0 | 0 |
+| Deep sleep, not settled | tt, 27 C, 0.8 V | all 0s | 0.143 pA | 0.025 pA | 0 | 0 |
+| Deep sleep, not settled | tt, 27 C, 0.8 V | all 1s | 0.113 pA | 0.025 pA | 0 | 0 |
 
 The cells alone draw 4.45 to 4.64 pA at ff and 0.101 to 0.106 pA at tt (hold_leakage's cell
 comparison, schematic cells, held 200 ms), so in deep sleep the cells are most of what remains:
@@ -146,8 +152,8 @@ longer one passing too, is the wake-up time:
 
 | Corner | 100 ns | 20 ns | 5 ns | 2 ns | Wake-up time | Rails back within 1% (vdd_sw, vddh_sw, vddh_ctrl) |
 |---|---|---|---|---|---|---|
-| ss, 0 C, 0.72 V | right, 0.31% | right, 0.16% | right, 0.25% | first read wrong | 5 ns | 5.9, 3.3, 3.7 ns |
-| ff, 70 C, 0.88 V | right, 0.66% | right, 0.05% | right, 1.12% | first read wrong | 5 ns | 6.0, 3.0, 3.4 ns |
+| ss, 0 C, 0.72 V | right, 0.30% | right, 0.30% | right, 0.30% | first read wrong | 5 ns | 5.8, 3.3, 4.1 ns |
+| ff, 70 C, 0.88 V | right, 0.13% | right, 0.10% | right, 0.08% | first read wrong | 5 ns | 6.0, 3.0, 3.8 ns |
 
 At 2 ns the control's rail is still near 0 V when the edge comes, so the read command is lost.
 The wake-up time is from schematic periphery without mismatch, so the pins table asks for 20 ns.
@@ -162,11 +168,11 @@ not clamped low in deep sleep.
 
 | Corner | Trim code | Errors | Strobe after RWL | Strobe over read-0 time | Read-0 to strobe, reads after a write | Read-0 to strobe, other reads | Strobe to next edge | First read after deep sleep | CPU time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0 | 2.08 ns | 3.99 | 1.55 ns | 1.56 ns | 47.4 ns | 0.29% | 15.3 min |
-| ss | 3 | 0 | 9.75 ns | 3.10 | 6.60 ns | 6.63 ns | 39.6 ns | 0.26% | 17.0 min |
-| ff | 3 | 0 | 1.26 ns | 3.69 | 0.91 ns | 0.91 ns | 48.2 ns | 0.57% | 15.2 min |
-| fs | 3 | 0 | 6.29 ns | 5.23 | 5.06 ns | 5.09 ns | 43.2 ns | 0.53% | 16.4 min |
-| sf | 3 | 0 | 2.42 ns | 3.53 | 1.73 ns | 1.74 ns | 47.0 ns | 0.01% | 15.9 min |
+| tt | 3 | 0 | 2.08 ns | 3.96 | 1.56 ns | 1.54 ns | 47.4 ns | 0.40% | 19.6 min |
+| ss | 3 | 0 | 9.73 ns | 3.11 | 6.60 ns | 6.61 ns | 39.7 ns | 0.32% | 21.7 min |
+| ff | 3 | 0 | 1.23 ns | 3.69 | 0.89 ns | 0.89 ns | 48.3 ns | 0.20% | 18.9 min |
+| fs | 3 | 0 | 6.28 ns | 5.31 | 5.08 ns | 5.10 ns | 43.3 ns | 0.36% | 20.2 min |
+| sf | 3 | 0 | 2.42 ns | 3.49 | 1.70 ns | 1.71 ns | 47.1 ns | 0.05% | 20.6 min |
 
 The trim search passed every code at every corner's process, so it kept code 3, the centre of
 0 to 7. The strobe's ratio to the read-0 time is the smallest over all reads. The reads in the
@@ -314,9 +320,10 @@ Usage
 
 Kalvault needs `signoff`, the project's sign-off command, which is installed on the machines
 this project runs on and is not part of this repository. Only a `signoff run` whose last line
-is SIGNOFF PASS is signed off. It also needs ngspice, Yosys, Icarus Verilog, KLayout's Python
-module, OpenROAD with the OpenROAD flow scripts (under `$FLOW_HOME`, by default
-`/opt/orfs/flow`) and the SKY130 kit under `$PDK_ROOT`. `make plots` installs matplotlib.
+is SIGNOFF PASS is signed off. It also needs ngspice, Yosys, Icarus Verilog, Magic (which
+extracts the control's cells from the kit's layouts), KLayout's Python module, OpenROAD with the
+OpenROAD flow scripts (under `$FLOW_HOME`, by default `/opt/orfs/flow`) and the SKY130 kit under
+`$PDK_ROOT`. `make plots` installs matplotlib.
 
 On a fresh machine, the tests and the main job (the trim step and the checkerboard at tt) are:
 
@@ -325,7 +332,7 @@ make setup test
 make checkerboard
 ```
 
-`make checkerboard` takes about 15 CPU-minutes and prints its figures at the end. Its progress
+`make checkerboard` takes about 19 CPU-minutes and prints its figures at the end. Its progress
 (the trim step, the macro run, each with its CPU time) goes to
 `build/signoff/kalvault.sim.checkerboard/spec/checkerboard/tt/command.log` as it runs.
 
@@ -383,14 +390,14 @@ bench.
 | `make retention`, `make end-of-write`, `make read-window-tail`, `make crossings` | The cell's retention voltage, the end of a write under mismatch, the read-0 margin's tail at ss, and the block benches at the crossings | this README and the datasheet |
 
 The committed data package was regenerated by `make model-data` from the block decks of the
-circuits of b90deac (model, with data from the schematic block deck and the extracted column).
+circuits of 1e63d6d (model, with data from the schematic block deck and the extracted column).
 The model bench evaluates both a package built afresh from its own block run and the committed
 package at each corner's process, supply and temperature, and the own row `model_committed`
 holds the committed one to 15% against the same transistor run. In the clean-clone run both gave
-the same read access times to the last digit printed, worst 9.32% at fs and code 3. `make
+the same read access times to the last digit printed, worst 9.35% at fs and code 3. `make
 model-tables` prints the datasheet's tables from the committed package. In its sweep,
-`doc/model_sweep.csv`, every code passed at every point, the smallest read-0 margin was 0.54 ns
-(ff, 0.72 V, 0 C, code 0) and the longest read access 14.25 ns (ss, 0.72 V, 0 C, code 7).
+`doc/model_sweep.csv`, every code passed at every point, the smallest read-0 margin was 0.53 ns
+(ff, 0.72 V, 0 C, code 0) and the longest read access 14.24 ns (ss, 0.72 V, 0 C, code 7).
 
 Repository
 ----------
@@ -403,7 +410,7 @@ Repository
 | `model/` | The read path's real-number model, its cycle model and its generated data |
 | `benches/` | Block benches, cell margin benches, macro benches, the model's block deck and bench, the logic's testbenches, their measurement scripts, and the crossing configuration |
 | `flow/` | The stock OpenROAD flow's configuration, constraints and script for the logic |
-| `scripts/` | Yosys script and the writer of the control's SPICE netlist |
+| `scripts/` | Yosys script, the writer of the control's SPICE netlist with its wire estimate, and the extraction of its cells from the kit's layouts |
 | `signoff/` | Sign-off configurations of the macro and the column, the locked limits and the pending list |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
 | `doc/` | Datasheet and its plots, design review table, the record of design failures, the model's sweep and the layout picture |
@@ -411,33 +418,35 @@ Repository
 Run time
 --------
 
-CPU times of the clean-clone run of b90deac, with seven sign-off jobs at once on 8 cores. Every
+CPU times of the clean-clone run of 7d21d1f, with seven sign-off jobs at once on 8 cores. Every
 bench prints its CPU time (`cpu_s`) and ngspice's own counts of its runs (`ngspice_iterations`,
 `ngspice_timepoints` accepted, `ngspice_rejected`), so that runs on machines of different speed
 compare by their counts.
 
 | Bench | CPU time | Iterations and accepted time points | Runs |
 |---|---|---|---|
-| checkerboard (trim step, then one macro run of 67 cycles) | 15.2 to 17.0 min a corner, 79.8 min in all | 174720 to 190085, 36077 to 37992 a corner | tt, ss, ff, fs, sf |
-| read_window | 5.9 to 7.0 min a corner, 32.9 min in all | 255249 to 321726, 62016 to 66140 a corner | 20 samples at each corner |
-| model (block deck, model, macro at codes 0, 3 and 7) | 4.1 to 4.5 min a corner, 21.2 min in all | 25377 to 28452, 8549 to 8653 a corner | tt, ss, ff, fs, sf |
-| hold_leakage (two written states, each held still, and the cells) | 9.1 min at ff, 8.4 min at tt | 25960 and 26010, 8162 and 8159 | ff, tt |
-| wake_up (four wakes in one run) | 5.3 min at ss, 4.9 min at ff | 17668 and 15253, 3398 and 3197 | ss, ff |
-| write_margin | 1.4 to 1.6 min a corner, 7.6 min in all | 1101301 to 1285743, 190442 to 210724 a corner | 30 samples at each corner |
-| read_access (trim step, switched and unswitched macro) | 7.1 min | 159882, 32893 | ss |
-| read_access with the planted replica fault | 4.0 min (read wrong, caught; the unswitched run left out) | | ss |
-| flow (synthesis to routing, two timing sessions) | 3.1 min | | one run |
-| read_energy | 2.9 min | 9426, 1844 | tt |
-| hold_snm | 1.6 min in all | 125447 to 159245, 31668 to 32495 a corner | 30 samples at each corner |
+| checkerboard (trim step, then one macro run of 67 cycles) | 18.9 to 21.7 min a corner, 101.0 min in all | 180816 to 198662, 37015 to 39216 a corner | tt, ss, ff, fs, sf |
+| read_window | 7.4 to 9.4 min a corner, 41.8 min in all | 255249 to 321726, 62016 to 66140 a corner | 20 samples at each corner |
+| model (block deck, model, macro at codes 0, 3 and 7) | 4.5 to 5.3 min a corner, 24.3 min in all | 25597 to 29553, 8658 to 8832 a corner | tt, ss, ff, fs, sf |
+| hold_leakage (two written states, each held still, and the cells) | 12.6 min at ff, 12.9 min at tt | 30690 and 32707, 8870 and 9062 | ff, tt |
+| wake_up (four wakes in one run) | 6.5 min at ss, 6.0 min at ff | 18629 and 16409, 3617 and 3407 | ss, ff |
+| write_margin | 1.7 to 2.0 min a corner, 9.0 min in all | 1101301 to 1285743, 190442 to 210724 a corner | 30 samples at each corner |
+| read_access (trim step, switched and unswitched macro) | 8.7 min | 161943, 33239 | ss |
+| read_access with the planted replica fault | 4.7 min (read wrong, caught; the unswitched run left out) | | ss |
+| flow (synthesis to routing, two timing sessions) | 4.6 min | | one run |
+| read_energy | 3.5 min | 9674, 1980 | tt |
+| hold_snm | 1.4 min in all | 125447 to 159245, 31668 to 32495 a corner | 30 samples at each corner |
 | sense_latch, level_shifter, dout_clamp, output_standby, logic | under 1 min each | | their corners |
 | column (DRC, LVS, extraction, two rows, the layout fault) | under 1 min | 8407 to 8619, 4109 a corner | tt, ss, ff, fs, sf |
 
-The whole of `.ci/run` took 36 minutes and 192.7 CPU-minutes (185.4 in the run of 991e6ff, whose
-checkerboard took 14.4 to 16.7 minutes a corner on the same counts), over the 150 CPU-minutes
-that the project keeps for it, and the checkerboard took more than the 15 minutes a corner that one bench
-run may take at every corner. Both stay in `signoff/pending`. Against the run of cab68ff (174.2
-CPU-minutes), hold_leakage now holds each mode for a millisecond to settle (17.5 against 13.9
-minutes), wake_up searches at two corners (10.2 against 4.2), and the replica fault's rerun
-leaves out the run with the switches shorted (4.0 against 5.7). The checkerboard's cost is
-its 36000 to 38000 time points, 73 of every 100 in a cycle within 5 ns of a clock edge; the
-attempts on it are in `doc/failures.rst`.
+The whole of `.ci/run` took 46 minutes and 242.7 CPU-minutes, over the 150 CPU-minutes that the
+project keeps for it, and the checkerboard took more than the 15 minutes a corner that one bench
+run may take at every corner. Both stay in `signoff/pending`. Part of the rise over the run of
+b90deac (192.7 CPU-minutes) is the machine. read_window and write_margin, whose circuits and
+counts did not change, took 27% and 18% longer. The rest is the clock-gated control with its
+estimated wires, whose slower internal edges take more time points: run side by side at tt, the
+checkerboard's macro run took 7766 time points and 1003 CPU-seconds against 6702 and 848 with the
+former control, and hold_leakage's entry runs about 10400 iterations against 7000. On 2 cores this
+run's CPU would take about 121 minutes, over the 120 that CI has there. The checkerboard's cost
+is its 37000 to 39000 time points, most of them within 5 ns of a clock edge. The attempts on it
+are in `doc/failures.rst`.
