@@ -11,8 +11,11 @@ import re
 import subprocess
 import sys
 
+from spice_netlist import read_kit
+
 KIT = "sky130A"
 CELL_PREFIX = "sky130_fd_sc_hd__"
+
 
 def used_cells(netlist):
     cells = set()
@@ -28,23 +31,11 @@ def used_cells(netlist):
 
 def kit_ports(path, cells):
     """Port order of each cell in the kit's SPICE library."""
-    ports, name = {}, None
-    with open(path) as kit:
-        for line in kit:
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt" and words[1] in cells:
-                name = words[1]
-                ports[name] = words[2:]
-            elif name and words[0] == "+":
-                ports[name] += words[1:]
-            else:
-                name = None
+    ports, _ = read_kit(path)
     missing = set(cells) - set(ports)
     if missing:
         sys.exit(f"{path}: no subcircuit for {', '.join(sorted(missing))}")
-    return ports
+    return {cell: ports[cell] for cell in cells}
 
 
 def magic_script(cells, mag_dir, work):
