@@ -498,14 +498,15 @@ def drawn_cells():
 # Each state is written on the whole macro and taken into light standby, and the node levels
 # ENTRY_S into standby start a second run in which every input is still: light standby, then deep
 # sleep. At tt the periphery's stacked nodes settle over tens of microseconds and a cell's rail in
-# the header's cut-off state over milliseconds, so each mode is held for a millisecond and read in
-# two windows half of it apart, which must agree. Only the still run takes long steps, since the
-# cycles of the first thrashed at them.
+# the header's cut-off state over milliseconds, so light standby is held for a millisecond and read
+# in two windows half of it apart, which must agree. Deep sleep is held for two, since at tt the
+# control's collapsing rail moved vddh's share by 11% between windows ending at 0.5 and 1 ms. Only
+# the still run takes long steps, since the cycles of the first thrashed at them.
 ENTRY_S = 1e-6
 LIGHT_HOLD = 1e-3
-SLEEP_HOLD = 1e-3
+SLEEP_HOLD = 2e-3
 WINDOWS = ((0.4e-3, 0.5e-3), (0.9e-3, 1.0e-3))
-SLEEP_WINDOWS = ((0.4e-3, 0.5e-3), (0.9e-3, 1.0e-3))
+SLEEP_WINDOWS = ((1.4e-3, 1.5e-3), (1.9e-3, 2.0e-3))
 AGREE = 0.05
 STILL_STEP = 5e-6
 

@@ -329,7 +329,7 @@ one-off runs of its retention benches held for milliseconds. Five findings follo
        periphery's stacked nodes and the cells had settled at tt.
      - misleads every retention figure at tt
      - Each state is written and taken into standby, then held still from those node levels
-       for 1 ms of light standby and 1 ms of deep sleep with a 5 us largest step, read in two
+       for 1 ms of light standby and 2 ms of deep sleep with a 5 us largest step, read in two
        windows 0.5 ms apart that must agree. The cell comparison holds its cells 200 ms.
      - hold_leakage at tt and ff, each supply, both states, and the switched rails' share.
    * - 33

@@ -709,6 +709,9 @@ former control, the extra points in the 5 ns after each clock edge, and hold_lea
 took about 10400 iterations against 7000. The clean-clone run of 7d21d1f took 242.7 CPU-minutes,
 against 192.7 for b90deac, of which the machine took a share: read_window's unchanged counts took
 27% longer. Both CPU rows stay pending. In the same run the deep-sleep total at tt fell 6.6%
-between hold_leakage's two windows, against the 5% it asks, because its vddh part now falls 11%
-over the half millisecond where it fell 1.6% with the former control. That was not traced further
-and stands in the pending list, with the later window given as an upper bound.
+between hold_leakage's two windows, against the 5% it asks, because its vddh part fell 11% over
+the half millisecond where it fell 1.6% with the former control. The cause was not traced past
+the control's rail, which the extra wire on its nets leaves collapsing more slowly. hold_leakage
+now holds deep sleep for 2 ms and reads it in windows ending at 1.5 and 2 ms, and at tt the total
+then agreed within 1.3% (0.164 and 0.162 pA a bit, all 0s), for about 200 more time points in
+each still run.
