@@ -35,7 +35,7 @@ carries an estimated wire (the length that the Liberty's wire-load table gives f
 the stock flow's capacitance per um), and the read energy figures also take the control's
 sky130_fd_sc_hd cells as the kit draws them, extracted by Magic with their junction areas and
 wiring. Unless a table says otherwise the figures come
-from the sign-off run of a clean clone (``.ci/run``) of commit 7d21d1f, named in the README.
+from the sign-off run of a clean clone (``.ci/run``) of commit be21f67, named in the README.
 
 Pins
 ----
@@ -308,11 +308,9 @@ column. Active is a read in every 100 ns cycle with every dout bit toggling (rea
 as each supply's energy over the cycle time and its voltage. For light standby and deep sleep,
 hold_leakage writes every word, stops the clock and ibias, and 1 us into standby hands every node's
 level to a second run in which all inputs are still. That run holds light standby for 1 ms and
-then deep sleep for 1 ms, with a largest step of 5 us, and each figure is the mean over the last
-0.1 ms of its mode. The mean over the 0.1 ms half a millisecond earlier must agree within 5%.
-At ff and in light standby at tt they agreed within 0.1%. In deep sleep at tt the total fell 6.6%
-between the two windows, so the two tt deep-sleep rows are the later window's, upper bounds that
-have not settled. The trim pins are at code 3.
+then deep sleep for 2 ms, with a largest step of 5 us, and each figure is the mean over the last
+0.1 ms of its mode. The mean over the 0.1 ms half a millisecond earlier must agree within 5%,
+and every figure below did. The trim pins are at code 3.
 
 .. list-table::
    :header-rows: 1
@@ -380,20 +378,20 @@ have not settled. The trim pins are at code 3.
      - 0.319 pA
      - 0
      - 5.85 pW
-   * - Deep sleep, not settled
+   * - Deep sleep
      - tt, 27 C, 0.8 V
      - all 0s
-     - 0.143 pA
-     - 0.025 pA
+     - 0.139 pA
+     - 0.023 pA
      - 0
-     - 0.159 pW
-   * - Deep sleep, not settled
+     - 0.152 pW
+   * - Deep sleep
      - tt, 27 C, 0.8 V
      - all 1s
-     - 0.113 pA
-     - 0.025 pA
+     - 0.112 pA
+     - 0.023 pA
      - 0
-     - 0.135 pW
+     - 0.130 pW
 
 The switched rails' share, from the switches' own drain currents in the same runs (a bit):
 
@@ -445,8 +443,8 @@ against 2 nA, 194 nA for the macro. Most of it is the 16 sense latches holding 0
 shifters, 190 nA in the output_standby bench (schematic), the price of an output path that
 meets its 2 ns and 3 ns budgets. A user who wants less sleeps: deep sleep at ff draws 6.48 pA a
 bit in the worse state from every supply, of which the cells take 4.45 to 4.64 pA (hold_leakage's
-cell comparison, schematic cells). At tt deep sleep draws at most 0.168 pA a bit, not yet settled,
-of which the cells take 0.101 to 0.106 pA.
+cell comparison, schematic cells). At tt deep sleep draws 0.162 pA a bit, of which the cells
+take 0.101 to 0.106 pA.
 
 The sleep_split bench (schematic, one row and one column of each block on its own supply, scaled
 to the macro's count, 11 to 21 us after ``sleep`` rises) splits the deep-sleep current by block.
@@ -668,7 +666,7 @@ corner the search passed all eight codes and kept code 3, in the checkerboard's 
 transistors and in the logic bench around the model.
 
 Read access and bit errors on transistors, from the model bench's whole-macro run (extracted)
-at codes 0, 3 and 7, each read of all 0s and all 1s, in the clean-clone run of 7d21d1f:
+at codes 0, 3 and 7, each read of all 0s and all 1s, in the clean-clone run of be21f67:
 
 .. list-table::
    :header-rows: 1
@@ -986,7 +984,6 @@ is missed and stands in the pending list after three recorded attempts: in its c
 cell at typical is not: the ratio in the worse state is 1.00, since with QB low the header is
 fully on by construction.
 
-Three more items stay in the pending list. The whole sign-off run takes more CPU than the project
-keeps for it (242.7 CPU-minutes in the clean-clone run of 7d21d1f, against 150), and the
-checkerboard more than 15 CPU-minutes a corner (18.9 to 21.7). The deep-sleep figures at tt have
-not settled within the bench's 5% (see "Modes and current").
+Two more items stay in the pending list. The whole sign-off run takes more CPU than the project
+keeps for it (253.7 CPU-minutes in the clean-clone run of be21f67, against 150), and the
+checkerboard more than 15 CPU-minutes a corner (19.0 to 22.4).

@@ -708,7 +708,7 @@ checkerboard's macro run took 7766 time points and 1003 CPU-seconds against 6702
 former control, the extra points in the 5 ns after each clock edge, and hold_leakage's entry runs
 took about 10400 iterations against 7000. The clean-clone run of 7d21d1f took 242.7 CPU-minutes,
 against 192.7 for b90deac, of which the machine took a share: read_window's unchanged counts took
-27% longer. Both CPU rows stay pending. In the same run the deep-sleep total at tt fell 6.6%
+27% longer (43% in the run of be21f67). Both CPU rows stay pending. In the same run the deep-sleep total at tt fell 6.6%
 between hold_leakage's two windows, against the 5% it asks, because its vddh part fell 11% over
 the half millisecond where it fell 1.6% with the former control. The cause was not traced past
 the control's rail, which the extra wire on its nets leaves collapsing more slowly. hold_leakage

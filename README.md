@@ -45,10 +45,10 @@ capacitance per um of met1, written into the control's netlist by `scripts/spice
 read_energy alone also takes the control's sky130_fd_sc_hd cells as the kit draws them, extracted
 by Magic with their junction areas and wiring (`scripts/drawn_cells.py`). The other macro benches
 use the kit's SPICE netlists of the cells. Unless a table says otherwise, the figures come from
-`.ci/run` on a clean clone of commit 7d21d1f, run with an empty HOME, which exited 0 in 46 minutes
-and 242.7 CPU-minutes on 8 cores. The column ended SIGNOFF PASS. The macro ended SIGNOFF OPEN, not
+`.ci/run` on a clean clone of commit be21f67, run with an empty HOME, which exited 0 in 49 minutes
+and 253.7 CPU-minutes on 8 cores. The column ended SIGNOFF PASS. The macro ended SIGNOFF OPEN, not
 signed off: every row was met except the project's own row against the 8T cell (`cutoff_vs_8t`),
-which is on the pending list with three recorded attempts. The commits after 7d21d1f change only
+which is on the pending list with three recorded attempts. The commits after be21f67 change only
 records.
 
 | Row | Limit | Figure | Where | Source |
@@ -94,8 +94,7 @@ path standby 1383 nA at ff), the dout clamp left out (303 mV on dout in deep sle
 replica read stacks at minimum width (read access failed at ss) and the trim centre rounded up (11
 failed checks of 21 cases). The stretch row against the 8T cell and the own row on the cut-off
 state cannot be met, and the reason is in "Modes" below. `signoff/pending` lists that own row,
-the CPU time of CI and the checkerboard's CPU time a corner (see "Run time"), and the deep-sleep
-figures at tt, which have not settled (see "Modes").
+the CPU time of CI and the checkerboard's CPU time a corner (see "Run time").
 
 ### Modes
 
@@ -103,11 +102,9 @@ Current a bit is the macro's supply current over 256 bits (hold_leakage at ff an
 read_energy at tt and ff, extracted). Active is a read every 100 ns cycle with 10 fF on each
 dout, its energy over the cycle time and supply. For light standby and deep sleep, hold_leakage
 writes every word, stops the clock and ibias, and 1 us into standby hands every node's level to a
-run in which every input is still: 1 ms of light standby, then 1 ms of deep sleep. Each figure is
-the mean over the last 0.1 ms of its mode. It agreed with the mean half a millisecond earlier
-within 0.1% at ff and in light standby at tt. In deep sleep at tt the total fell 6.6% between the
-two windows, against the 5% that the bench asks, so those two rows are the later window's and are
-upper bounds, not settled figures (see `signoff/pending`).
+run in which every input is still: 1 ms of light standby, then 2 ms of deep sleep. Each figure is
+the mean over the last 0.1 ms of its mode and agreed with the mean half a millisecond earlier
+within 0.2% at ff and in light standby at tt, and within 1.3% in deep sleep at tt.
 
 | Mode | Corner | State | vdd | vddh | ibias | Clock and inputs |
 |---|---|---|---|---|---|---|
@@ -119,8 +116,8 @@ upper bounds, not settled figures (see `signoff/pending`).
 | Light standby | tt, 27 C, 0.8 V | all 1s | 1.85 pA | 2.42 pA | 0 | 0 |
 | Deep sleep | ff, 70 C, 0.88 V | all 0s | 6.16 pA | 0.319 pA | 0 | 0 |
 | Deep sleep | ff, 70 C, 0.88 V | all 1s | 5.99 pA | 0.319 pA | 0 | 0 |
-| Deep sleep, not settled | tt, 27 C, 0.8 V | all 0s | 0.143 pA | 0.025 pA | 0 | 0 |
-| Deep sleep, not settled | tt, 27 C, 0.8 V | all 1s | 0.113 pA | 0.025 pA | 0 | 0 |
+| Deep sleep | tt, 27 C, 0.8 V | all 0s | 0.139 pA | 0.023 pA | 0 | 0 |
+| Deep sleep | tt, 27 C, 0.8 V | all 1s | 0.112 pA | 0.023 pA | 0 | 0 |
 
 The cells alone draw 4.45 to 4.64 pA at ff and 0.101 to 0.106 pA at tt (hold_leakage's cell
 comparison, schematic cells, held 200 ms), so in deep sleep the cells are most of what remains:
@@ -168,11 +165,11 @@ not clamped low in deep sleep.
 
 | Corner | Trim code | Errors | Strobe after RWL | Strobe over read-0 time | Read-0 to strobe, reads after a write | Read-0 to strobe, other reads | Strobe to next edge | First read after deep sleep | CPU time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0 | 2.08 ns | 3.96 | 1.56 ns | 1.54 ns | 47.4 ns | 0.40% | 19.6 min |
-| ss | 3 | 0 | 9.73 ns | 3.11 | 6.60 ns | 6.61 ns | 39.7 ns | 0.32% | 21.7 min |
-| ff | 3 | 0 | 1.23 ns | 3.69 | 0.89 ns | 0.89 ns | 48.3 ns | 0.20% | 18.9 min |
-| fs | 3 | 0 | 6.28 ns | 5.31 | 5.08 ns | 5.10 ns | 43.3 ns | 0.36% | 20.2 min |
-| sf | 3 | 0 | 2.42 ns | 3.49 | 1.70 ns | 1.71 ns | 47.1 ns | 0.05% | 20.6 min |
+| tt | 3 | 0 | 2.08 ns | 3.96 | 1.56 ns | 1.54 ns | 47.4 ns | 0.40% | 20.1 min |
+| ss | 3 | 0 | 9.73 ns | 3.11 | 6.60 ns | 6.61 ns | 39.7 ns | 0.32% | 22.4 min |
+| ff | 3 | 0 | 1.23 ns | 3.69 | 0.89 ns | 0.89 ns | 48.3 ns | 0.20% | 19.0 min |
+| fs | 3 | 0 | 6.28 ns | 5.31 | 5.08 ns | 5.10 ns | 43.3 ns | 0.36% | 20.4 min |
+| sf | 3 | 0 | 2.42 ns | 3.49 | 1.70 ns | 1.71 ns | 47.1 ns | 0.05% | 21.0 min |
 
 The trim search passed every code at every corner's process, so it kept code 3, the centre of
 0 to 7. The strobe's ratio to the read-0 time is the smallest over all reads. The reads in the
@@ -418,35 +415,37 @@ Repository
 Run time
 --------
 
-CPU times of the clean-clone run of 7d21d1f, with seven sign-off jobs at once on 8 cores. Every
+CPU times of the clean-clone run of be21f67, with seven sign-off jobs at once on 8 cores. Every
 bench prints its CPU time (`cpu_s`) and ngspice's own counts of its runs (`ngspice_iterations`,
 `ngspice_timepoints` accepted, `ngspice_rejected`), so that runs on machines of different speed
 compare by their counts.
 
 | Bench | CPU time | Iterations and accepted time points | Runs |
 |---|---|---|---|
-| checkerboard (trim step, then one macro run of 67 cycles) | 18.9 to 21.7 min a corner, 101.0 min in all | 180816 to 198662, 37015 to 39216 a corner | tt, ss, ff, fs, sf |
-| read_window | 7.4 to 9.4 min a corner, 41.8 min in all | 255249 to 321726, 62016 to 66140 a corner | 20 samples at each corner |
-| model (block deck, model, macro at codes 0, 3 and 7) | 4.5 to 5.3 min a corner, 24.3 min in all | 25597 to 29553, 8658 to 8832 a corner | tt, ss, ff, fs, sf |
-| hold_leakage (two written states, each held still, and the cells) | 12.6 min at ff, 12.9 min at tt | 30690 and 32707, 8870 and 9062 | ff, tt |
+| checkerboard (trim step, then one macro run of 67 cycles) | 19.0 to 22.4 min a corner, 102.9 min in all | 180816 to 198662, 37015 to 39216 a corner | tt, ss, ff, fs, sf |
+| read_window | 8.2 to 10.1 min a corner, 47.2 min in all | 255249 to 321726, 62016 to 66140 a corner | 20 samples at each corner |
+| model (block deck, model, macro at codes 0, 3 and 7) | 4.4 to 5.1 min a corner, 24.1 min in all | 25597 to 29553, 8658 to 8832 a corner | tt, ss, ff, fs, sf |
+| hold_leakage (two written states, each held still, and the cells) | 13.9 min at ff, 14.3 min at tt | 31492 and 33533, 9270 and 9462 | ff, tt |
 | wake_up (four wakes in one run) | 6.5 min at ss, 6.0 min at ff | 18629 and 16409, 3617 and 3407 | ss, ff |
-| write_margin | 1.7 to 2.0 min a corner, 9.0 min in all | 1101301 to 1285743, 190442 to 210724 a corner | 30 samples at each corner |
+| write_margin | 1.8 to 2.2 min a corner, 9.9 min in all | 1101301 to 1285743, 190442 to 210724 a corner | 30 samples at each corner |
 | read_access (trim step, switched and unswitched macro) | 8.7 min | 161943, 33239 | ss |
-| read_access with the planted replica fault | 4.7 min (read wrong, caught; the unswitched run left out) | | ss |
-| flow (synthesis to routing, two timing sessions) | 4.6 min | | one run |
-| read_energy | 3.5 min | 9674, 1980 | tt |
-| hold_snm | 1.4 min in all | 125447 to 159245, 31668 to 32495 a corner | 30 samples at each corner |
+| read_access with the planted replica fault | 5.2 min (read wrong, caught; the unswitched run left out) | | ss |
+| flow (synthesis to routing, two timing sessions) | 4.4 min | | one run |
+| read_energy | 3.5 min | 9748, 1973 | tt |
+| hold_snm | 1.7 min in all | 125447 to 159245, 31668 to 32495 a corner | 30 samples at each corner |
 | sense_latch, level_shifter, dout_clamp, output_standby, logic | under 1 min each | | their corners |
 | column (DRC, LVS, extraction, two rows, the layout fault) | under 1 min | 8407 to 8619, 4109 a corner | tt, ss, ff, fs, sf |
 
-The whole of `.ci/run` took 46 minutes and 242.7 CPU-minutes, over the 150 CPU-minutes that the
+The whole of `.ci/run` took 49 minutes and 253.7 CPU-minutes, over the 150 CPU-minutes that the
 project keeps for it, and the checkerboard took more than the 15 minutes a corner that one bench
 run may take at every corner. Both stay in `signoff/pending`. Part of the rise over the run of
 b90deac (192.7 CPU-minutes) is the machine. read_window and write_margin, whose circuits and
-counts did not change, took 27% and 18% longer. The rest is the clock-gated control with its
-estimated wires, whose slower internal edges take more time points: run side by side at tt, the
-checkerboard's macro run took 7766 time points and 1003 CPU-seconds against 6702 and 848 with the
-former control, and hold_leakage's entry runs about 10400 iterations against 7000. On 2 cores this
-run's CPU would take about 121 minutes, over the 120 that CI has there. The checkerboard's cost
-is its 37000 to 39000 time points, most of them within 5 ns of a clock edge. The attempts on it
-are in `doc/failures.rst`.
+counts did not change, took 43% and 30% longer (47.2 against 32.9 and 9.9 against 7.6 minutes).
+The rest is the clock-gated control with its estimated wires, whose slower internal edges take
+more time points: run side by side at tt, the checkerboard's macro run took 7766 time points and
+1003 CPU-seconds against 6702 and 848 with the former control, and hold_leakage's entry runs
+about 10400 iterations against 7000. hold_leakage also holds deep sleep for 2 ms, where it held
+1 ms, so that the tt figure settles (200 more time points a state). On 2 cores this run's CPU
+would take about 127 minutes, over the 120 that CI has there. The checkerboard's cost is its
+37000 to 39000 time points, most of them within 5 ns of a clock edge. The attempts on it are in
+`doc/failures.rst`.
